@@ -1,0 +1,50 @@
+# datpipe build and checks
+
+PDK ?= ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := dp_sample_switch dp_cell dp_feedback_cap dp_clock_buffer dp_amp dp_reset_switch
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists controller test check channel signoff clean
+
+all: netlists controller
+
+# LEAF NETLISTS
+# xschem writes the top cell with its .subckt lines commented out, so they are restored here.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+		-o $(CURDIR)/build/xschem -N $*.spice $<
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# POINTER CONTROLLER
+controller: build/controller/dp_controller_cosim.vvp
+
+build/controller/dp_controller_cosim.vvp: rtl/dp_controller.sv rtl/dp_controller_cosim.sv
+	@mkdir -p build/controller
+	iverilog -g2012 -o $@ rtl/dp_controller_cosim.sv rtl/dp_controller.sv
+
+# CHECKS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+channel: all
+	signoff sim signoff/datpipe.toml channel --corner typical
+	$(PYTHON) -m datpipe.plot_channel build/signoff/datpipe/spec/channel/typical doc/channel_typical.png
+
+signoff: all
+	signoff run signoff/datpipe.toml
+
+clean:
+	rm -rf build
+
+# The test command of the README.
+check: all
+	$(PYTHON) -m pytest -q tests
+	cat signoff/pending
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done

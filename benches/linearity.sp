@@ -1,0 +1,15 @@
+datpipe linearity: cell 0 written and read at nine levels
+.include $ROOT/spice/dp_channel.spice
+.include $ROOT/benches/channel_fixture.spice
+.include $ROOT/benches/linearity_stimulus.spice
+
+.tran 1n 3.66u uic
+
+.control
+save v(vout)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata linearity.txt v(vout)
+.endc
+.end

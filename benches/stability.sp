@@ -1,0 +1,117 @@
+datpipe stability: loop gain of the charge amplifier in the read and reset loops
+.include $ROOT/spice/dp_channel.spice
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+ibias_source vdd ibias 5u
+
+* REFERENCES
+* The AC drive rides on VREF_AMP. The amplifier input is a MOS gate, so the loop gain is
+* T = V(READ) / (V(VREF_AMP) - V(READ)) with no break inside the channel.
+vamp_source vamp_src 0 dc 0.45 ac 1
+ramp vamp_src vref_amp 100
+vref_source vref_src 0 0.45
+rref vref_src vref 100
+vb_source vb_src 0 dc 0.5 ac 0
+rb vb_src vb 100
+
+* STATIC CONTROLS
+* CLK and every WSEL stay low so nothing writes. Cell 0 is selected for the read loop.
+vclock clk_src 0 0
+rclock clk_src clk 50
+rin vin vin_src 50
+vin_source vin_src 0 0.6
+varst arst_src 0 {vdd}
+rarst arst_src arst 200
+vhigh high_src 0 {vdd}
+rrsel0 high_src rsel0 200
+rrtop high_src rtop 200
+rwsel0 0 wsel0 200
+rwsel1 0 wsel1 200
+rwsel2 0 wsel2 200
+rwsel3 0 wsel3 200
+rwsel4 0 wsel4 200
+rwsel5 0 wsel5 200
+rwsel6 0 wsel6 200
+rwsel7 0 wsel7 200
+rwsel8 0 wsel8 200
+rwsel9 0 wsel9 200
+rwsel10 0 wsel10 200
+rwsel11 0 wsel11 200
+rwsel12 0 wsel12 200
+rwsel13 0 wsel13 200
+rwsel14 0 wsel14 200
+rwsel15 0 wsel15 200
+rrsel1 0 rsel1 200
+rrsel2 0 rsel2 200
+rrsel3 0 rsel3 200
+rrsel4 0 rsel4 200
+rrsel5 0 rsel5 200
+rrsel6 0 rsel6 200
+rrsel7 0 rsel7 200
+rrsel8 0 rsel8 200
+rrsel9 0 rsel9 200
+rrsel10 0 rsel10 200
+rrsel11 0 rsel11 200
+rrsel12 0 rsel12 200
+rrsel13 0 rsel13 200
+rrsel14 0 rsel14 200
+rrsel15 0 rsel15 200
+
+* CHANNEL AND ADC LOAD
+xdut vdd 0 vin vref vref_amp vb ibias clk
++ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
++ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
++ rtop arst vout dp_channel
+cadc vout 0 2p
+
+* DC PATH FOR THE READ LOOP
+* With S_rst open, READ has no DC path and the operating point drifts to a rail. This 100 Mohm
+* holds it near VOUT and is 10^4 above the READ node impedance at the loop crossing.
+* A choke does the same job but leaves the pseudo-transient operating point unsettled.
+rhold vout xdut.read 100meg
+
+.control
+save v(vout) v(vref_amp) v(xdut.read) v(vb)
+
+* RESET LOOP
+ac dec 20 1k 10g
+let loop = v(xdut.read) / (v(vref_amp) - v(xdut.read))
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac ugf_reset when loop_db=0
+meas ac phase_reset find loop_phase at=ugf_reset
+let pm_reset_deg = 180 + phase_reset
+print pm_reset_deg
+set pm_reset = $&pm_reset_deg
+
+* READ LOOP
+alter varst dc=0
+op
+print v(vout) v(xdut.read) v(vref_amp)
+ac dec 20 1k 10g
+let loop = v(xdut.read) / (v(vref_amp) - v(xdut.read))
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac ugf_read when loop_db=0
+meas ac phase_read find loop_phase at=ugf_read
+let pm_read_deg = 180 + phase_read
+print pm_read_deg
+set pm_read = $&pm_read_deg
+
+* DC GAIN
+* Driven from VB with VREF_AMP still, so the input common mode stays put.
+alter vamp_source acmag=0
+alter vb_source acmag=1
+ac dec 10 100 1k
+let gain_db = db(v(vout) / (v(vref_amp) - v(xdut.read)))
+meas ac dc_gain_db find gain_db at=100
+
+* WORST LOOP
+let phase_margin_deg = $pm_read
+if $pm_reset < $pm_read
+  let phase_margin_deg = $pm_reset
+end
+print phase_margin_deg
+.endc
+.end

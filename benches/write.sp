@@ -1,0 +1,97 @@
+datpipe write: input step swept against the switch opening, WSEL up to 2 ns late
+.include $ROOT/spice/dp_array.spice
+.include $ROOT/benches/write_stimulus.spice
+
+* SUPPLY AND REFERENCES
+* The 5 pF capacitors stand in for the decoupling that dp_channel places on VREF and VB.
+vsupply vdd 0 {vdd}
+vref_source vref_src 0 {0.45+0}
+rref vref_src vref 100
+cref vref 0 5p
+vb_source vb_src 0 {0.5+0}
+rb vb_src vb 100
+cb vb 0 5p
+
+* READ AND VOUT
+* No amplifier here, so both ends of the feedback capacitor are held near 0.45 V.
+vhold_source hold_src 0 {0.45+0}
+rread hold_src read 1k
+rvout hold_src vout 1k
+cadc vout 0 2p
+
+* CLOCK AND INPUT
+vclock clk_src 0 pulse(0 {vdd} 0 0.3n 0.3n 47.775n 96.15n)
+rclock clk_src clk 50
+rin vin_src vin 50
+
+* ARRAY
+xarray vin read vout vref vb clk
++ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
++ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
++ rtop vdd 0 dp_array
+
+.control
+save v(clk) v(vin_src) v(vdd) v(xarray.sclk) v(xarray.sclk_d)
++ v(xarray.xcell0.w_en) v(xarray.xcell0.top) v(xarray.bot0)
++ v(xarray.xcell1.w_en) v(xarray.xcell1.top) v(xarray.bot1)
++ v(xarray.xcell2.w_en) v(xarray.xcell2.top) v(xarray.bot2)
++ v(xarray.xcell3.w_en) v(xarray.xcell3.top) v(xarray.bot3)
++ v(xarray.xcell4.w_en) v(xarray.xcell4.top) v(xarray.bot4)
++ v(xarray.xcell5.w_en) v(xarray.xcell5.top) v(xarray.bot5)
++ v(xarray.xcell6.w_en) v(xarray.xcell6.top) v(xarray.bot6)
++ v(xarray.xcell7.w_en) v(xarray.xcell7.top) v(xarray.bot7)
++ v(xarray.xcell8.w_en) v(xarray.xcell8.top) v(xarray.bot8)
++ v(xarray.xcell9.w_en) v(xarray.xcell9.top) v(xarray.bot9)
++ v(xarray.xcell10.w_en) v(xarray.xcell10.top) v(xarray.bot10)
++ v(xarray.xcell11.w_en) v(xarray.xcell11.top) v(xarray.bot11)
++ v(xarray.xcell12.w_en) v(xarray.xcell12.top) v(xarray.bot12)
++ v(xarray.xcell13.w_en) v(xarray.xcell13.top) v(xarray.bot13)
++ v(xarray.xcell14.w_en) v(xarray.xcell14.top) v(xarray.bot14)
++ v(xarray.xcell15.w_en) v(xarray.xcell15.top) v(xarray.bot15)
+run
+
+* WAVES FOR THE MEASUREMENT
+let clk = v(clk)
+let sclk = v(xarray.sclk)
+let sclk_d = v(xarray.sclk_d)
+let vin_src = v(vin_src)
+let vdd = v(vdd)
+let wen0 = v(xarray.xcell0.w_en)
+let wen1 = v(xarray.xcell1.w_en)
+let wen2 = v(xarray.xcell2.w_en)
+let wen3 = v(xarray.xcell3.w_en)
+let wen4 = v(xarray.xcell4.w_en)
+let wen5 = v(xarray.xcell5.w_en)
+let wen6 = v(xarray.xcell6.w_en)
+let wen7 = v(xarray.xcell7.w_en)
+let wen8 = v(xarray.xcell8.w_en)
+let wen9 = v(xarray.xcell9.w_en)
+let wen10 = v(xarray.xcell10.w_en)
+let wen11 = v(xarray.xcell11.w_en)
+let wen12 = v(xarray.xcell12.w_en)
+let wen13 = v(xarray.xcell13.w_en)
+let wen14 = v(xarray.xcell14.w_en)
+let wen15 = v(xarray.xcell15.w_en)
+let diff0 = v(xarray.xcell0.top) - v(xarray.bot0)
+let diff1 = v(xarray.xcell1.top) - v(xarray.bot1)
+let diff2 = v(xarray.xcell2.top) - v(xarray.bot2)
+let diff3 = v(xarray.xcell3.top) - v(xarray.bot3)
+let diff4 = v(xarray.xcell4.top) - v(xarray.bot4)
+let diff5 = v(xarray.xcell5.top) - v(xarray.bot5)
+let diff6 = v(xarray.xcell6.top) - v(xarray.bot6)
+let diff7 = v(xarray.xcell7.top) - v(xarray.bot7)
+let diff8 = v(xarray.xcell8.top) - v(xarray.bot8)
+let diff9 = v(xarray.xcell9.top) - v(xarray.bot9)
+let diff10 = v(xarray.xcell10.top) - v(xarray.bot10)
+let diff11 = v(xarray.xcell11.top) - v(xarray.bot11)
+let diff12 = v(xarray.xcell12.top) - v(xarray.bot12)
+let diff13 = v(xarray.xcell13.top) - v(xarray.bot13)
+let diff14 = v(xarray.xcell14.top) - v(xarray.bot14)
+let diff15 = v(xarray.xcell15.top) - v(xarray.bot15)
+set wr_singlescale
+set wr_vecnames
+wrdata write.txt clk sclk sclk_d vin_src vdd
++ wen0 wen1 wen2 wen3 wen4 wen5 wen6 wen7 wen8 wen9 wen10 wen11 wen12 wen13 wen14 wen15
++ diff0 diff1 diff2 diff3 diff4 diff5 diff6 diff7 diff8 diff9 diff10 diff11 diff12 diff13 diff14 diff15
+.endc
+.end

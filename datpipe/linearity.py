@@ -1,0 +1,67 @@
+"""Deviation from the best-fit line of one cell read at nine input levels."""
+
+import sys
+
+import numpy as np
+
+from . import stimulus
+from .stimulus import CROSSING, START
+from .waves import MeasureError, column, read, run_folder, say, value_at
+
+LEVELS = np.linspace(0.3, 0.9, 9)
+SLOT = 4  # crossings: one write, three of read
+RESET = 40e-9  # s
+SAMPLE_LEAD = 3e-9  # s
+CROSSINGS = SLOT * len(LEVELS) + 1
+
+
+def sample_times():
+    return np.array([START + (SLOT * index + SLOT) * CROSSING - SAMPLE_LEAD for index in range(len(LEVELS))])
+
+
+def schedule():
+    starts = [SLOT * index for index in range(len(LEVELS))]
+    return {
+        "wsel0": [stimulus.crossings(start, start) for start in starts],
+        "rsel0": [stimulus.crossings(start + 1, start + SLOT - 1, trail=-1e-9) for start in starts],
+        "arst": [(START * bool(start) + start * CROSSING + 1e-9, START + (start + 1) * CROSSING + RESET) for start in starts],
+        "rtop": [(START + (start + 1) * CROSSING + RESET + 5e-9, START + (start + SLOT) * CROSSING - 2e-9) for start in starts],
+    }
+
+
+def levels():
+    return [LEVELS[min(crossing // SLOT, len(LEVELS) - 1)] for crossing in range(CROSSINGS)]
+
+
+def generate():
+    return stimulus.lines(schedule(), "python3 -m datpipe.linearity --stimulus") + stimulus.level_source(levels())
+
+
+def nonlinearity(inputs, outputs, span=0.6):
+    """Largest deviation from the least-squares line, as a share of the line's output over span, in percent."""
+    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
+    if inputs.shape != outputs.shape or inputs.size < 3:
+        raise MeasureError(f"{outputs.size} outputs for {inputs.size} inputs; three or more pairs are needed")
+    slope, offset = np.polyfit(inputs, outputs, 1)
+    if abs(slope) < 1e-3:
+        raise MeasureError(f"the output does not follow the input (slope {slope:.3g})")
+    return float(np.max(np.abs(outputs - (slope * inputs + offset))) / abs(slope * span) * 100)
+
+
+def main():
+    if sys.argv[1:] == ["--stimulus"]:
+        print(generate(), end="")
+        return
+    table = read(run_folder() / "linearity.txt")
+    time, vout = column(table, "time"), column(table, "v(vout)")
+    outputs = [value_at(time, vout, instant) for instant in sample_times()]
+    for volts, output in zip(LEVELS, outputs):
+        print(f"vin {volts:.3f} V: vout {output * 1e3:.3f} mV")
+    say("inl_pct", nonlinearity(LEVELS, outputs))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"linearity: {error}")

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan.
+Each finding below was worked through as a concrete case, the plan was changed, and the table
+names the bench or test in this project that shows the fault is gone. A second reading of the
+plan found two more cases (R1 and R2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - WSEL moved on the rising SCLK edge that also closed the write switches. With 0.4 to
+       0.9 ns of controller and buffer delay, cell n−1 re-tracked the input for up to 0.7 ns and
+       lost a large part of its sample.
+     - S_w and S_in close only while SCLK and SCLK_D (at least 3 ns later) are both high and
+       open on the falling edges, so WSEL has settled before any switch moves.
+     - write bench, ``dr1_disturb_mv`` with WSEL 0 to 2 ns late; channel bench with kit buffers
+       on every controller output.
+   * - DR2
+     - high
+     - A held top plate sat at 0.05 V for VIN = 0.9 V. The off NMOS switches then leaked at
+       Vgs near 0, giving about 15 mV of droop at VOUT in 1.5 us at fast_hot and leaking into
+       every read.
+     - The bottom plate is parked at VDD through the PMOS S_hold while held, so the top sits at
+       0.63 to 1.47 V and the off switches see Vgs = −0.45 V. Only the cell being read moves to
+       VB.
+     - droop bench (3.5 us hold at VIN = 0.9 V); channel bench, whose last read is a 0.6 V cell
+       while every other cell holds 0.9 V.
+   * - DR3
+     - high
+     - The reset noise was entered as an output figure. Referred to the input it pushed the
+       total to 216 to 231 uV against 200 uV.
+     - The reset term is taken as the charge frozen on the READ node, R_rst is at most 2 kΩ,
+       the effective load is 6 to 8 pF with gm of at least 400 uS, and the budget is about
+       180 uV.
+     - noise bench, printing the write, reset and read-loop terms, with its integration tested
+       on an RC whose answer is kT/C.
+   * - DR4
+     - high
+     - With three cells held a sample is rewritten one crossing after its trigger. A trigger in
+       crossing 31, after triggers in 20, 21 and 22, asked for a cell rewritten in crossing 32,
+       before a registered hold could act.
+     - The skip logic takes TRIGGER ahead of its register, so the edge that ends the trigger's
+       crossing holds the cell and moves the pointer past it.
+     - controller test (triggers in 20, 21, 22 and a fourth swept from 23 to 60, each read
+       checked against its crossing); channel bench with triggers in 20, 21, 22 and 31.
+   * - DR5
+     - medium
+     - VREF and VREF_AMP shared a feed, so each track start put about 2 mV on VOUT, still
+       0.29 mV at the ADC instant.
+     - VREF_AMP has its own pin and feed, and VB carries only the read.
+     - settle bench with writes running, a 0.3 V to 0.9 V write in the ADC crossing and the
+       ADC instant swept 0 to 3 ns after the falling edge (``adc_error_mv``).
+   * - DR6
+     - medium
+     - With a fixed IBIAS the amplifier is slowest at slow process and 85 C, a corner the plan
+       did not run.
+     - The slow_hot corner is in the locked limits, with τ of at most 30 ns there.
+     - settle, stability and channel rows at slow_hot.
+   * - DR7
+     - medium
+     - Low-overdrive fold sinks raised the read-loop noise to about 153 uV with the planned
+       3.75 pF load.
+     - Effective load of 6 to 8 pF and long-channel fold sinks, inside the DR3 budget.
+     - noise row at every corner, read-loop term printed.
+   * - R1
+     - high
+     - Three held cells let one lap of the pointer skip four cells, because reads release cells
+       and new triggers hold others within the lap. Triggers in 20, 24, 25, 31, 41 and 51: the
+       pointer writes cell 11 in crossing 39 and again in crossing 51, so the trigger in 51
+       would read crossing 51's sample in place of crossing 39's.
+     - The controller rejects, and counts, a trigger whose cell appears among the cells
+       written in its own crossing and the eleven before. Three cells may still be held.
+     - controller test, sequence 20, 24, 25, 31, 41, 51 with the sample age of every accepted
+       trigger checked.
+   * - R2
+     - medium
+     - The specification holds settling, gain spread, pedestal spread and the write time
+       constant on the extracted array, but the one configuration is of kind models and judges
+       schematics. Layout spread (say 3 fF more wiring across the end cell's plates, 0.6% of
+       gain) would never meet a limit.
+     - A configuration of kind analog for dp_array will run the settle, matching and write
+       benches with the extracted array inside the channel, held to the same limits. The array
+       is not drawn yet, so this stands in the pending list.
+     - not built yet (pending ``dp_array_extracted``).

@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each entry is a failure met while bringing the channel up, with its cause and the fix.
+
+Charge amplifier gain short without a boost
+   The first folded cascode had 54 to 57 dB of open-loop gain against the 66 dB planned.
+   The sg13_lv NMOS keeps gds/Id of 0.3 to 0.5 per volt even at L = 8 um with 0.2 to 0.3 V
+   across it, so the fold side set the output resistance. A five-transistor PMOS-input boost
+   amplifier now regulates the cascode on the output side, which gives 80 to 83 dB.
+
+Gain read low from the loop-gain drive
+   The open-loop gain taken from the VREF_AMP drive of the stability bench came out 14 dB low,
+   because that drive also moves the input common mode. The DC gain is now taken with the AC
+   drive on VB and VREF_AMP held still.
+
+Read-loop operating point at a rail
+   With S_rst open the READ node has no DC path, and ngspice put VOUT at 0.04 to 0.14 V.
+   A bench-side 100 MΩ resistor from VOUT to READ fixes the operating point. A 1 GH choke in its
+   place did not, because ngspice reaches this operating point only through its transient
+   fallback, which does not settle the choke.
+
+Hold resistor noise in the read term
+   The 100 MΩ DC path added about 20 uV to the read-loop term below 100 kHz. It is marked
+   noiseless, since it stands for no device of the channel.
+
+Leaf included twice
+   dp_array was included by a bench and by dp_channel. dp_channel now includes dp_array, and
+   benches include only dp_channel.
+Cosimulation port wider than 32 bits
+   ngspice's Icarus bridge (ivlng) stalls on a port of more than 32 bits, and the controller
+   drives 35 analog lines. The wrapper now has one input vector and two output vectors, the
+   32 select lines and a 16-bit status word.
+
+Packed arrays in the controller
+   Icarus does not take the assignment of one unpacked array to another, which the read queue
+   used. The queue and the history are packed two-dimensional arrays.
+
+Cosimulation time step
+   With a 20 ps maximum step, a run with the controller stopped with 'timestep too small' at
+   the falling SCLK edge of a crossing with TRIGGER high. It runs with steps of 0.1 ns and
+   more, so no bench with the controller forces a finer step.
+Write bench too slow at a fine step
+   The first write deck limited the step to 0.05 ns over 35 crossings and had not finished
+   one corner after 18 minutes. It now runs 26 crossings with a 0.2 ns step limit.
+
+Stored samples wrong at a coarse step
+   With a 1 ns step limit the stored samples were off by up to 2.2 mV against a 0.05 ns run,
+   which showed as a false overshoot at leads of 3 to 4 ns and stopped the time-constant fit.
+   The 0.2 ns limit stays within 0.06 mV of the fine run.
+
+SCLK_D too long at the slow corner
+   With a 40 um rppd the SCLK_D delay reached 7.7 ns at slow_cold, close to where it would eat
+   into the hold of the bottom plate. A 36 um resistor gives 3.53 ns at fast_hot and 7.09 ns
+   at slow_cold.
+
+Triggers in consecutive crossings
+   The channel stimulus wrote one TRIGGER pulse per crossing, so the pulses of the triggers in
+   20 to 23 overlapped and ngspice warned of PWL points out of order. Consecutive triggers are
+   now one pulse.
+
+Reads not reset between cells
+   The first matching stimulus gave the amplifier 40 ns of reset between reads. The reset loop
+   needs about ten time constants, so each read kept several millivolts of the one before and
+   the gain spread came out at 20 to 25%. A read slot is now one crossing of reset and two of
+   transfer.
+
+Operating point of the whole channel
+   The operating point converges only through ngspice's transient fallback, after gmin
+   stepping fails, and took about 70 s of a channel run. The benches now start from a power-up
+   transient (uic) and begin writing after two crossings.
