@@ -35,7 +35,7 @@ test: all
 
 channel: all
 	signoff sim signoff/datpipe.toml channel --corner typical
-	$(PYTHON) -m datpipe.plot_channel build/signoff/datpipe/spec/channel/typical doc/channel_typical.png
+	$(PYTHON) -m datpipe.plot_channel build/signoff/datpipe.sim.channel/spec/channel/typical doc/channel_typical.png
 
 signoff: all
 	signoff run signoff/datpipe.toml

@@ -15,11 +15,9 @@ xpointer clk rst_n trigger
 
 * Power-up transient, which spares the operating point that converges only by ngspice's fallback.
 .tran 1n 5.70u uic
-.meas tran supply_current avg i(vsupply) from=window_start to=window_stop
-.meas tran digital_current avg i(vdigital) from=window_start to=window_stop
-.meas tran power_uw param='-supply_current*vdd*1e6'
-.meas tran buffer_power_uw param='-digital_current*vdd*1e6'
 
+* Measures stay in the post script: with .meas cards beside this control block ngspice runs the
+* transient twice, and the Icarus bridge refuses the second start.
 .control
 * The A devices are bridges and the controller, whose events are breakpoints already, so the
 * analog truncation tolerance keeps its default in place of the XSPICE value of 1.
@@ -28,6 +26,6 @@ save v(vout) v(clk) v(adc_sample) v(vin) vsupply#branch vdigital#branch
 run
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt v(vout) v(clk) v(adc_sample) v(vin)
+wrdata channel.txt v(vout) v(clk) v(adc_sample) v(vin) i(vsupply) i(vdigital)
 .endc
 .end

@@ -9,8 +9,7 @@ from .stimulus import CROSSING, START
 from .waves import MeasureError, column, read, run_folder, say, value_at
 
 LEVELS = np.linspace(0.3, 0.9, 9)
-SLOT = 4  # crossings: one write, three of read
-RESET = 40e-9  # s
+SLOT = 4  # crossings: the write and one more of reset, then two of transfer
 SAMPLE_LEAD = 3e-9  # s
 CROSSINGS = SLOT * len(LEVELS) + 1
 
@@ -24,8 +23,8 @@ def schedule():
     return {
         "wsel0": [stimulus.crossings(start, start) for start in starts],
         "rsel0": [stimulus.crossings(start + 1, start + SLOT - 1, trail=-1e-9) for start in starts],
-        "arst": [(START * bool(start) + start * CROSSING + 1e-9, START + (start + 1) * CROSSING + RESET) for start in starts],
-        "rtop": [(START + (start + 1) * CROSSING + RESET + 5e-9, START + (start + SLOT) * CROSSING - 2e-9) for start in starts],
+        "arst": [(START * bool(start) + start * CROSSING + 1e-9, START + (start + 2) * CROSSING - 3e-9) for start in starts],
+        "rtop": [stimulus.crossings(start + 2, start + SLOT - 1, trail=-2e-9) for start in starts],
     }
 
 

@@ -1,8 +1,9 @@
 """Gain and pedestal spread over the 16 cells.
 
-Every cell is written at 0.3 V and read, then written at 0.9 V and read. A read takes three
-crossings: one of reset while the bottom plate moves to VB, then two of transfer, sampled 3 ns
-before the next crossing starts.
+Every cell is written at 0.3 V and then read, and the same again at 0.9 V. A read takes four
+crossings: two of reset while the bottom plate moves to VB, as the controller gives, then two of
+transfer, sampled 3 ns before the next crossing starts. Nothing is written while the reads run,
+so every read sees the same activity around it.
 """
 
 import sys
@@ -16,15 +17,16 @@ from .waves import MeasureError, column, read, run_folder, say, value_at
 CELLS = 16
 LOW, HIGH = 0.3, 0.9
 GAIN = 0.5
-FIRST_READ = CELLS  # crossing of the first read slot
-SLOT = 3  # crossings
+SLOT = 4  # crossings
+RESET = 2  # crossings
+PASS = CELLS + SLOT * CELLS  # crossings of one pass: the writes, then the reads
 SAMPLE_LEAD = 3e-9  # s before the slot ends
-CROSSINGS = FIRST_READ + 2 * SLOT * CELLS
+CROSSINGS = 2 * PASS
 
 
 def slot(index):
-    """First crossing of read slot index."""
-    return FIRST_READ + SLOT * index
+    """First crossing of read slot index; slots 0 to 15 read the LOW pass, 16 to 31 the HIGH one."""
+    return (index // CELLS) * PASS + CELLS + SLOT * (index % CELLS)
 
 
 def sample_times():
@@ -32,20 +34,20 @@ def sample_times():
 
 
 def levels():
-    # LOW while the cells are first written, HIGH once the rewrites start
-    return [LOW if crossing < slot(1) else HIGH for crossing in range(CROSSINGS)]
+    return [LOW if crossing < PASS else HIGH for crossing in range(CROSSINGS)]
 
 
 def schedule():
     lines = {}
     for cell in range(CELLS):
-        rewrite = slot(cell + 1)
-        lines[f"wsel{cell}"] = [stimulus.crossings(cell, cell), stimulus.crossings(rewrite, rewrite)]
+        lines[f"wsel{cell}"] = [stimulus.crossings(cell, cell), stimulus.crossings(PASS + cell, PASS + cell)]
         lines[f"rsel{cell}"] = [stimulus.crossings(slot(index), slot(index) + SLOT - 1, trail=-1e-9) for index in (cell, cell + CELLS)]
     starts = [slot(index) for index in range(2 * CELLS)]
-    lines["arst"] = [(1e-9, stimulus.crossings(0, FIRST_READ)[1] - 3e-9)]
-    lines["arst"] += [stimulus.crossings(start, start, trail=-3e-9) for start in starts[1:]]
-    lines["rtop"] = [stimulus.crossings(start + 1, start + SLOT - 1, trail=-2e-9) for start in starts]
+    # the amplifier stays in reset while a pass writes, and for the first crossings of every slot
+    last = RESET - 1
+    lines["arst"] = [(1e-9, stimulus.crossings(0, starts[0] + last)[1] - 3e-9), stimulus.crossings(PASS, starts[CELLS] + last, trail=-3e-9)]
+    lines["arst"] += [stimulus.crossings(start, start + last, trail=-3e-9) for index, start in enumerate(starts) if index % CELLS]
+    lines["rtop"] = [stimulus.crossings(start + RESET, start + SLOT - 1, trail=-2e-9) for start in starts]
     return lines
 
 

@@ -10,23 +10,23 @@ import matplotlib.pyplot as plot  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import channel  # noqa: E402
-from .waves import MeasureError, column, falling_edges, read  # noqa: E402
+from .waves import MeasureError, column, read  # noqa: E402
 
 
 def main(folder, target):
     table = read(Path(folder) / "channel.txt")
-    time = column(table, "time") * 1e6
+    time = column(table, "time")
     vout, vin = column(table, "v(vout)"), column(table, "v(vin)")
     vdd = float(np.max(column(table, "v(clk)")))
-    values = channel.read_values(time * 1e-6, vout, column(table, "v(clk)"), column(table, "v(adc_sample)"), vdd)
-    edges = falling_edges(time, column(table, "v(adc_sample)"), vdd / 2)
+    instants, values = channel.samples(time, vout, column(table, "v(clk)"), column(table, "v(adc_sample)"), vdd)
+    time, instants = time * 1e6, instants * 1e6
     figure, axes = plot.subplots(figsize=(8, 3.6), dpi=100)
     axes.plot(time, vin, lw=0.7, label="VIN")
     axes.plot(time, vout, lw=0.9, label="VOUT")
-    axes.plot(edges - channel.CROSSING * 0.5e6, values, "k.", ms=6, label="ADC samples")
+    axes.plot(instants, values, "k.", ms=7, label="ADC samples")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
-    axes.set_title("channel bench, typical corner, schematic netlists", fontsize=9)
+    axes.set_title("channel bench at the typical corner, schematic netlists (signoff sim ... channel --corner typical)", fontsize=9)
     axes.legend(fontsize=8, loc="upper left", ncol=3)
     axes.grid(alpha=0.3)
     figure.tight_layout()

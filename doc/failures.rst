@@ -69,3 +69,9 @@ Operating point of the whole channel
    The operating point converges only through ngspice's transient fallback, after gmin
    stepping fails, and took about 70 s of a channel run. The benches now start from a power-up
    transient (uic) and begin writing after two crossings.
+
+Channel bench simulated twice
+   With .meas cards in the deck beside a control block that runs the transient, ngspice ran
+   the whole transient a second time, and the Icarus bridge refused to start again, so the run
+   ended in an error after the first pass had finished. The power is now measured in the post
+   script from the supply current, and the deck has no .meas card.

@@ -32,6 +32,17 @@ def test_reads_sampled_at_falling_edge_inside_pulse():
     assert channel.read_values(time, vout, sclk, adc, VDD) == pytest.approx([0.40, 0.55, 0.60], abs=1e-6)
 
 
+def test_power_up_glitch_is_ignored_and_a_stuck_line_fails():
+    time, vout, sclk, adc = record([0.40, 0.55])
+    glitch = adc.copy()
+    glitch[time < 1e-9] = VDD
+    assert channel.read_values(time, vout, sclk, glitch, VDD) == pytest.approx([0.40, 0.55], abs=1e-6)
+    stuck = adc.copy()
+    stuck[time < 3 * channel.CROSSING] = VDD
+    with pytest.raises(MeasureError):
+        channel.read_values(time, vout, sclk, stuck, VDD)
+
+
 def test_value_after_the_edge_is_not_taken():
     # each value arrives a crossing after its ADC pulse, so every read sees the one before
     time, vout, sclk, adc = record([0.40, 0.55], late=1.0)
@@ -67,3 +78,18 @@ def test_expected_reads_drop_rejected_trigger():
 def test_consecutive_triggers_merge():
     assert channel.runs([20, 21, 22, 23, 31, 45]) == [(20, 23), (31, 31), (45, 45)]
     assert channel.runs([45, 31, 20]) == [(20, 20), (31, 31), (45, 45)]
+
+
+def test_power_of_a_known_current():
+    time = np.linspace(0, 10e-6, 10001)
+    current = np.where(time < 5e-6, -100e-6, -300e-6)
+    assert channel.mean_power(time, current, 1.2, (1e-6, 4e-6)) == pytest.approx(120e-6, rel=1e-6)
+    assert channel.mean_power(time, current, 1.2, (4e-6, 6e-6)) == pytest.approx(240e-6, rel=2e-3)
+    # a source that sinks current gives negative power, which the row would catch
+    assert channel.mean_power(time, -current, 1.2, (1e-6, 4e-6)) == pytest.approx(-120e-6, rel=1e-6)
+
+
+def test_power_window_outside_record_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        channel.mean_power(time, np.zeros_like(time), 1.2, (0.5e-6, 2e-6))

@@ -48,3 +48,12 @@ def test_schedule_reads_each_cell_after_its_write():
     for cell in range(16):
         writes, reads_ = lines[f"wsel{cell}"], lines[f"rsel{cell}"]
         assert writes[0][1] < reads_[0][0] < writes[1][0] < reads_[1][0]
+
+
+def test_reset_and_transfer_never_overlap():
+    lines = matching.schedule()
+    for start, stop in lines["rtop"]:
+        assert all(stop < first or start > last for first, last in lines["arst"])
+    for index in range(32):
+        begin = matching.START + matching.slot(index) * matching.CROSSING
+        assert any(first <= begin + 5e-9 and last >= begin + 185e-9 for first, last in lines["arst"])

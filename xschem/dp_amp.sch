@@ -13,31 +13,31 @@ C {opin.sym} -400 -320 0 0 {name=p3 lab=OUT}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=IBIAS}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=1u w=72u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=1u w=144u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=p7 lab=TAIL}
 C {lab_pin.sym} -20 0 0 1 {name=p8 lab=VBP}
 C {lab_pin.sym} 20 -30 0 0 {name=p9 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=p10 lab=VDD}
-T {tail 50 uA, 9 units of MBP} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1 l=0.5u w=100u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 100 uA, 18 units of MBP} 50 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1 l=0.25u w=100u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=p11 lab=FOLDN}
 C {lab_pin.sym} -20 200 0 1 {name=p12 lab=INN}
 C {lab_pin.sym} 20 170 0 0 {name=p13 lab=TAIL}
 C {lab_pin.sym} 20 200 0 0 {name=p14 lab=TAIL}
-T {25 uA, gm 0.5 mS at slow_hot, bulk on TAIL for headroom} 50 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=M2 l=0.5u w=100u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {50 uA, gm 0.75 mS at slow_hot, bulk on TAIL for headroom. L 0.25 um keeps Cgs low, because it couples TAIL noise into READ} 50 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=M2 l=0.25u w=100u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=p15 lab=FOLDP}
 C {lab_pin.sym} 300 200 0 1 {name=p16 lab=INP}
 C {lab_pin.sym} 340 170 0 0 {name=p17 lab=TAIL}
 C {lab_pin.sym} 340 200 0 0 {name=p18 lab=TAIL}
 T {matches M1} 370 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M3 l=4u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M3 l=4u w=88u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=p19 lab=FOLDN}
 C {lab_pin.sym} -20 600 0 1 {name=p20 lab=IBIAS}
 C {lab_pin.sym} 20 630 0 0 {name=p21 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=p22 lab=VSS}
-T {fold sink 6 units, long for noise and ro} 50 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=M4 l=4u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold sink 11 units, 55 uA, long for noise and ro} 50 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=M4 l=4u w=88u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 570 0 0 {name=p23 lab=FOLDP}
 C {lab_pin.sym} 300 600 0 1 {name=p24 lab=IBIAS}
 C {lab_pin.sym} 340 630 0 0 {name=p25 lab=VSS}
@@ -79,10 +79,10 @@ C {lab_pin.sym} 940 200 0 1 {name=p48 lab=VBPC}
 C {lab_pin.sym} 980 170 0 0 {name=p49 lab=MIRN}
 C {lab_pin.sym} 980 200 0 0 {name=p50 lab=VDD}
 T {matches M9} 1010 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 600 0 0 {name=COUT model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 600 0 0 {name=COUT model=cap_cmim w=85.6e-6 l=85.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 570 0 0 {name=p51 lab=OUT}
 C {lab_pin.sym} 960 630 0 0 {name=p52 lab=VSS}
-T {4 pF, sets the load for noise} 1010 580 0 0 0.2 0.2 {}
+T {11 pF, sets the load for noise, with the pair gm scaled to keep the read loop near 5 MHz} 1010 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MA0 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 0 {name=p53 lab=AS}
 C {lab_pin.sym} 1260 0 0 1 {name=p54 lab=VBP}
