@@ -35,6 +35,7 @@ test: all
 
 channel: all
 	signoff sim signoff/datpipe.toml channel --corner typical
+	cat build/signoff/datpipe.sim.channel/spec/channel/typical/post.log
 	$(PYTHON) -m datpipe.plot_channel build/signoff/datpipe.sim.channel/spec/channel/typical doc/channel_typical.png
 
 signoff: all

@@ -4,11 +4,9 @@ Every crossing writes its own input level, so a read of the wrong cell or the wr
 lands at least half a level step (18.75 mV) away from the value it should have.
 """
 
-import sys
-
 import numpy as np
 
-from .waves import MeasureError, column, falling_edges, read, rising_edges, run_folder, say, supply, value_at
+from .waves import MeasureError, column, command, falling_edges, read, rising_edges, run_folder, say, supply, value_at
 
 CROSSING = 96.15e-9  # s
 EDGE = 1e-9  # s, input step edge
@@ -126,9 +124,6 @@ def power_window():
 
 
 def main():
-    if sys.argv[1:] == ["--stimulus"]:
-        print(stimulus(), end="")
-        return
     folder = run_folder()
     table = read(folder / "channel.txt")
     vdd = supply()
@@ -144,7 +139,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"channel: {error}")
+    command("channel", main, stimulus)

@@ -1,8 +1,7 @@
 """Stimulus of the droop bench: cell 0 written once at 0.9 V and held while the pointer skips it."""
 
-import sys
-
 from . import stimulus
+from .waves import command
 
 HOLD = 3.5e-6  # s
 CROSSINGS = 40
@@ -21,5 +20,5 @@ def generate():
     return stimulus.lines(schedule(), "python3 -m datpipe.droop --stimulus") + stimulus.level_source([LEVEL] * CROSSINGS)
 
 
-if __name__ == "__main__" and sys.argv[1:] == ["--stimulus"]:
-    print(generate(), end="")
+if __name__ == "__main__":
+    command("droop", None, generate)

@@ -1,12 +1,10 @@
 """Deviation from the best-fit line of one cell read at nine input levels."""
 
-import sys
-
 import numpy as np
 
 from . import stimulus
 from .stimulus import CROSSING, START
-from .waves import MeasureError, column, read, run_folder, say, value_at
+from .waves import MeasureError, column, command, read, run_folder, say, value_at
 
 LEVELS = np.linspace(0.3, 0.9, 9)
 SLOT = 4  # crossings: the write and one more of reset, then two of transfer
@@ -48,9 +46,6 @@ def nonlinearity(inputs, outputs, span=0.6):
 
 
 def main():
-    if sys.argv[1:] == ["--stimulus"]:
-        print(generate(), end="")
-        return
     table = read(run_folder() / "linearity.txt")
     time, vout = column(table, "time"), column(table, "v(vout)")
     outputs = [value_at(time, vout, instant) for instant in sample_times()]
@@ -60,7 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"linearity: {error}")
+    command("linearity", main, generate)

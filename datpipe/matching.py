@@ -6,13 +6,11 @@ transfer, sampled 3 ns before the next crossing starts. Nothing is written while
 so every read sees the same activity around it.
 """
 
-import sys
-
 import numpy as np
 
 from . import stimulus
 from .stimulus import CROSSING, START
-from .waves import MeasureError, column, read, run_folder, say, value_at
+from .waves import MeasureError, column, command, read, run_folder, say, value_at
 
 CELLS = 16
 LOW, HIGH = 0.3, 0.9
@@ -69,9 +67,6 @@ def spread(low, high):
 
 
 def main():
-    if sys.argv[1:] == ["--stimulus"]:
-        print(generate(), end="")
-        return
     table = read(run_folder() / "matching.txt")
     time, vout = column(table, "time"), column(table, "v(vout)")
     values = np.array([value_at(time, vout, instant) for instant in sample_times()])
@@ -83,7 +78,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"matching: {error}")
+    command("matching", main, generate)

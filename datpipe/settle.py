@@ -1,12 +1,10 @@
 """Settling of a read with writes running, and the output at the swept ADC instants."""
 
-import sys
-
 import numpy as np
 
 from . import stimulus
 from .stimulus import CROSSING, START
-from .waves import MeasureError, column, falling_edges, read, rising_edges, run_folder, say, supply, value_at
+from .waves import MeasureError, column, command, falling_edges, read, rising_edges, run_folder, say, supply, value_at
 
 BAND = 1e-3  # share of the output step
 CELL_CROSSING = 1  # cell 0 is written here
@@ -57,9 +55,6 @@ def settling(time, vout, start, stop, band=BAND):
 
 
 def main():
-    if sys.argv[1:] == ["--stimulus"]:
-        print(generate(), end="")
-        return
     table = read(run_folder() / "settle.txt")
     time, vout = column(table, "time"), column(table, "v(vout)")
     threshold = supply() / 2
@@ -79,7 +74,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"settle: {error}")
+    command("settle", main, generate)

@@ -1,6 +1,7 @@
 """Reading of ngspice wrdata files and the run folder that signoff gives a post script."""
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -75,3 +76,16 @@ def say(name, value):
     if not np.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def command(name, measure, generate=None):
+    """Command line of a bench module: --stimulus prints its stimulus, no argument measures the run folder."""
+    try:
+        if generate and sys.argv[1:] == ["--stimulus"]:
+            print(generate(), end="")
+        elif sys.argv[1:] or not measure:
+            raise MeasureError("the one argument known is --stimulus" + " (measuring is another module's)" * (not measure))
+        else:
+            measure()
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")

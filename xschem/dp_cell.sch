@@ -35,12 +35,12 @@ C {lab_pin.sym} 580 0 0 1 {name=l20 lab=R_EN}
 C {lab_pin.sym} 620 30 0 0 {name=l21 lab=READ}
 C {lab_pin.sym} 620 0 0 0 {name=l22 lab=VSS}
 T {S_r, same as S_w} 660 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MSVB l=0.3u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MSVB l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l23 lab=BOT}
 C {lab_pin.sym} 880 0 0 1 {name=l24 lab=RSEL}
 C {lab_pin.sym} 920 30 0 0 {name=l25 lab=VB}
 C {lab_pin.sym} 920 0 0 0 {name=l26 lab=VSS}
-T {S_vb, about 3 kOhm at 0.5 V, slow_cold} 960 -40 0 0 0.2 0.2 {}
+T {S_vb, about 1.5 kOhm at 0.5 V, slow_cold. Its resistance noise enters the read like input noise} 960 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MSH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=BOT}
 C {lab_pin.sym} 1180 0 0 1 {name=l28 lab=HOLD_B}

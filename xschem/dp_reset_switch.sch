@@ -10,13 +10,13 @@ C {iopin.sym} -400 -360 0 0 {name=p2 lab=B}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=ARST}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=p6 lab=A}
 C {lab_pin.sym} -20 200 0 1 {name=p7 lab=ARST}
 C {lab_pin.sym} 20 230 0 0 {name=p8 lab=B}
 C {lab_pin.sym} 20 200 0 0 {name=p9 lab=VSS}
-T {1.2 kohm at slow_cold, 0.45 V} 50 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.8 kohm at slow_cold, 0.45 V. Wider lowers the amplifier share of the reset noise} 50 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=p10 lab=A}
 C {lab_pin.sym} -20 0 0 1 {name=p11 lab=ARSTB}
 C {lab_pin.sym} 20 -30 0 0 {name=p12 lab=B}

@@ -1,0 +1,46 @@
+import pytest
+
+from datpipe.results import table
+from datpipe.waves import MeasureError
+
+LIMITS = """
+[[spec]]
+name = "settling"
+figure = "settle.settle_ns"
+max = 300
+unit = "ns"
+
+[[spec]]
+name = "stability"
+figure = "stability.phase_margin_deg"
+min = 60
+unit = "deg"
+"""
+
+
+def write(folder, records):
+    (folder / "limits.toml").write_text(LIMITS)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},u,schematic\n" for row, where, value in records))
+    return folder / "values.csv", folder / "limits.toml"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_per_corner_in_both_orders(tmp_path, order):
+    records = [("settling", "typical", 180), ("settling", "typical", 250), ("stability", "slow_hot", 75), ("stability", "slow_hot", 61)]
+    text = table(*write(tmp_path, records[::order]))
+    assert "| settling | ≤ 300 ns | 250 |" in text
+    assert "| stability | ≥ 60 deg |  |  | 61 |  | met |" in text
+
+
+def test_missed_row_and_unmeasured_row(tmp_path):
+    text = table(*write(tmp_path, [("settling", "slow_hot", 343)]))
+    assert "| settling | ≤ 300 ns |  |  | 343 |  | missed |" in text
+    assert "| stability | ≥ 60 deg |  |  |  |  | not measured |" in text
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    values, limits = write(tmp_path, [("settling", "typical", "abc")])
+    with pytest.raises(MeasureError):
+        table(values, limits)
+    with pytest.raises(MeasureError):
+        table(tmp_path / "none.csv", limits)
