@@ -84,7 +84,7 @@ def command(name, measure, generate=None):
         if generate and sys.argv[1:] == ["--stimulus"]:
             print(generate(), end="")
         elif sys.argv[1:] or not measure:
-            raise MeasureError("the one argument known is --stimulus" + " (measuring is another module's)" * (not measure))
+            raise MeasureError("the one argument known is --stimulus" + " (this bench measures in its deck)" * (not measure))
         else:
             measure()
     except MeasureError as error:

@@ -28,3 +28,21 @@ def test_edges_and_their_direction():
 def test_value_outside_record_fails():
     with pytest.raises(MeasureError):
         value_at(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
+
+
+def test_command_line(monkeypatch, capsys):
+    from datpipe.waves import command
+
+    monkeypatch.setattr("sys.argv", ["bench", "--stimulus"])
+    command("bench", None, lambda: "v1 a 0 1\n")
+    assert capsys.readouterr().out == "v1 a 0 1\n"
+    monkeypatch.setattr("sys.argv", ["bench", "--other"])
+    with pytest.raises(SystemExit):
+        command("bench", lambda: None, lambda: "")
+
+    def broken():
+        raise MeasureError("no record")
+
+    monkeypatch.setattr("sys.argv", ["bench"])
+    with pytest.raises(SystemExit, match="bench: no record"):
+        command("bench", broken)
