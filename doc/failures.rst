@@ -75,3 +75,14 @@ Channel bench simulated twice
    the whole transient a second time, and the Icarus bridge refused to start again, so the run
    ended in an error after the first pass had finished. The power is now measured in the post
    script from the supply current, and the deck has no .meas card.
+
+Per-device noise totals of OSDI devices
+   In ngspice's integrated-noise plot the total printed for each PSP (OSDI) device did not
+   match the sum of its own sources, and some were 27 times the whole output noise. The noise
+   split is now summed from the named sources (idid, igig, flicker and the rest), whose sum
+   agrees with onoise_total.
+
+Tail gate filter delayed the bias
+   A 210 kΩ and 1.35 pF filter on the MT gate took about 0.3 us to charge from the settle
+   bench's zero initial state, so the first read ran on a partial tail and settle_ns reached
+   425 ns at slow_hot. The filter gained only 3 uV in the read term and was removed.

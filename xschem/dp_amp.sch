@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 230 0 0 {name=p11 lab=FOLDN}
 C {lab_pin.sym} -20 200 0 1 {name=p12 lab=INN}
 C {lab_pin.sym} 20 170 0 0 {name=p13 lab=TAIL}
 C {lab_pin.sym} 20 200 0 0 {name=p14 lab=TAIL}
-T {50 uA, gm 0.9 mS at slow_hot, bulk on TAIL for headroom. L 0.25 um keeps Cgs low, because it couples TAIL noise into READ} 50 180 0 0 0.2 0.2 {}
+T {50 uA, gm 1 mS at slow_hot, bulk on TAIL for headroom. L 0.25 um keeps Cgs low, because it couples TAIL noise into READ} 50 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=M2 l=0.25u w=150u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=p15 lab=FOLDP}
 C {lab_pin.sym} 300 200 0 1 {name=p16 lab=INP}
@@ -79,10 +79,10 @@ C {lab_pin.sym} 940 200 0 1 {name=p48 lab=VBPC}
 C {lab_pin.sym} 980 170 0 0 {name=p49 lab=MIRN}
 C {lab_pin.sym} 980 200 0 0 {name=p50 lab=VDD}
 T {matches M9} 1010 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 600 0 0 {name=COUT model=cap_cmim w=91.3e-6 l=91.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 600 0 0 {name=COUT model=cap_cmim w=85.6e-6 l=85.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 570 0 0 {name=p51 lab=OUT}
 C {lab_pin.sym} 960 630 0 0 {name=p52 lab=VSS}
-T {12.5 pF, sets the load for noise, with the pair gm scaled to keep the read loop near 5 MHz} 1010 580 0 0 0.2 0.2 {}
+T {11 pF, sets the load for noise, with the pair gm scaled to keep the read loop near 5 MHz} 1010 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MA0 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 0 {name=p53 lab=AS}
 C {lab_pin.sym} 1260 0 0 1 {name=p54 lab=VBP}
@@ -160,4 +160,4 @@ T {47 kohm, gives M7 and M8 about 0.24 V} 2950 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 -200 0 0 {name=CT model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 0 {name=p105 lab=TAIL}
 C {lab_pin.sym} 320 -170 0 0 {name=p106 lab=VDD}
-T {5 pF, shunts tail noise above 30 MHz so that less of it reaches READ through Cgs of M1} 370 -220 0 0 0.2 0.2 {}
+T {5 pF, shunts tail noise above 60 MHz so that less of it reaches READ through Cgs of M1} 370 -220 0 0 0.2 0.2 {}

@@ -29,9 +29,9 @@ Read-loop term (85.1 uV at the output):
   source resistor on VREF_AMP 10 uV.
 
 The cell gate drivers contribute less than 3 uV to either term, so the noise is real and
-comes from the amplifier and the reset switch. Most of the read term lies below 30 MHz, which
-is where the read loop crosses over (5.5 MHz at slow_hot), so it behaves as
-kT/C_L times the noise factor over the loop factor.
+comes from the amplifier and the reset switch. Most of the read term lies below 30 MHz, around
+the read-loop crossover (5.5 MHz at slow_hot), so it behaves as kT/C_L times the noise factor
+over the loop factor.
 
 Change
 ------

@@ -93,4 +93,4 @@ Conclusion
 The read term falls by 32 uV at slow_hot for 49 uA more current, close to the square root of
 the load ratio. The reset term hardly moves, and the total is still 28 uV over the limit.
 The settle margin at slow_hot is down to 25 ns, so the load cannot grow much further at this
-current.
+current. The channel power bench was not rerun. The added 49 uA is about 59 uW at 1.2 V.
