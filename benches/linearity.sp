@@ -3,7 +3,7 @@ datpipe linearity: cell 0 written and read at nine levels
 .include $ROOT/benches/channel_fixture.spice
 .include $ROOT/benches/linearity_stimulus.spice
 
-.tran 1n 3.66u uic
+.tran 1n 6.59u uic
 
 .control
 save v(vout)

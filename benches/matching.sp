@@ -3,7 +3,7 @@ datpipe matching: every cell written and read at 0.3 V and 0.9 V
 .include $ROOT/benches/channel_fixture.spice
 .include $ROOT/benches/matching_stimulus.spice
 
-.tran 1n 15.58u uic
+.tran 1n 15.97u uic
 
 .control
 save v(vout)

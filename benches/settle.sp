@@ -3,7 +3,7 @@ datpipe settle: read of a 0.9 V sample with writes running, ADC instant swept
 .include $ROOT/benches/channel_fixture.spice
 .include $ROOT/benches/settle_stimulus.spice
 
-.tran 1n 1.54u uic
+.tran 1n 1.93u uic
 
 .control
 save v(vout) v(clk) v(rtop)

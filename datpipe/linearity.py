@@ -7,22 +7,24 @@ from .stimulus import CROSSING, START
 from .waves import MeasureError, column, command, read, run_folder, say, value_at
 
 LEVELS = np.linspace(0.3, 0.9, 9)
-SLOT = 4  # crossings: the write and one more of reset, then two of transfer
-SAMPLE_LEAD = 3e-9  # s
+# A slot writes cell 0 in its first crossing and then reads it as the controller does: reset in
+# the write crossing and the next, RSEL from the third, RTOP from the fourth, and the sample at
+# the falling clock edge of the seventh, 3.5 crossings into the transfer.
+SLOT = 7  # crossings
 CROSSINGS = SLOT * len(LEVELS) + 1
 
 
 def sample_times():
-    return np.array([START + (SLOT * index + SLOT) * CROSSING - SAMPLE_LEAD for index in range(len(LEVELS))])
+    return np.array([START + (SLOT * index + 6.5) * CROSSING for index in range(len(LEVELS))])
 
 
 def schedule():
     starts = [SLOT * index for index in range(len(LEVELS))]
     return {
         "wsel0": [stimulus.crossings(start, start) for start in starts],
-        "rsel0": [stimulus.crossings(start + 1, start + SLOT - 1, trail=-1e-9) for start in starts],
+        "rsel0": [stimulus.crossings(start + 2, start + SLOT - 1, trail=-1e-9) for start in starts],
         "arst": [(START * bool(start) + start * CROSSING + 1e-9, START + (start + 2) * CROSSING - 3e-9) for start in starts],
-        "rtop": [stimulus.crossings(start + 2, start + SLOT - 1, trail=-2e-9) for start in starts],
+        "rtop": [stimulus.crossings(start + 3, start + SLOT - 1, trail=-2e-9) for start in starts],
     }
 
 

@@ -1,8 +1,9 @@
 """Control-line sources for the benches that drive the channel without the controller."""
 
 CROSSING = 96.15e-9  # s
-# Benches start from a power-up transient (uic), so crossing 0 begins after two crossings of settling.
-START = 2 * CROSSING  # s
+# Benches start from a power-up transient (uic), and the amplifier takes about 0.5 us to come up,
+# so crossing 0 begins after six crossings.
+START = 6 * CROSSING  # s
 EDGE = 0.3e-9  # s, control edge
 LINE_RESISTANCE = 200  # ohm, driver of a control line
 SELECTS = [f"wsel{cell}" for cell in range(16)] + [f"rsel{cell}" for cell in range(16)]

@@ -91,3 +91,17 @@ plan found two more cases (R1 and R2).
        benches with the extracted array inside the channel, held to the same limits. The array
        is not drawn yet, so this stands in the pending list.
      - not built yet (pending ``dp_array_extracted``).
+
+Changes since the review
+------------------------
+
+- The charge amplifier now has a 100 uA tail (50 uA a side), an 11 pF output capacitor and a
+  5 pF capacitor from the tail to VDD, and draws about 130 uA. The plan budgeted 110 uA and
+  3 to 5 pF. The change came from the noise attempts under ``doc/attempts``, which brought the
+  input-referred noise from 245 to 204 uV at the typical corner. It moves the settling margin
+  at slow_hot from about 75 ns to about 35 ns. This change has not had its own review yet and
+  stands in the pending list.
+- The noise budget of the plan does not hold. The reset term is at the kT/Cf floor of the
+  reset switch (70 uV at the output at 85 C, so 140 uV at the input), above the 100 uV that
+  the plan allowed, and the read-loop term is set by the input pair. The analysis is in the
+  third noise attempt.

@@ -60,10 +60,11 @@ Triggers in consecutive crossings
    now one pulse.
 
 Reads not reset between cells
-   The first matching stimulus gave the amplifier 40 ns of reset between reads. The reset loop
-   needs about ten time constants, so each read kept several millivolts of the one before and
-   the gain spread came out at 20 to 25%. A read slot is now one crossing of reset and two of
-   transfer.
+   The first matching stimulus gave the amplifier 40 ns of reset between reads, and the gain
+   spread came out at 20 to 25%. One crossing of reset was still short: after a read at 0.65 V
+   the output slews back at about 1.6 V/us and ended 8 mV above the reset level, while the
+   first read of each pass, after a long reset, did not. That showed as one cell 1% off in gain.
+   A read slot now has two crossings of reset, as the controller gives, and two of transfer.
 
 Operating point of the whole channel
    The operating point converges only through ngspice's transient fallback, after gmin
@@ -86,3 +87,9 @@ Tail gate filter delayed the bias
    A 210 kΩ and 1.35 pF filter on the MT gate took about 0.3 us to charge from the settle
    bench's zero initial state, so the first read ran on a partial tail and settle_ns reached
    425 ns at slow_hot. The filter gained only 3 uV in the read term and was removed.
+
+Linearity read before the transfer settled
+   With the larger amplifier load the linearity bench, which sampled 190 ns into the transfer,
+   read 0.9 V about 15 mV low, and its first read came before the amplifier had powered up.
+   The bench now reads as the controller does, sampling 3.5 crossings into the transfer, and
+   every bench that starts from a power-up transient begins its crossings after six crossings.
