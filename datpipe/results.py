@@ -40,7 +40,7 @@ def table(values_path, limits_path):
             except (KeyError, ValueError):
                 raise MeasureError(f"{values_path}: unreadable record {record}") from None
             found.setdefault((record["row"], record["where"].split()[0]), []).append(number)
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---" * (len(CORNERS) + 3) + "|"]
+    lines = ["| Row | Bench figure | Limit | " + " | ".join(CORNERS) + " | Status |", "|---" * (len(CORNERS) + 4) + "|"]
     for row in rows:
         cells, every = [], []
         for corner in CORNERS:
@@ -53,7 +53,7 @@ def table(values_path, limits_path):
             status = "stretch, " + ("met" if all(within(number, row) for number in every) else "missed")
         else:
             status = "met" if all(within(number, row) for number in every) else "missed"
-        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
+        lines.append(f"| {row['name']} | {row.get('figure', '')} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
     return "\n".join(lines) + "\n"
 
 

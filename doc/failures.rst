@@ -93,3 +93,11 @@ Linearity read before the transfer settled
    read 0.9 V about 15 mV low, and its first read came before the amplifier had powered up.
    The bench now reads as the controller does, sampling 3.5 crossings into the transfer, and
    every bench that starts from a power-up transient begins its crossings after six crossings.
+
+Fold branches starved at fast_hot
+   The fold sinks carry 11 units of the IBIAS mirror against a tail of 18 units of another, so
+   the cascode branches carry only what is left: 3.6 uA at typical, 7 uA at the slow corners
+   and 1.5 uA at fast_hot (operating point of dp_amp alone). The amplifier then slews at well
+   under 1 V/us, and at fast_hot the read settles in 376 ns and the channel reads 9.7 mV off.
+   The sinks need a fixed excess over the half tail, at a cost in noise from the mirror. This
+   is not mended yet and stands in the pending list.

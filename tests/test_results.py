@@ -28,14 +28,14 @@ def write(folder, records):
 def test_worst_per_corner_in_both_orders(tmp_path, order):
     records = [("settling", "typical", 180), ("settling", "typical", 250), ("stability", "slow_hot", 75), ("stability", "slow_hot", 61)]
     text = table(*write(tmp_path, records[::order]))
-    assert "| settling | ≤ 300 ns | 250 |" in text
-    assert "| stability | ≥ 60 deg |  |  | 61 |  | met |" in text
+    assert "| settling | settle.settle_ns | ≤ 300 ns | 250 |" in text
+    assert "| stability | stability.phase_margin_deg | ≥ 60 deg |  |  | 61 |  | met |" in text
 
 
 def test_missed_row_and_unmeasured_row(tmp_path):
     text = table(*write(tmp_path, [("settling", "slow_hot", 343)]))
-    assert "| settling | ≤ 300 ns |  |  | 343 |  | missed |" in text
-    assert "| stability | ≥ 60 deg |  |  |  |  | not measured |" in text
+    assert "| settling | settle.settle_ns | ≤ 300 ns |  |  | 343 |  | missed |" in text
+    assert "| stability | stability.phase_margin_deg | ≥ 60 deg |  |  |  |  | not measured |" in text
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
