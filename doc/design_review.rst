@@ -32,8 +32,8 @@ plan found two more cases (R1 and R2).
      - The bottom plate is parked at VDD through the PMOS S_hold while held, so the top sits at
        0.63 to 1.47 V and the off switches see Vgs = −0.45 V. Only the cell being read moves to
        VB.
-     - droop bench (3.5 us hold at VIN = 0.9 V); channel bench, whose last read is a 0.6 V cell
-       while every other cell holds 0.9 V.
+     - droop bench (3.5 us hold at VIN = 0.9 V); channel bench, whose last read is a mid-range
+       cell (0.6375 V) while every other cell holds 0.9 V.
    * - DR3
      - high
      - The reset noise was entered as an output figure. Referred to the input it pushed the
