@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from .waves import MeasureError, column, read, run_folder, say
+from .waves import MeasureError, column, command, read, run_folder, say
 
 BOLTZMANN = 1.380649e-23
 CS = 0.5e-12  # storage unit, sampled at write
@@ -69,7 +69,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        raise SystemExit(f"noise: {error}")
+    command("noise", main)
