@@ -102,7 +102,8 @@ whole on each configuration in `signoff/`:
 
     make check
 
-`.ci/run` installs the Python packages and calls `make check`.
+`.ci/run` installs the Python packages and calls `make check`. On 8 cores it took 1570 s,
+most of it in the eight 16 us mismatch samples of the matching bench.
 
 ## Tools
 
