@@ -6,9 +6,9 @@ lands at least half a level step (18.75 mV) away from the value it should have.
 
 import numpy as np
 
+from .stimulus import CROSSING
 from .waves import MeasureError, column, command, falling_edges, read, rising_edges, run_folder, say, supply, value_at
 
-CROSSING = 96.15e-9  # s
 EDGE = 1e-9  # s, input step edge
 VREF = 0.45
 VB = 0.5
