@@ -101,3 +101,10 @@ Fold branches starved at fast_hot
    under 1 V/us, and at fast_hot the read settles in 376 ns and the channel reads 9.7 mV off.
    The sinks need a fixed excess over the half tail, at a cost in noise from the mirror. This
    is not mended yet and stands in the pending list.
+
+First read of a pass off by 3 mV
+   With two crossings of reset the matching bench still read the first cell of each pass
+   about 3 mV away from the cells that follow a read, in two of eight mismatch samples (gain
+   spread 1.15% at worst). The slow amplifier is still moving 190 ns into the transfer, so the
+   sample depends on the state that the previous read left. This is not mended yet; the gain
+   spread row stands in the pending list until the fold branches are fixed.
