@@ -11,7 +11,7 @@ rreset reset_src rst_n 1k
 xpointer clk rst_n trigger
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
 + rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
-+ rtop arst adc_sample vddd 0 dp_pointer
++ rtop arst arstw adc_sample vddd 0 dp_pointer
 
 * Power-up transient, which spares the operating point that converges only by ngspice's fallback.
 .tran 1n 5.70u uic

@@ -25,6 +25,7 @@ rin vin vin_src 50
 vin_source vin_src 0 0.6
 earst arst_src 0 vdd 0 0
 rarst arst_src arst 200
+rarstw 0 arstw 200
 eselect select_src 0 vdd 0 0
 rrsel0 select_src rsel0 200
 rrtop select_src rtop 200
@@ -64,7 +65,7 @@ rrsel15 0 rsel15 200
 xdut vdd 0 vin vref vref_amp vb ibias clk
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
 + rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
-+ rtop arst vout dp_channel
++ rtop arst arstw vout dp_channel
 cadc vout 0 2p
 
 * DC PATH FOR READ

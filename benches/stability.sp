@@ -23,6 +23,7 @@ rin vin vin_src 50
 vin_source vin_src 0 0.6
 varst arst_src 0 {vdd}
 rarst arst_src arst 200
+rarstw arst_src arstw 200
 vhigh high_src 0 {vdd}
 rrsel0 high_src rsel0 200
 rrtop high_src rtop 200
@@ -62,7 +63,7 @@ rrsel15 0 rsel15 200
 xdut vdd 0 vin vref vref_amp vb ibias clk
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
 + rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
-+ rtop arst vout dp_channel
++ rtop arst arstw vout dp_channel
 cadc vout 0 2p
 
 * DC PATH FOR THE READ LOOP

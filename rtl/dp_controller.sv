@@ -8,6 +8,7 @@ module dp_controller (
     output logic [15:0] RSEL,
     output logic        RTOP,
     output logic        ARST,
+    output logic        ARSTW,
     output logic        ADC_SAMPLE,
     output logic [3:0]  READ_ADDR,
     output logic        BUSY,
@@ -133,6 +134,7 @@ module dp_controller (
             RSEL <= '0;
             RTOP <= 1'b0;
             ARST <= 1'b1;
+            ARSTW <= 1'b1;
             ADC_SAMPLE <= 1'b0;
             READ_ADDR <= 4'd0;
             BUSY <= 1'b0;
@@ -159,6 +161,7 @@ module dp_controller (
                     ? CELLS'(1) << cell_next : '0;
             RTOP <= reading_next && phase_next >= 4'd3 && phase_next <= 4'd7;
             ARST <= !reading_next || phase_next <= 4'd1;
+            ARSTW <= !reading_next || phase_next == 4'd0;
             ADC_SAMPLE <= reading_next && phase_next == 4'd6;
             READ_ADDR <= cell_next;
             BUSY <= reading_next;

@@ -3,18 +3,20 @@
 `timescale 1ns/1ps
 
 // ngspice 45 ivlng hangs on any port wider than 32 bits, so the outputs are
-// split in two ports. d_cosim lists them as one node vector in declaration
+// split in three ports. d_cosim lists them as one node vector in declaration
 // order, most significant bit of each port first.
 module dp_controller_cosim (
     input  logic [2:0]  din,            // SCLK, RST_N, TRIGGER
     output logic [31:0] dout_select,    // WSEL0..15, RSEL0..15
-    output logic [15:0] dout_status     // RTOP, ARST, ADC_SAMPLE, BUSY, READ_ADDR0..3, REJECTS0..7
+    output logic [4:0]  dout_control,   // RTOP, ARST, ARSTW, ADC_SAMPLE, BUSY
+    output logic [11:0] dout_status     // READ_ADDR0..3, REJECTS0..7
 );
 
     logic [15:0] wsel;
     logic [15:0] rsel;
     logic        rtop;
     logic        arst;
+    logic        arstw;
     logic        adc_sample;
     logic [3:0]  read_addr;
     logic        busy;
@@ -28,6 +30,7 @@ module dp_controller_cosim (
         .RSEL       (rsel),
         .RTOP       (rtop),
         .ARST       (arst),
+        .ARSTW      (arstw),
         .ADC_SAMPLE (adc_sample),
         .READ_ADDR  (read_addr),
         .BUSY       (busy),
@@ -48,6 +51,6 @@ module dp_controller_cosim (
         assign dout_status[7 - i] = rejects[i];
     end
 
-    assign dout_status[15:12] = {rtop, arst, adc_sample, busy};
+    assign dout_control = {rtop, arst, arstw, adc_sample, busy};
 
 endmodule

@@ -3,7 +3,7 @@
 .subckt dp_channel VDD VSS VIN VREF VREF_AMP VB IBIAS CLK
 + WSEL0 WSEL1 WSEL2 WSEL3 WSEL4 WSEL5 WSEL6 WSEL7 WSEL8 WSEL9 WSEL10 WSEL11 WSEL12 WSEL13 WSEL14 WSEL15
 + RSEL0 RSEL1 RSEL2 RSEL3 RSEL4 RSEL5 RSEL6 RSEL7 RSEL8 RSEL9 RSEL10 RSEL11 RSEL12 RSEL13 RSEL14 RSEL15
-+ RTOP ARST VOUT
++ RTOP ARST ARSTW VOUT
 
 * ARRAY AND FEEDBACK CAPACITOR
 xarray VIN READ VOUT VREF VB CLK
@@ -13,7 +13,7 @@ xarray VIN READ VOUT VREF VB CLK
 
 * AMPLIFIER AND RESET
 xamp READ VREF_AMP VOUT IBIAS VDD VSS dp_amp
-xreset READ VOUT ARST VDD VSS dp_reset_switch
+xreset READ VOUT ARST ARSTW VDD VSS dp_reset_switch
 
 * REFERENCE DECOUPLING
 * 58 x 58 um MIM, 5 pF on each reference pin

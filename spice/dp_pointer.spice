@@ -1,7 +1,7 @@
 .subckt dp_pointer SCLK RST_N TRIGGER WSEL0 WSEL1 WSEL2 WSEL3 WSEL4 WSEL5 WSEL6 WSEL7 WSEL8
 + WSEL9 WSEL10 WSEL11 WSEL12 WSEL13 WSEL14 WSEL15 RSEL0 RSEL1 RSEL2 RSEL3 RSEL4
 + RSEL5 RSEL6 RSEL7 RSEL8 RSEL9 RSEL10 RSEL11 RSEL12 RSEL13 RSEL14 RSEL15 RTOP
-+ ARST ADC_SAMPLE VDD VSS
++ ARST ARSTW ADC_SAMPLE VDD VSS
 
 * INPUTS
 * The bridges are referred to ground, so VSS must sit at 0 V.
@@ -17,7 +17,7 @@ acontroller [sclk_d rst_n_d trigger_d]
 + [wsel0_d wsel1_d wsel2_d wsel3_d wsel4_d wsel5_d wsel6_d wsel7_d wsel8_d
 + wsel9_d wsel10_d wsel11_d wsel12_d wsel13_d wsel14_d wsel15_d rsel0_d rsel1_d
 + rsel2_d rsel3_d rsel4_d rsel5_d rsel6_d rsel7_d rsel8_d rsel9_d rsel10_d
-+ rsel11_d rsel12_d rsel13_d rsel14_d rsel15_d rtop_d arst_d adc_sample_d
++ rsel11_d rsel12_d rsel13_d rsel14_d rsel15_d rtop_d arst_d arstw_d adc_sample_d
 + busy_d read_addr0_d read_addr1_d read_addr2_d read_addr3_d
 + rejects0_d rejects1_d rejects2_d rejects3_d rejects4_d rejects5_d rejects6_d rejects7_d]
 + pointer_rtl
@@ -28,11 +28,11 @@ acontroller [sclk_d rst_n_d trigger_d]
 adac [wsel0_d wsel1_d wsel2_d wsel3_d wsel4_d wsel5_d wsel6_d wsel7_d wsel8_d
 + wsel9_d wsel10_d wsel11_d wsel12_d wsel13_d wsel14_d wsel15_d rsel0_d rsel1_d
 + rsel2_d rsel3_d rsel4_d rsel5_d rsel6_d rsel7_d rsel8_d rsel9_d rsel10_d
-+ rsel11_d rsel12_d rsel13_d rsel14_d rsel15_d rtop_d arst_d adc_sample_d]
++ rsel11_d rsel12_d rsel13_d rsel14_d rsel15_d rtop_d arst_d arstw_d adc_sample_d]
 + [wsel0_a wsel1_a wsel2_a wsel3_a wsel4_a wsel5_a wsel6_a wsel7_a wsel8_a
 + wsel9_a wsel10_a wsel11_a wsel12_a wsel13_a wsel14_a wsel15_a rsel0_a rsel1_a
 + rsel2_a rsel3_a rsel4_a rsel5_a rsel6_a rsel7_a rsel8_a rsel9_a rsel10_a
-+ rsel11_a rsel12_a rsel13_a rsel14_a rsel15_a rtop_a arst_a adc_sample_a]
++ rsel11_a rsel12_a rsel13_a rsel14_a rsel15_a rtop_a arst_a arstw_a adc_sample_a]
 + pointer_out
 .model pointer_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 
@@ -71,6 +71,7 @@ xbuf_rsel14 RSEL14 rsel14_a VDD VSS sg13g2_buf_1
 xbuf_rsel15 RSEL15 rsel15_a VDD VSS sg13g2_buf_1
 xbuf_rtop RTOP rtop_a VDD VSS sg13g2_buf_2
 xbuf_arst ARST arst_a VDD VSS sg13g2_buf_2
+xbuf_arstw ARSTW arstw_a VDD VSS sg13g2_buf_2
 xbuf_adc_sample ADC_SAMPLE adc_sample_a VDD VSS sg13g2_buf_1
 
 .ends dp_pointer

@@ -76,5 +76,5 @@ def test_cosim_ports_fit_ivlng():
     # ivlng stalls on ports wider than 32 bits
     text = WRAPPER.read_text()
     widths = [int(high) + 1 for high in re.findall(r"(?:input|output)\s+logic\s+\[(\d+):0\]", text)]
-    assert len(widths) == 3
+    assert len(widths) == 4
     assert max(widths) <= 32

@@ -7,6 +7,7 @@ E {}
 T {S_w closes only while WSEL, SCLK and SCLK_D are high and opens first, on the falling SCLK edge} 0 -200 0 0 0.3 0.3 {}
 T {The sample switch follows SCLK_D, so it opens after S_w} 0 -170 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p0 lab=BOT}
+C {iopin.sym} -440 -400 0 0 {name=p13 lab=TOP}
 C {opin.sym} -400 -360 0 0 {name=p1 lab=EN}
 C {opin.sym} -400 -320 0 0 {name=p2 lab=ENB}
 C {iopin.sym} -400 -280 0 0 {name=p3 lab=READ}

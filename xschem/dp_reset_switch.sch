@@ -8,6 +8,7 @@ T {Reset switch across Cf, closed while ARST is high} -400 -520 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=A}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=B}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=ARST}
+C {ipin.sym} -440 -320 0 0 {name=p22 lab=ARSTW}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -4,20 +4,22 @@ module controller_cosim_tb;
 
     logic [2:0]  din = 3'b010;
     logic [31:0] dout_select;
-    logic [15:0] dout_status;
+    logic [4:0]  dout_control;
+    logic [11:0] dout_status;
     int          failures = 0;
 
     dp_controller_cosim wrapper (.*);
 
     // EXPECTED VECTORS
-    function automatic logic [47:0] expected();
-        logic [47:0] value;
+    function automatic logic [48:0] expected();
+        logic [48:0] value;
         for (int i = 0; i < 16; i++) begin
-            value[47 - i] = wrapper.controller.WSEL[i];
-            value[31 - i] = wrapper.controller.RSEL[i];
+            value[48 - i] = wrapper.controller.WSEL[i];
+            value[32 - i] = wrapper.controller.RSEL[i];
         end
-        value[15] = wrapper.controller.RTOP;
-        value[14] = wrapper.controller.ARST;
+        value[16] = wrapper.controller.RTOP;
+        value[15] = wrapper.controller.ARST;
+        value[14] = wrapper.controller.ARSTW;
         value[13] = wrapper.controller.ADC_SAMPLE;
         value[12] = wrapper.controller.BUSY;
         for (int i = 0; i < 4; i++)
@@ -28,9 +30,9 @@ module controller_cosim_tb;
     endfunction
 
     task automatic check(input int crossing);
-        if ({dout_select, dout_status} !== expected() || ^{dout_select, dout_status} === 1'bx) begin
+        if ({dout_select, dout_control, dout_status} !== expected() || ^{dout_select, dout_control, dout_status} === 1'bx) begin
             failures++;
-            $display("FAIL crossing %0d: dout %b %b", crossing, dout_select, dout_status);
+            $display("FAIL crossing %0d: dout %b %b %b", crossing, dout_select, dout_control, dout_status);
         end
     endtask
 

@@ -15,6 +15,7 @@ module controller_tb;
     logic [15:0] RSEL;
     logic        RTOP;
     logic        ARST;
+    logic        ARSTW;
     logic        ADC_SAMPLE;
     logic [3:0]  READ_ADDR;
     logic        BUSY;
@@ -83,14 +84,14 @@ module controller_tb;
     endfunction
 
     task automatic check_known(input string where);
-        if ((^{WSEL, RSEL, RTOP, ARST, ADC_SAMPLE, READ_ADDR, BUSY, REJECTS}) === 1'bx)
-            fail($sformatf("unknown output %s: WSEL=%b RSEL=%b RTOP=%b ARST=%b ADC_SAMPLE=%b READ_ADDR=%b BUSY=%b REJECTS=%b",
-                           where, WSEL, RSEL, RTOP, ARST, ADC_SAMPLE, READ_ADDR, BUSY, REJECTS));
+        if ((^{WSEL, RSEL, RTOP, ARST, ARSTW, ADC_SAMPLE, READ_ADDR, BUSY, REJECTS}) === 1'bx)
+            fail($sformatf("unknown output %s: WSEL=%b RSEL=%b RTOP=%b ARST=%b ARSTW=%b ADC_SAMPLE=%b READ_ADDR=%b BUSY=%b REJECTS=%b",
+                           where, WSEL, RSEL, RTOP, ARST, ARSTW, ADC_SAMPLE, READ_ADDR, BUSY, REJECTS));
     endtask
 
     task automatic check_reset_values();
         check_known("in reset");
-        if (WSEL !== 16'd0 || RSEL !== 16'd0 || RTOP !== 1'b0 || ARST !== 1'b1
+        if (WSEL !== 16'd0 || RSEL !== 16'd0 || RTOP !== 1'b0 || ARST !== 1'b1 || ARSTW !== 1'b1
             || ADC_SAMPLE !== 1'b0 || BUSY !== 1'b0 || REJECTS !== 8'd0)
             fail("outputs in reset are not at their reset values");
     endtask
@@ -171,7 +172,7 @@ module controller_tb;
             if (read_start[i] <= c && c < read_start[i] + READ_LENGTH)
                 active = i;
         if (active < 0) begin
-            if (BUSY !== 1'b0 || ARST !== 1'b1 || RSEL !== 16'd0 || RTOP !== 1'b0 || ADC_SAMPLE !== 1'b0)
+            if (BUSY !== 1'b0 || ARST !== 1'b1 || ARSTW !== 1'b1 || RSEL !== 16'd0 || RTOP !== 1'b0 || ADC_SAMPLE !== 1'b0)
                 fail($sformatf("read outputs active in idle crossing %0d", c));
         end else begin
             r = c - read_start[active];
@@ -180,6 +181,8 @@ module controller_tb;
                                c, BUSY, READ_ADDR, read_cell[active]));
             if (ARST !== (r <= 1))
                 fail($sformatf("ARST=%b in read phase %0d", ARST, r));
+            if (ARSTW !== (r == 0))
+                fail($sformatf("ARSTW=%b in read phase %0d", ARSTW, r));
             if (RSEL !== ((r >= 2 && r <= 8) ? 16'd1 << read_cell[active] : 16'd0))
                 fail($sformatf("RSEL=%b in read phase %0d of cell %0d", RSEL, r, read_cell[active]));
             if (RTOP !== (r >= 3 && r <= 7))
