@@ -1,9 +1,9 @@
-datpipe matching: every cell written and read at 0.3 V and 0.9 V
+datpipe matching: every cell written and read at 0.3 V and 0.9 V at the controller timing
 .include $ROOT/spice/dp_channel.spice
 .include $ROOT/benches/channel_fixture.spice
 .include $ROOT/benches/matching_stimulus.spice
 
-.tran 1n 15.97u uic
+.tran 1n 22.10u uic
 
 .control
 save v(vout)

@@ -1,9 +1,9 @@
-datpipe settle: read of a 0.9 V sample with writes running, ADC instant swept
+datpipe settle: reads of one cell after a long reset and after the opposite extreme, with writes running
 .include $ROOT/spice/dp_channel.spice
 .include $ROOT/benches/channel_fixture.spice
 .include $ROOT/benches/settle_stimulus.spice
 
-.tran 1n 1.93u uic
+.tran 1n 5.48u uic
 
 .control
 save v(vout) v(clk) v(rtop)

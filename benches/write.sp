@@ -31,67 +31,50 @@ xarray vin read vout vref vb clk
 + rtop vdd 0 dp_array
 
 .control
-save v(clk) v(vin_src) v(vdd) v(xarray.sclk) v(xarray.sclk_d)
-+ v(xarray.xcell0.w_en) v(xarray.xcell0.top) v(xarray.bot0)
-+ v(xarray.xcell1.w_en) v(xarray.xcell1.top) v(xarray.bot1)
-+ v(xarray.xcell2.w_en) v(xarray.xcell2.top) v(xarray.bot2)
-+ v(xarray.xcell3.w_en) v(xarray.xcell3.top) v(xarray.bot3)
-+ v(xarray.xcell4.w_en) v(xarray.xcell4.top) v(xarray.bot4)
-+ v(xarray.xcell5.w_en) v(xarray.xcell5.top) v(xarray.bot5)
-+ v(xarray.xcell6.w_en) v(xarray.xcell6.top) v(xarray.bot6)
-+ v(xarray.xcell7.w_en) v(xarray.xcell7.top) v(xarray.bot7)
-+ v(xarray.xcell8.w_en) v(xarray.xcell8.top) v(xarray.bot8)
-+ v(xarray.xcell9.w_en) v(xarray.xcell9.top) v(xarray.bot9)
-+ v(xarray.xcell10.w_en) v(xarray.xcell10.top) v(xarray.bot10)
-+ v(xarray.xcell11.w_en) v(xarray.xcell11.top) v(xarray.bot11)
-+ v(xarray.xcell12.w_en) v(xarray.xcell12.top) v(xarray.bot12)
-+ v(xarray.xcell13.w_en) v(xarray.xcell13.top) v(xarray.bot13)
-+ v(xarray.xcell14.w_en) v(xarray.xcell14.top) v(xarray.bot14)
-+ v(xarray.xcell15.w_en) v(xarray.xcell15.top) v(xarray.bot15)
+* Only ports and the labelled TOP and BOT nets of the array are probed, so the same deck runs on
+* the extracted layout.
+save v(clk) v(vin_src) v(vdd)
++ v(xarray.top0) v(xarray.bot0)
++ v(xarray.top1) v(xarray.bot1)
++ v(xarray.top2) v(xarray.bot2)
++ v(xarray.top3) v(xarray.bot3)
++ v(xarray.top4) v(xarray.bot4)
++ v(xarray.top5) v(xarray.bot5)
++ v(xarray.top6) v(xarray.bot6)
++ v(xarray.top7) v(xarray.bot7)
++ v(xarray.top8) v(xarray.bot8)
++ v(xarray.top9) v(xarray.bot9)
++ v(xarray.top10) v(xarray.bot10)
++ v(xarray.top11) v(xarray.bot11)
++ v(xarray.top12) v(xarray.bot12)
++ v(xarray.top13) v(xarray.bot13)
++ v(xarray.top14) v(xarray.bot14)
++ v(xarray.top15) v(xarray.bot15)
 run
 
 * WAVES FOR THE MEASUREMENT
 let clk = v(clk)
-let sclk = v(xarray.sclk)
-let sclk_d = v(xarray.sclk_d)
 let vin_src = v(vin_src)
 let vdd = v(vdd)
-let wen0 = v(xarray.xcell0.w_en)
-let wen1 = v(xarray.xcell1.w_en)
-let wen2 = v(xarray.xcell2.w_en)
-let wen3 = v(xarray.xcell3.w_en)
-let wen4 = v(xarray.xcell4.w_en)
-let wen5 = v(xarray.xcell5.w_en)
-let wen6 = v(xarray.xcell6.w_en)
-let wen7 = v(xarray.xcell7.w_en)
-let wen8 = v(xarray.xcell8.w_en)
-let wen9 = v(xarray.xcell9.w_en)
-let wen10 = v(xarray.xcell10.w_en)
-let wen11 = v(xarray.xcell11.w_en)
-let wen12 = v(xarray.xcell12.w_en)
-let wen13 = v(xarray.xcell13.w_en)
-let wen14 = v(xarray.xcell14.w_en)
-let wen15 = v(xarray.xcell15.w_en)
-let diff0 = v(xarray.xcell0.top) - v(xarray.bot0)
-let diff1 = v(xarray.xcell1.top) - v(xarray.bot1)
-let diff2 = v(xarray.xcell2.top) - v(xarray.bot2)
-let diff3 = v(xarray.xcell3.top) - v(xarray.bot3)
-let diff4 = v(xarray.xcell4.top) - v(xarray.bot4)
-let diff5 = v(xarray.xcell5.top) - v(xarray.bot5)
-let diff6 = v(xarray.xcell6.top) - v(xarray.bot6)
-let diff7 = v(xarray.xcell7.top) - v(xarray.bot7)
-let diff8 = v(xarray.xcell8.top) - v(xarray.bot8)
-let diff9 = v(xarray.xcell9.top) - v(xarray.bot9)
-let diff10 = v(xarray.xcell10.top) - v(xarray.bot10)
-let diff11 = v(xarray.xcell11.top) - v(xarray.bot11)
-let diff12 = v(xarray.xcell12.top) - v(xarray.bot12)
-let diff13 = v(xarray.xcell13.top) - v(xarray.bot13)
-let diff14 = v(xarray.xcell14.top) - v(xarray.bot14)
-let diff15 = v(xarray.xcell15.top) - v(xarray.bot15)
+let diff0 = v(xarray.top0) - v(xarray.bot0)
+let diff1 = v(xarray.top1) - v(xarray.bot1)
+let diff2 = v(xarray.top2) - v(xarray.bot2)
+let diff3 = v(xarray.top3) - v(xarray.bot3)
+let diff4 = v(xarray.top4) - v(xarray.bot4)
+let diff5 = v(xarray.top5) - v(xarray.bot5)
+let diff6 = v(xarray.top6) - v(xarray.bot6)
+let diff7 = v(xarray.top7) - v(xarray.bot7)
+let diff8 = v(xarray.top8) - v(xarray.bot8)
+let diff9 = v(xarray.top9) - v(xarray.bot9)
+let diff10 = v(xarray.top10) - v(xarray.bot10)
+let diff11 = v(xarray.top11) - v(xarray.bot11)
+let diff12 = v(xarray.top12) - v(xarray.bot12)
+let diff13 = v(xarray.top13) - v(xarray.bot13)
+let diff14 = v(xarray.top14) - v(xarray.bot14)
+let diff15 = v(xarray.top15) - v(xarray.bot15)
 set wr_singlescale
 set wr_vecnames
-wrdata write.txt clk sclk sclk_d vin_src vdd
-+ wen0 wen1 wen2 wen3 wen4 wen5 wen6 wen7 wen8 wen9 wen10 wen11 wen12 wen13 wen14 wen15
+wrdata write.txt clk vin_src vdd
 + diff0 diff1 diff2 diff3 diff4 diff5 diff6 diff7 diff8 diff9 diff10 diff11 diff12 diff13 diff14 diff15
 .endc
 .end

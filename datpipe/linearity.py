@@ -3,29 +3,23 @@
 import numpy as np
 
 from . import stimulus
-from .stimulus import CROSSING, START
+from .stimulus import START
 from .waves import MeasureError, column, command, read, run_folder, say, value_at
 
 LEVELS = np.linspace(0.3, 0.9, 9)
-# A slot writes cell 0 in its first crossing and then reads it as the controller does: reset in
-# the write crossing and the next, RSEL from the third, RTOP from the fourth, and the sample at
-# the falling clock edge of the seventh, 3.5 crossings into the transfer.
-SLOT = 7  # crossings
+SLOT = 7  # crossings of a read at the controller's timing, cell 0 written in the first
 CROSSINGS = SLOT * len(LEVELS) + 1
 
 
 def sample_times():
-    return np.array([START + (SLOT * index + 6.5) * CROSSING for index in range(len(LEVELS))])
+    return np.array([stimulus.sample_time(SLOT * index) for index in range(len(LEVELS))])
 
 
 def schedule():
     starts = [SLOT * index for index in range(len(LEVELS))]
-    return {
-        "wsel0": [stimulus.crossings(start, start) for start in starts],
-        "rsel0": [stimulus.crossings(start + 2, start + SLOT - 1, trail=-1e-9) for start in starts],
-        "arst": [(START * bool(start) + start * CROSSING + 1e-9, START + (start + 2) * CROSSING - 3e-9) for start in starts],
-        "rtop": [stimulus.crossings(start + 3, start + SLOT - 1, trail=-2e-9) for start in starts],
-    }
+    power_up = {"arst": [(1e-9, START + 1e-9)]}
+    writes = {"wsel0": [stimulus.crossings(start, start) for start in starts]}
+    return stimulus.merge(power_up, writes, *[stimulus.read_slot(start, 0, SLOT) for start in starts])
 
 
 def levels():

@@ -1,9 +1,9 @@
 """Gain and pedestal spread over the 16 cells.
 
-Every cell is written at 0.3 V and then read, and the same again at 0.9 V. A read takes four
-crossings: two of reset while the bottom plate moves to VB, as the controller gives, then two of
-transfer, sampled 3 ns before the next crossing starts. Nothing is written while the reads run,
-so every read sees the same activity around it.
+Every cell is written at 0.3 V and read, then the same at 0.9 V. Each read is a slot of seven
+crossings at the controller's timing: the cell is written in the first crossing while the
+amplifier is reset, and the ADC instant is the falling edge 3.5 crossings after RTOP rises.
+Every read therefore sees the same activity around it.
 """
 
 import numpy as np
@@ -15,38 +15,30 @@ from .waves import MeasureError, column, command, read, run_folder, say, value_a
 CELLS = 16
 LOW, HIGH = 0.3, 0.9
 GAIN = 0.5
-SLOT = 4  # crossings
-RESET = 2  # crossings
-PASS = CELLS + SLOT * CELLS  # crossings of one pass: the writes, then the reads
-SAMPLE_LEAD = 3e-9  # s before the slot ends
-CROSSINGS = 2 * PASS
+VREF, VB = 0.45, 0.5
+SLOT = 7  # crossings
+CROSSINGS = 2 * CELLS * SLOT
+HIGH_TOLERANCE = 3e-3  # V, a read at 0.9 V against its ideal 0.65 V
 
 
 def slot(index):
     """First crossing of read slot index; slots 0 to 15 read the LOW pass, 16 to 31 the HIGH one."""
-    return (index // CELLS) * PASS + CELLS + SLOT * (index % CELLS)
+    return SLOT * index
 
 
 def sample_times():
-    return np.array([START + (slot(index) + SLOT) * CROSSING - SAMPLE_LEAD for index in range(2 * CELLS)])
+    return np.array([stimulus.sample_time(slot(index)) for index in range(2 * CELLS)])
 
 
 def levels():
-    return [LOW if crossing < PASS else HIGH for crossing in range(CROSSINGS)]
+    return [LOW if crossing < CELLS * SLOT else HIGH for crossing in range(CROSSINGS)]
 
 
 def schedule():
-    lines = {}
-    for cell in range(CELLS):
-        lines[f"wsel{cell}"] = [stimulus.crossings(cell, cell), stimulus.crossings(PASS + cell, PASS + cell)]
-        lines[f"rsel{cell}"] = [stimulus.crossings(slot(index), slot(index) + SLOT - 1, trail=-1e-9) for index in (cell, cell + CELLS)]
-    starts = [slot(index) for index in range(2 * CELLS)]
-    # the amplifier stays in reset while a pass writes, and for the first crossings of every slot
-    last = RESET - 1
-    lines["arst"] = [(1e-9, stimulus.crossings(0, starts[0] + last)[1] - 3e-9), stimulus.crossings(PASS, starts[CELLS] + last, trail=-3e-9)]
-    lines["arst"] += [stimulus.crossings(start, start + last, trail=-3e-9) for index, start in enumerate(starts) if index % CELLS]
-    lines["rtop"] = [stimulus.crossings(start + RESET, start + SLOT - 1, trail=-2e-9) for start in starts]
-    return lines
+    power_up = {"arst": [(1e-9, START + 1e-9)]}
+    reads = [stimulus.read_slot(slot(index), index % CELLS, SLOT) for index in range(2 * CELLS)]
+    writes = [{f"wsel{index % CELLS}": [stimulus.crossings(slot(index), slot(index))]} for index in range(2 * CELLS)]
+    return stimulus.merge(power_up, *reads, *writes)
 
 
 def generate():
@@ -66,12 +58,22 @@ def spread(low, high):
     return float((gain.max() - gain.min()) / gain.mean() * 100), float(np.std(pedestal))
 
 
+def check_high(high):
+    """Reads at 0.9 V must land near the ideal output, or the bench samples before the read settles."""
+    ideal = VREF + GAIN * (HIGH - VB)
+    worst = float(np.max(np.abs(np.asarray(high, float) - ideal)))
+    if worst > HIGH_TOLERANCE:
+        raise MeasureError(f"a read at {HIGH} V lies {worst * 1e3:.2f} mV from {ideal} V, more than {HIGH_TOLERANCE * 1e3:g} mV")
+    return worst
+
+
 def main():
     table = read(run_folder() / "matching.txt")
     time, vout = column(table, "time"), column(table, "v(vout)")
     values = np.array([value_at(time, vout, instant) for instant in sample_times()])
     for cell in range(CELLS):
         print(f"cell {cell:2d}: {values[cell] * 1e3:8.3f} mV at {LOW} V, {values[cell + CELLS] * 1e3:8.3f} mV at {HIGH} V")
+    check_high(values[CELLS:])
     gain_pct, pedestal_v = spread(values[:CELLS], values[CELLS:])
     say("gain_spread_pct", gain_pct)
     say("pedestal_rms_mv", pedestal_v * 1e3)

@@ -1,4 +1,11 @@
-"""Settling of a read with writes running, and the output at the swept ADC instants."""
+"""Settling of a read against a fully settled reference, with writes running.
+
+Cell 0 is written at 0.9 V and read after a long reset with a 2 us transfer, whose end value is
+the reference. Cell 1 is then written at 0.3 V and read, cell 0 is written again at 0.9 V, and
+read right after that opposite extreme. Both reads of cell 0 are judged against the reference.
+Writes run in every crossing with the input at 0.9 V in odd crossings and 0.3 V in even ones,
+so the ADC crossing of the last read starts a 0.3 to 0.9 V write.
+"""
 
 import numpy as np
 
@@ -7,36 +14,59 @@ from .stimulus import CROSSING, START
 from .waves import MeasureError, column, command, falling_edges, read, rising_edges, run_folder, say, supply, value_at
 
 BAND = 1e-3  # share of the output step
-CELL_CROSSING = 1  # cell 0 is written here
-READ_START = 3  # crossing of r = 0
+REFERENCE_TRANSFER = 2e-6  # s
+LONG_READ = 3  # first crossing of the long read of cell 0
+LONG_LENGTH = 28  # crossings, RTOP high for a little over 2 us
+OPPOSITE_READ = LONG_READ + LONG_LENGTH  # cell 1
+LAST_READ = OPPOSITE_READ + 10  # cell 0 again
+READ_LENGTH = 10  # crossings of a read by the controller
+WRITES = {1: 0, 2: 1, OPPOSITE_READ: 0}  # crossing: cell, for the two cells that are read
 ADC_DELAYS = (0.0, 1e-9, 2e-9, 3e-9)  # s after the falling SCLK edge
-CROSSINGS = 14
+CROSSINGS = LAST_READ + READ_LENGTH
 
 
 def levels():
-    """0.9 V in odd crossings and 0.3 V in even ones, so the crossing of the ADC instant starts a 0.3 to 0.9 V write."""
     return [0.9 if crossing % 2 else 0.3 for crossing in range(CROSSINGS)]
 
 
+def background_writes():
+    """Cells 2 to 15 in turn in every crossing where neither read cell is written."""
+    cells = [2 + index % 14 for index in range(CROSSINGS)]
+    return {crossing: WRITES.get(crossing, cells[crossing]) for crossing in range(CROSSINGS)}
+
+
+def read_lines(first, length):
+    """Cell 0 or 1 read as the controller does, RSEL from crossing 2 to length - 2, RTOP from 3 to length - 3."""
+    cell = 1 if first == OPPOSITE_READ else 0
+    last = first + length - 1
+    return {"arst": [stimulus.crossings(first, first + 1, trail=-3e-9)],
+            f"rsel{cell}": [stimulus.crossings(first + 2, last - 1)],
+            "rtop": [stimulus.crossings(first + 3, last - 2)]}
+
+
 def schedule():
-    read = {name: [] for name in ("arst", "rsel0", "rtop")}
-    read["arst"] = [(1e-9, stimulus.crossings(0, READ_START + 1)[1]), stimulus.crossings(READ_START + 9, CROSSINGS)]
-    read["rsel0"] = [stimulus.crossings(READ_START + 2, READ_START + 8)]
-    read["rtop"] = [stimulus.crossings(READ_START + 3, READ_START + 7)]
-    writes = {f"wsel{cell}": [stimulus.crossings(cell + CELL_CROSSING, cell + CELL_CROSSING)] for cell in range(16)}
-    return writes | read
+    writes = {}
+    for crossing, cell in background_writes().items():
+        writes.setdefault(f"wsel{cell}", []).append(stimulus.crossings(crossing, crossing))
+    idle = {"arst": [(1e-9, START + LONG_READ * CROSSING + 1e-9)]}
+    reads = [read_lines(LONG_READ, LONG_LENGTH), read_lines(OPPOSITE_READ, READ_LENGTH), read_lines(LAST_READ, READ_LENGTH)]
+    return stimulus.merge(idle, writes, *reads)
 
 
 def generate():
     return stimulus.lines(schedule(), "python3 -m datpipe.settle --stimulus") + stimulus.level_source(levels())
 
 
-def settling(time, vout, start, stop, band=BAND):
-    """Time from start after which the output stays within band of its value at stop, as a share of the step."""
+def settling(time, vout, start, stop, final=None, band=BAND):
+    """Time from start after which the output stays within band of final (by default its value at stop) up to stop.
+
+    The band is a share of the step from the output at start to final.
+    """
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError("the settling window lies outside the record")
     inside = (time >= start) & (time <= stop)
-    final = value_at(time, vout, stop)
+    if final is None:
+        final = value_at(time, vout, stop)
     step = final - value_at(time, vout, start)
     if abs(step) < 1e-3:
         raise MeasureError(f"the output moved only {step * 1e3:.3g} mV, so there is no step to settle")
@@ -54,23 +84,34 @@ def settling(time, vout, start, stop, band=BAND):
     return float(times[last] + share * (times[last + 1] - times[last]) - start), final, step
 
 
+def transfers(time, rtop, threshold):
+    """RTOP pulses as (rise, fall) pairs; there must be exactly three."""
+    rises, falls = rising_edges(time, rtop, threshold), falling_edges(time, rtop, threshold)
+    if len(rises) != 3 or len(falls) != 3 or np.any(falls < rises):
+        raise MeasureError(f"RTOP pulses: {len(rises)} rising and {len(falls)} falling edges, where three pulses were driven")
+    return list(zip(rises, falls))
+
+
 def main():
     table = read(run_folder() / "settle.txt")
     time, vout = column(table, "time"), column(table, "v(vout)")
     threshold = supply() / 2
-    rtop = column(table, "v(rtop)")
-    rises, falls = rising_edges(time, rtop, threshold), falling_edges(time, rtop, threshold)
-    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
-        raise MeasureError(f"RTOP pulses: {len(rises)} rising and {len(falls)} falling edges, where one pulse was driven")
-    settle, final, step = settling(time, vout, rises[0], falls[0] - 2e-9)
+    (long_rise, long_fall), _, (last_rise, last_fall) = transfers(time, column(table, "v(rtop)"), threshold)
+    if long_fall - long_rise < REFERENCE_TRANSFER:
+        raise MeasureError(f"the long transfer lasts {(long_fall - long_rise) * 1e9:.0f} ns, under {REFERENCE_TRANSFER * 1e9:.0f} ns")
+    reference = value_at(time, vout, long_rise + REFERENCE_TRANSFER)
+    first, _, step = settling(time, vout, long_rise, long_rise + REFERENCE_TRANSFER, reference)
+    following, _, _ = settling(time, vout, last_rise, last_fall - 2e-9, reference)
     edges = falling_edges(time, column(table, "v(clk)"), threshold)
-    adc = edges[(edges > START + (READ_START + 6) * CROSSING) & (edges < START + (READ_START + 7) * CROSSING)]
+    adc = edges[(edges > START + (LAST_READ + 6) * CROSSING) & (edges < START + (LAST_READ + 7) * CROSSING)]
     if len(adc) != 1:
         raise MeasureError(f"{len(adc)} falling SCLK edges in the ADC crossing")
-    errors = [abs(value_at(time, vout, adc[0] + delay) - final) for delay in ADC_DELAYS]
+    errors = [abs(value_at(time, vout, adc[0] + delay) - reference) for delay in ADC_DELAYS]
     say("step_mv", step * 1e3)
+    say("settle_first_ns", first * 1e9)
+    say("settle_following_ns", following * 1e9)
     say("adc_error_mv", max(errors) * 1e3)
-    say("settle_ns", settle * 1e9)
+    say("settle_ns", max(first, following) * 1e9)
 
 
 if __name__ == "__main__":

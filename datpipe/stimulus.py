@@ -27,6 +27,42 @@ def crossings(first, last, lead=1e-9, trail=1e-9):
     return (START + first * CROSSING + lead, START + (last + 1) * CROSSING + trail)
 
 
+def read_slot(first, cell, length):
+    """Control lines of one read of cell at the controller's timing, in crossings first to first + length - 1.
+
+    ARST is high in the first two crossings, RSEL rises a crossing before RTOP, and both fall
+    just before the slot ends. The ADC instant is sample_time(first).
+    """
+    if length < 7:
+        raise ValueError(f"a read of {length} crossings ends before its ADC instant")
+    last = first + length - 1
+    return {"arst": [crossings(first, first + 1, trail=-3e-9)],
+            f"rsel{cell}": [crossings(first + 2, last, trail=-1e-9)],
+            "rtop": [crossings(first + 3, last, trail=-2e-9)]}
+
+
+def sample_time(first):
+    """The falling SCLK edge of crossing 6 of a read, 3.5 crossings after RTOP rises."""
+    return START + (first + 6.5) * CROSSING
+
+
+def merge(*schedules):
+    """One schedule from several; intervals of a line that touch or overlap become one."""
+    merged = {}
+    for schedule in schedules:
+        for name, intervals in schedule.items():
+            merged.setdefault(name, []).extend(intervals)
+    for name, intervals in merged.items():
+        joined = []
+        for start, stop in sorted(intervals):
+            if joined and start <= joined[-1][1] + 3 * EDGE:
+                joined[-1] = (joined[-1][0], max(stop, joined[-1][1]))
+            else:
+                joined.append((start, stop))
+        merged[name] = joined
+    return merged
+
+
 def wide_reset(arst):
     """ARSTW for an ARST schedule: the wide gate opens one crossing before the narrow switch."""
     return [(start, stop - CROSSING) for start, stop in arst if stop - CROSSING > start + EDGE]

@@ -17,6 +17,8 @@ LEADS = (0.5, 1, 1.5, 2, 3, 4, 6)  # ns from the end of the input step to the fa
 LATES = (0, 0.5, 1, 1.5, 2)  # ns of WSEL delay after the rising edge
 FLOOR = 2e-3  # share of the step below which a settling error is not used
 LEVEL_TOLERANCE = 1e-3  # V
+RAMP = 6e-9  # s, input ramp centred on the falling edge in a skew crossing
+RAMP_LOW, RAMP_HIGH = 0.45, 0.75  # V
 
 
 class Crossing(NamedTuple):
@@ -24,7 +26,7 @@ class Crossing(NamedTuple):
     final: float  # V at the falling edge
     lead: Optional[float]  # ns, None for a level held over the whole crossing
     late: float  # ns
-    role: str  # warmup, tau, dr1 or end
+    role: str  # warmup, tau, dr1, skew or end
 
 
 # SCHEDULE
@@ -42,6 +44,10 @@ def schedule():
     lates = (0, 0, 2, 0, 2, 1, 1, 2)
     for level, late in zip(levels, lates):
         crossings.append(Crossing(level, level, None, late, "dr1"))
+
+    # one ramp through the falling edge for every cell
+    for cell in range(CELLS):
+        crossings.append(Crossing(RAMP_LOW, RAMP_HIGH, None, LATES[cell % len(LATES)], "skew"))
 
     crossings.append(Crossing(0.6, 0.6, None, 0, "end"))
     return crossings
@@ -75,6 +81,9 @@ def input_source():
         if crossing.lead is not None:
             end = step_end(index, crossing)
             points += [f"{(end - INPUT_EDGE) * 1e9:.4f}n {crossing.start:.4f}", f"{end * 1e9:.4f}n {crossing.final:.4f}"]
+        if crossing.role == "skew":
+            points += [f"{(fall(index) - RAMP / 2) * 1e9:.4f}n {crossing.start:.4f}",
+                       f"{(fall(index) + RAMP / 2) * 1e9:.4f}n {crossing.final:.4f}"]
     lines = ["vin_source vin_src 0 pwl("]
     for first in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[first:first + 8]))
@@ -114,26 +123,25 @@ def fit_tau(leads, errors):
     return -1 / slope
 
 
-def skew(delays):
-    """Spread of the switch opening delays, given a list of delays for every cell."""
-    if len(delays) != CELLS or any(len(cell) == 0 for cell in delays):
-        raise MeasureError("a cell never opened its write switch")
-    every = np.concatenate([np.asarray(cell, dtype=float) for cell in delays])
-    return float(every.max() - every.min())
+def skew(instants):
+    """Spread of the sampling instants of the cells, one instant a cell."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.shape != (CELLS,) or not np.all(np.isfinite(instants)):
+        raise MeasureError(f"{instants.size} sampling instants where {CELLS} were expected")
+    return float(instants.max() - instants.min())
 
 
-def lags(time, early, late, threshold):
-    """Delay from every edge of early to the next edge of late in the same direction."""
-    delays = []
-    for find in (waves.rising_edges, waves.falling_edges):
-        following = find(time, late, threshold)
-        for edge in find(time, early, threshold):
-            after = following[following > edge]
-            if after.size:
-                delays.append(after[0] - edge)
-    if not delays:
-        raise MeasureError("no clock edge to measure the SCLK_D delay on")
-    return np.array(delays)
+def sampling_instant(stored, level_stored, level):
+    """Instant in s after the falling edge at which a ramp crossing sampled, from the stored difference.
+
+    A cell stores VREF - VIN at the instant its write switch opens, less an offset that
+    level_stored, the difference stored for a held level, gives.
+    """
+    sampled = level_stored + level - stored
+    share = (sampled - RAMP_LOW) / (RAMP_HIGH - RAMP_LOW)
+    if not 0.02 < share < 0.98:
+        raise MeasureError(f"a ramp crossing sampled {sampled:.3f} V, outside the ramp from {RAMP_LOW} to {RAMP_HIGH} V")
+    return (share - 0.5) * RAMP
 
 
 def difference(table, time, cell, instant):
@@ -143,7 +151,11 @@ def difference(table, time, cell, instant):
 def check_input(table, time, crossings):
     source = waves.column(table, "vin_src")
     for index, crossing in enumerate(crossings):
-        probes = [(rise(index) + 2e-9, crossing.start), (fall(index) - 0.05e-9, crossing.final)]
+        probes = [(rise(index) + 2e-9, crossing.start)]
+        if crossing.role == "skew":
+            probes += [(fall(index) - RAMP / 2 - 0.05e-9, crossing.start), (fall(index) + RAMP / 2 + 0.05e-9, crossing.final)]
+        else:
+            probes.append((fall(index) - 0.05e-9, crossing.final))
         if crossing.lead is not None:
             probes.append((step_end(index, crossing) - INPUT_EDGE - 0.05e-9, crossing.start))
         for instant, level in probes:
@@ -171,17 +183,20 @@ def tau_ns(table, time, crossings):
     return worst
 
 
-def skew_ns(table, time, crossings):
-    vdd = waves.column(table, "vdd")[0]
-    clock = waves.falling_edges(time, waves.column(table, "clk"), vdd / 2)
-    delays = [[] for _ in range(CELLS)]
-    for cell in range(CELLS):
-        for opening in waves.falling_edges(time, waves.column(table, f"wen{cell}"), vdd / 2):
-            before = clock[clock < opening]
-            if before.size == 0:
-                raise MeasureError(f"cell {cell} opened before any falling clock edge")
-            delays[cell].append((opening - before[-1]) * 1e9)
-    return skew(delays)
+def sampling_ns(table, time, crossings):
+    """Sampling instant of every cell after the falling edge, in ns, from its ramp crossing."""
+    ends = [index for index, c in enumerate(crossings) if c.role == "end"]
+    if len(ends) != 1:
+        raise MeasureError("no single held crossing to take the stored offset from")
+    level_stored = difference(table, time, ends[0] % CELLS, fall(ends[0]) + SAMPLE)
+    instants = [None] * CELLS
+    for index, crossing in enumerate(crossings):
+        if crossing.role == "skew":
+            stored = difference(table, time, index % CELLS, fall(index) + SAMPLE)
+            instants[index % CELLS] = sampling_instant(stored, level_stored, crossings[ends[0]].final) * 1e9
+    if any(instant is None for instant in instants):
+        raise MeasureError("a cell has no ramp crossing")
+    return np.array(instants)
 
 
 def dr1_disturb_mv(table, time, crossings):
@@ -205,11 +220,10 @@ def measure(table):
     time = waves.column(table, "time")
     crossings = schedule()
     check_input(table, time, crossings)
-    half = waves.column(table, "vdd")[0] / 2
-    delays = lags(time, waves.column(table, "sclk"), waves.column(table, "sclk_d"), half) * 1e9
-    return {"tau_ns": tau_ns(table, time, crossings), "skew_ns": skew_ns(table, time, crossings),
-            "dr1_disturb_mv": dr1_disturb_mv(table, time, crossings),
-            "sclk_d_min_ns": delays.min(), "sclk_d_max_ns": delays.max()}
+    instants = sampling_ns(table, time, crossings)
+    return {"tau_ns": tau_ns(table, time, crossings), "skew_ns": skew(instants),
+            "sampling_min_ns": instants.min(), "sampling_max_ns": instants.max(),
+            "dr1_disturb_mv": dr1_disturb_mv(table, time, crossings)}
 
 
 def main(arguments):

@@ -57,3 +57,25 @@ def test_reset_and_transfer_never_overlap():
     for index in range(32):
         begin = matching.START + matching.slot(index) * matching.CROSSING
         assert any(first <= begin + 5e-9 and last >= begin + 185e-9 for first, last in lines["arst"])
+
+
+def test_sample_at_the_controller_instant():
+    lines = matching.schedule()
+    rises = [start for start, _ in lines["rtop"]]
+    assert len(rises) == 32
+    for rise, instant in zip(rises, matching.sample_times()):
+        assert instant - rise == pytest.approx(3.5 * matching.CROSSING, abs=2e-9)
+    for cell in range(16):
+        for (select, _), (rise, _) in zip(lines[f"rsel{cell}"], [lines["rtop"][cell], lines["rtop"][cell + 16]]):
+            assert rise - select == pytest.approx(matching.CROSSING, abs=1e-9)
+
+
+def test_high_reads_near_ideal():
+    assert matching.check_high(np.full(16, 0.6512)) == pytest.approx(1.2e-3, rel=1e-6)
+    high = np.full(16, 0.65)
+    high[7] = 0.6462
+    with pytest.raises(MeasureError):
+        matching.check_high(high)
+    high[7] = 0.6538
+    with pytest.raises(MeasureError):
+        matching.check_high(high)

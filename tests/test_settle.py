@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from datpipe.settle import settling
+from datpipe.settle import settling, transfers
 from datpipe.waves import MeasureError
 
 
@@ -39,3 +39,20 @@ def test_window_outside_record_fails():
     time, vout = exponential(30e-9)
     with pytest.raises(MeasureError):
         settling(time, vout, 0.0, 700e-9)
+
+
+def test_carry_over_against_the_reference_counts():
+    time, vout = exponential(10e-9)
+    tail = vout + 1e-3 * np.exp(-time / 100e-9)
+    assert settling(time, tail, 0.0, 590e-9, final=0.65)[0] == pytest.approx(100e-9 * np.log(5), rel=0.02)
+    with pytest.raises(MeasureError):
+        settling(time, vout + 0.3e-3, 0.0, 590e-9, final=0.65)
+
+
+def test_three_transfers_in_order():
+    time = np.linspace(0, 10, 1001)
+    rtop = ((time > 1) & (time < 3)) | ((time > 4) & (time < 5)) | ((time > 7) & (time < 8))
+    pulses = transfers(time, rtop * 1.2, 0.6)
+    assert [round(rise) for rise, _ in pulses] == [1, 4, 7]
+    with pytest.raises(MeasureError):
+        transfers(time, (rtop & (time < 6)) * 1.2, 0.6)

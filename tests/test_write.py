@@ -38,19 +38,32 @@ def test_too_few_points_fail():
 
 # SKEW
 def test_skew_is_max_minus_min():
-    delays = [[0.40]] * 16
-    delays = [list(cell) for cell in delays]
-    delays[3] = [0.45, 0.41]
-    delays[12] = [0.32]
-    assert write.skew(delays) == pytest.approx(0.13)
-    assert write.skew(delays[::-1]) == pytest.approx(0.13)
+    instants = np.full(16, 0.40)
+    instants[3], instants[12] = 0.45, 0.32
+    assert write.skew(instants) == pytest.approx(0.13)
+    assert write.skew(instants[::-1]) == pytest.approx(0.13)
 
 
-def test_cell_that_never_opened_fails():
-    delays = [[0.4] for _ in range(16)]
-    delays[7] = []
+def test_missing_cell_fails():
     with pytest.raises(MeasureError):
-        write.skew(delays)
+        write.skew(np.full(15, 0.4))
+
+
+def test_sampling_instant_from_the_stored_ramp():
+    # VREF 0.45 V, offset 2 mV, a 0.6 V level stores -0.148 V
+    level_stored = 0.45 - 0.6 + 2e-3
+    slope = (write.RAMP_HIGH - write.RAMP_LOW) / write.RAMP
+    for instant in (-1e-9, 0.0, 1.5e-9):
+        sampled = (write.RAMP_LOW + write.RAMP_HIGH) / 2 + slope * instant
+        stored = 0.45 - sampled + 2e-3
+        assert write.sampling_instant(stored, level_stored, 0.6) == pytest.approx(instant, abs=1e-12)
+
+
+def test_sample_off_the_ramp_fails():
+    with pytest.raises(MeasureError):
+        write.sampling_instant(0.45 - 0.76, 0.45 - 0.6, 0.6)
+    with pytest.raises(MeasureError):
+        write.sampling_instant(0.45 - 0.44, 0.45 - 0.6, 0.6)
 
 
 # SCHEDULE
@@ -64,6 +77,8 @@ def test_every_cell_is_written_and_both_steps_have_a_reference():
     assert {index % write.CELLS for index in range(len(crossings))} == set(range(write.CELLS))
     references = [c for c in crossings if c.role == "tau" and c.lead is None]
     assert sorted(c.final for c in references) == [0.6, 0.9]
+    ramps = [index % write.CELLS for index, c in enumerate(crossings) if c.role == "skew"]
+    assert sorted(ramps) == list(range(write.CELLS))
 
 
 # INPUT FILES
@@ -82,20 +97,3 @@ def test_file_without_a_column_fails(tmp_path, monkeypatch):
     (tmp_path / "write.txt").write_text("time clk vdd\n0 0 1.2\n1e-9 1.2 1.2\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert write.main([]) == 1
-
-
-# SCLK_D DELAY
-def test_delay_of_a_shifted_clock_in_both_directions():
-    time = np.linspace(0, 400e-9, 40001)
-    clock = np.where((time % 96.15e-9) < 48.075e-9, 1.2, 0.0)
-    shifted = np.where(((time - 4e-9) % 96.15e-9) < 48.075e-9, 1.2, 0.0)
-    delays = write.lags(time, clock, shifted, 0.6)
-    assert delays.min() == pytest.approx(4e-9, abs=0.02e-9)
-    assert delays.max() == pytest.approx(4e-9, abs=0.02e-9)
-    assert write.lags(time, shifted, clock, 0.6).min() == pytest.approx(92.15e-9, abs=0.02e-9)
-
-
-def test_missing_delayed_clock_fails():
-    time = np.linspace(0, 100e-9, 1001)
-    with pytest.raises(MeasureError):
-        write.lags(time, np.zeros_like(time), np.zeros_like(time), 0.6)
