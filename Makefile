@@ -7,7 +7,7 @@ LEAVES := dp_sample_switch dp_cell dp_feedback_cap dp_clock_buffer dp_amp dp_res
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists controller test check channel signoff clean
+.PHONY: all netlists controller test check channel signoff crossings simulation-time clean
 
 all: netlists controller
 
@@ -40,6 +40,24 @@ channel: all
 
 signoff: all
 	signoff run signoff/datpipe.toml
+
+# CROSSING RUNS
+# Each block's shortest bench at the corners the specification's ranges allow beyond the four
+# locked ones, and the matching samples at the two hot corners. Outside CI; the record is
+# doc/crossings.rst.
+CROSSING_CORNERS := ff_low_hot,ff_high_cold,sf,fs,tt_wcs,tt_bcs
+JOBS ?= $(shell nproc)
+
+crossings: all
+	-signoff sim crossings/datpipe.toml stability noise write settle --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/blocks | tee build/crossings.blocks.log
+	-signoff sim crossings/datpipe.toml matching --corner slow_hot,fast_hot --samples 8 -j $(JOBS) --out build/crossings/matching | tee build/crossings.matching.log
+	$(PYTHON) -m datpipe.crossings build doc/crossings.rst
+
+# Sum of the ngspice run times of the last sign-off, from the start and end of each run's log.
+simulation-time:
+	@$(PYTHON) -c 'import pathlib; logs = list(pathlib.Path("build/signoff").rglob("run.log")); \
+	total = sum(log.stat().st_mtime - log.with_suffix(".log.cmd").stat().st_mtime for log in logs); \
+	print("summed simulation time: %.0f s in %d runs" % (total, len(logs)))'
 
 clean:
 	rm -rf build

@@ -26,24 +26,29 @@ def limit(row):
     return " ".join(words + [row.get("unit", "")]).strip()
 
 
-def table(values_path, limits_path):
+def table(values_path, limits_path, corners=CORNERS):
+    """A Markdown table of every row: the worst value at each corner, the netlist it came from and its status."""
     values_path, limits_path = Path(values_path), Path(limits_path)
     for path in (values_path, limits_path):
         if not path.is_file():
             raise MeasureError(f"{path} does not exist")
     rows = tomllib.loads(limits_path.read_text())["spec"]
-    found = {}
+    found, sources = {}, {}
     with open(values_path, newline="") as stream:
         for record in csv.DictReader(stream):
             try:
                 number = float(record["value"])
-            except (KeyError, ValueError):
+                netlist = record["netlist"].strip()
+            except (KeyError, ValueError, AttributeError):
                 raise MeasureError(f"{values_path}: unreadable record {record}") from None
+            if not netlist:
+                raise MeasureError(f"{values_path}: record {record} names no netlist")
             found.setdefault((record["row"], record["where"].split()[0]), []).append(number)
-    lines = ["| Row | Bench figure | Limit | " + " | ".join(CORNERS) + " | Status |", "|---" * (len(CORNERS) + 4) + "|"]
+            sources.setdefault(record["row"], set()).add(netlist)
+    lines = ["| Row | Bench figure | Limit | " + " | ".join(corners) + " | Source | Status |", "|---" * (len(corners) + 5) + "|"]
     for row in rows:
         cells, every = [], []
-        for corner in CORNERS:
+        for corner in corners:
             numbers = found.get((row["name"], corner), [])
             every += numbers
             cells.append(f"{worst(numbers, row):.4g}" if numbers else "")
@@ -53,12 +58,14 @@ def table(values_path, limits_path):
             status = "stretch, " + ("met" if all(within(number, row) for number in every) else "missed")
         else:
             status = "met" if all(within(number, row) for number in every) else "missed"
-        lines.append(f"| {row['name']} | {row.get('figure', '')} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
+        source = ", ".join(sorted(sources.get(row["name"], [])))
+        lines.append(f"| {row['name']} | {row.get('figure', '')} | {limit(row)} | " + " | ".join(cells) + f" | {source} | {status} |")
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
     try:
-        print(table(*sys.argv[1:3]), end="")
+        corners = tuple(sys.argv[3].split(",")) if len(sys.argv) > 3 else CORNERS
+        print(table(*sys.argv[1:3], corners), end="")
     except (MeasureError, TypeError) as error:
         sys.exit(f"results: {error}")

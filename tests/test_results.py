@@ -29,13 +29,20 @@ def test_worst_per_corner_in_both_orders(tmp_path, order):
     records = [("settling", "typical", 180), ("settling", "typical", 250), ("stability", "slow_hot", 75), ("stability", "slow_hot", 61)]
     text = table(*write(tmp_path, records[::order]))
     assert "| settling | settle.settle_ns | ≤ 300 ns | 250 |" in text
-    assert "| stability | stability.phase_margin_deg | ≥ 60 deg |  |  | 61 |  | met |" in text
+    assert "| stability | stability.phase_margin_deg | ≥ 60 deg |  |  | 61 |  | schematic | met |" in text
 
 
 def test_missed_row_and_unmeasured_row(tmp_path):
     text = table(*write(tmp_path, [("settling", "slow_hot", 343)]))
-    assert "| settling | settle.settle_ns | ≤ 300 ns |  |  | 343 |  | missed |" in text
-    assert "| stability | stability.phase_margin_deg | ≥ 60 deg |  |  |  |  | not measured |" in text
+    assert "| settling | settle.settle_ns | ≤ 300 ns |  |  | 343 |  | schematic | missed |" in text
+    assert "| stability | stability.phase_margin_deg | ≥ 60 deg |  |  |  |  |  | not measured |" in text
+
+
+def test_other_corners_and_sources(tmp_path):
+    values, limits = write(tmp_path, [("settling", "sf", 120), ("settling", "fs", 140)])
+    values.write_text(values.read_text() + "settling,fs,130,u,extracted\n")
+    text = table(values, limits, ("sf", "fs"))
+    assert "| settling | settle.settle_ns | ≤ 300 ns | 120 | 140 | extracted, schematic | met |" in text
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
@@ -44,3 +51,6 @@ def test_missing_or_garbled_input_fails(tmp_path):
         table(values, limits)
     with pytest.raises(MeasureError):
         table(tmp_path / "none.csv", limits)
+    values.write_text("row,where,value,unit,netlist\nsettling,typical,120,ns,\n")
+    with pytest.raises(MeasureError):
+        table(values, limits)
