@@ -26,13 +26,13 @@ def limit(row):
     return " ".join(words + [row.get("unit", "")]).strip()
 
 
-def table(values_path, limits_path, corners=CORNERS):
-    """A Markdown table of every row: the worst value at each corner, the netlist it came from and its status."""
+def rows(values_path, limits_path, corners=CORNERS):
+    """Every row of the limits: name, figure, limit, the worst value at each corner, source and status."""
     values_path, limits_path = Path(values_path), Path(limits_path)
     for path in (values_path, limits_path):
         if not path.is_file():
             raise MeasureError(f"{path} does not exist")
-    rows = tomllib.loads(limits_path.read_text())["spec"]
+    specs = tomllib.loads(limits_path.read_text())["spec"]
     found, sources = {}, {}
     with open(values_path, newline="") as stream:
         for record in csv.DictReader(stream):
@@ -45,8 +45,8 @@ def table(values_path, limits_path, corners=CORNERS):
                 raise MeasureError(f"{values_path}: record {record} names no netlist")
             found.setdefault((record["row"], record["where"].split()[0]), []).append(number)
             sources.setdefault(record["row"], set()).add(netlist)
-    lines = ["| Row | Bench figure | Limit | " + " | ".join(corners) + " | Source | Status |", "|---" * (len(corners) + 5) + "|"]
-    for row in rows:
+    result = []
+    for row in specs:
         cells, every = [], []
         for corner in corners:
             numbers = found.get((row["name"], corner), [])
@@ -59,7 +59,18 @@ def table(values_path, limits_path, corners=CORNERS):
         else:
             status = "met" if all(within(number, row) for number in every) else "missed"
         source = ", ".join(sorted(sources.get(row["name"], [])))
-        lines.append(f"| {row['name']} | {row.get('figure', '')} | {limit(row)} | " + " | ".join(cells) + f" | {source} | {status} |")
+        result.append([row["name"], row.get("figure", ""), limit(row), *cells, source, status])
+    return result
+
+
+def header(corners=CORNERS):
+    return ["Row", "Bench figure", "Limit", *corners, "Source", "Status"]
+
+
+def table(values_path, limits_path, corners=CORNERS):
+    """A Markdown table of every row: the worst value at each corner, the netlist it came from and its status."""
+    lines = ["| " + " | ".join(header(corners)) + " |", "|---" * (len(corners) + 5) + "|"]
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows(values_path, limits_path, corners)]
     return "\n".join(lines) + "\n"
 
 
