@@ -7,9 +7,9 @@ LEAVES := dp_sample_switch dp_cell dp_feedback_cap dp_clock_buffer dp_amp dp_res
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists controller test check channel signoff clean
+.PHONY: all netlists controller layout test check channel signoff clean
 
-all: netlists controller
+all: netlists controller layout
 
 # LEAF NETLISTS
 # xschem writes the top cell with its .subckt lines commented out, so they are restored here.
@@ -28,6 +28,27 @@ controller: build/controller/dp_controller_cosim.vvp
 build/controller/dp_controller_cosim.vvp: rtl/dp_controller.sv rtl/dp_controller_cosim.sv
 	@mkdir -p build/controller
 	iverilog -g2012 -o $@ rtl/dp_controller_cosim.sv rtl/dp_controller.sv
+
+# ARRAY LAYOUT
+# Magic goes on after a Tcl error in batch mode, so the GDS is removed first and checked after.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ARRAY_LEAVES := dp_cell dp_sample_switch dp_feedback_cap dp_clock_buffer
+
+layout: build/layout/dp_array.gds build/schematic/dp_array.spice
+
+build/layout/dp_array.gds: layout/dp_array.tcl layout/add_extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dp_array.tcl > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/add_extblock.py $@
+
+build/schematic/dp_array.spice: spice/dp_array.spice $(ARRAY_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/schematic
+	cat $^ > $@
+
+doc/dp_array_layout.png: build/layout/dp_array.gds layout/dp_array_png.py
+	$(PYTHON_EXE) layout/dp_array_png.py $< $@
 
 # CHECKS
 test: all

@@ -1,0 +1,480 @@
+# Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/dp_array.tcl
+
+set out build/layout
+file mkdir $out
+random seed 20261
+snap internal
+
+# GEOMETRY HELPERS
+proc s {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [s $x1] [s $y1] [s $x2] [s $y2]
+    paint $layer
+}
+
+proc vwire {layer x y1 y2 {half 0.1}} {
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hwire {layer y x1 x2 {half 0.15}} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Via stack at one point. Pads on Metal2 to Metal4 are tall enough for the minimum metal area.
+proc stack {x y from to} {
+    set metals {m1 m2 m3 m4 m5}
+    for {set level $from} {$level <= $to} {incr level} {
+        set layer [lindex $metals [expr {$level - 1}]]
+        if {$level == 1} {
+            rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        } else {
+            rect $layer [expr {$x - 0.1}] [expr {$y - 0.375}] [expr {$x + 0.1}] [expr {$y + 0.375}]
+        }
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# Cell generated once by the kit's generator, placed by its origin.
+array set generated {}
+proc generate {type params} {
+    global generated
+    set key "$type $params"
+    if {[info exists generated($key)]} {return $generated($key)}
+    set before [cellname list allcells]
+    load scratch
+    box 0 0 0 0
+    eval magic::gencell sg13g2::$type scratch_instance $params
+    foreach name [cellname list allcells] {
+        if {[lsearch -exact $before $name] < 0} {set new $name}
+    }
+    select cell scratch_instance
+    delete
+    set generated($key) $new
+    return $new
+}
+
+proc place {cell x y {orientation 0}} {
+    getcell $cell $orientation child 0 0 parent [s $x] [s $y]
+}
+
+# ROW FRAME (um, shared by every column)
+set y_plane_bottom 0.3
+set y_shield_low 0.75
+set y_read 1.55
+set y_shield_high 2.35
+set y_vss 3.3
+set y_ndiff 4.2
+set y_track0 8.3
+set pitch_track 0.6
+
+
+# MOS ROWS
+# A device is {name type w l nf strip-nets gate-net}, with its strips listed left to right.
+# NMOS strips rise on Metal2 and PMOS strips fall on Metal4 to the Metal3 tracks between the rows,
+# so the two rows never meet on one layer. Supply strips go to their Metal1 rail instead, and the
+# READ strip of S_r drops to the bus under the NMOS row.
+proc place_row {target devices kind y_edge x_start keepouts} {
+    global pins
+    set x_gate_via [expr {$x_start + 0.5}]
+    foreach device $devices {
+        lassign $device name type w l nf strips gate
+        set finger [expr {double($w) / $nf}]
+        set step [expr {$l + 0.38}]
+        set span [expr {0.6 + $nf * $step}]
+        foreach range $keepouts {
+            lassign $range k1 k2
+            if {$x_gate_via + $span + 0.1 > $k1 && $x_gate_via - 0.1 < $k2} {
+                set x_gate_via [expr {$k2 + 0.1}]
+            }
+        }
+        set x_strip0 [expr {$x_gate_via + 0.6}]
+        set x_center [expr {$x_strip0 + $nf * $step / 2.0}]
+        if {$kind eq "n"} {
+            set y_origin [expr {$y_edge + $finger / 2.0 + 0.095}]
+            set y_gate [expr {$y_edge + $finger + 0.22}]
+            set y_strip [expr {$y_edge + $finger / 2.0}]
+            set cell [generate $type "w $finger l $l nf $nf topc 1 botc 0 viagate 0 doports 0"]
+        } else {
+            set y_origin [expr {$y_edge - $finger / 2.0 - 0.095}]
+            set y_gate [expr {$y_edge - $finger - 0.22}]
+            set y_strip [expr {$y_edge - $finger / 2.0}]
+            set cell [generate $type "w $finger l $l nf $nf topc 0 botc 1 viagate 0 doports 0"]
+        }
+        load $target
+        place $cell $x_center $y_origin
+
+        # gate bar and its via
+        set x_last_gate [expr {$x_strip0 + ($nf - 0.5) * $step}]
+        rect m1 [expr {$x_gate_via - 0.16}] [expr {$y_gate - 0.08}] \
+            [expr {$x_last_gate + max(0.13, $l / 2.0 + 0.05)}] [expr {$y_gate + 0.08}]
+        stack $x_gate_via $y_gate 1 [expr {$kind eq "n" ? 2 : 4}]
+        lappend pins [list $gate $x_gate_via $y_gate $kind]
+
+        # strips
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $strips $k]
+            set x [expr {$x_strip0 + $k * $step}]
+            if {$net eq "VSS" || $net eq "VDD"} {
+                vwire m1 $x $y_strip [expr {$net eq "VSS" ? $::y_vss : $::y_vdd}]
+                vwire m2 $x [expr {$y_strip - 0.375}] [expr {$y_strip + 0.375}]
+            } elseif {$net eq "READ"} {
+                vwire m2 $x $y_strip [expr {$::y_read - 0.15}]
+                rect via2 [expr {$x - 0.1}] [expr {$::y_read - 0.1}] [expr {$x + 0.1}] [expr {$::y_read + 0.1}]
+                lappend ::read_strips $x
+            } elseif {$kind eq "n"} {
+                lappend pins [list $net $x $y_strip n]
+            } else {
+                stack $x $y_strip 2 4
+                lappend pins [list $net $x $y_strip p]
+            }
+        }
+        set x_gate_via [expr {$x_strip0 + $nf * $step + 0.5}]
+    }
+    return $x_gate_via
+}
+
+# Each net gets one Metal3 track. Local nets are packed from the bottom, the shared ones sit above.
+proc assign_tracks {nets shared} {
+    global pins track
+    set spans {}
+    foreach net $nets {
+        if {[lsearch -exact $shared $net] >= 0} continue
+        set xs {}
+        foreach pin $pins {if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 1]}}
+        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x1 x2
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] + 0.75 > $x1} {incr index}
+        if {$index == [llength $ends]} {lappend ends $x2} else {lset ends $index $x2}
+        set track($net) $index
+    }
+    return [llength $ends]
+}
+
+proc track_y {net} {
+    global track y_track0 pitch_track
+    return [expr {$y_track0 + $track($net) * $pitch_track}]
+}
+
+# Every pin to its track, and the track over the span of its pins.
+proc route {nets} {
+    global pins
+    foreach net $nets {
+        set y [track_y $net]
+        set xs {}
+        foreach pin $pins {
+            lassign $pin name x y_pin kind
+            if {$name ne $net} continue
+            lappend xs $x
+            if {$kind eq "n"} {
+                vwire m2 $x $y_pin [expr {$y + 0.15}]
+                plain_via via2 $x $y
+            } else {
+                vwire m4 $x $y_pin [expr {$y - 0.15}]
+                plain_via via3 $x $y
+            }
+            if {[info exists ::env(DEBUG_LABELS)]} {
+                box [s $x] [s $y] [s $x] [s $y]
+                label $name c m3
+            }
+        }
+        if {[llength $xs] > 0} {
+            hwire m3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        }
+    }
+}
+
+proc pmos_pin_x {net} {
+    foreach pin $::pins {
+        if {[lindex $pin 0] eq $net && [lindex $pin 3] eq "p"} {return [lindex $pin 1]}
+    }
+}
+
+proc plain_via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Supply rails, taps and well of one column section from x1 to x2.
+proc rails {x1 x2} {
+    global y_vss y_vdd y_pdiff
+    rect psd $x1 [expr {$y_vss - 0.25}] $x2 [expr {$y_vss + 0.25}]
+    rect psc [expr {$x1 + 0.2}] [expr {$y_vss - 0.18}] [expr {$x2 - 0.2}] [expr {$y_vss + 0.18}]
+    hwire m1 $y_vss $x1 $x2 0.3
+    rect nwell $x1 [expr {$y_pdiff - 2.7}] $x2 [expr {$y_vdd + 0.7}]
+    rect nsd $x1 [expr {$y_vdd - 0.25}] $x2 [expr {$y_vdd + 0.25}]
+    rect nsc [expr {$x1 + 0.2}] [expr {$y_vdd - 0.18}] [expr {$x2 - 0.2}] [expr {$y_vdd + 0.18}]
+    hwire m1 $y_vdd $x1 $x2 0.3
+}
+
+# VSS plane on Metal2 under the bus, tied to the rail and to both Metal3 shields.
+# The plane is cut where an S_r drain comes down to READ.
+proc shield_plane {x1 x2 cuts} {
+    global y_plane_bottom y_vss y_shield_low y_shield_high
+    set edges [list $x1]
+    foreach x $cuts {lappend edges [expr {$x - 0.4}] [expr {$x + 0.4}]}
+    lappend edges $x2
+    foreach {a b} $edges {rect m2 $a $y_plane_bottom $b [expr {$y_vss + 0.3}]}
+    foreach x $cuts {rect m2 [expr {$x - 0.4}] $y_plane_bottom [expr {$x + 0.4}] 0.85}
+    for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.9} {set x [expr {$x + 2.0}]} {
+        set clear 1
+        foreach cut $cuts {if {abs($x - $cut) < 1.0} {set clear 0}}
+        if {!$clear} continue
+        plain_via via1 $x $y_vss
+        plain_via via2 $x $y_shield_low
+        plain_via via2 $x $y_shield_high
+    }
+    hwire m3 $y_shield_low $x1 $x2 0.25
+    hwire m3 $y_shield_high $x1 $x2 0.25
+}
+
+# MIM unit with the exits of both plates: the top plate through TopMetal1 to a Metal5 island,
+# the bottom plate on Metal5, each ending in a Via4 for a Metal4 line downwards.
+proc mim_unit {target w x_center x_top x_bot} {
+    global y_cap0 y_island y_top_via y_bot_via
+    set plate [expr {$w / 2.0 + 0.6}]
+    set unit [generate cap_cmim "w $w l $w"]
+    load $target
+    place $unit $x_center [expr {$y_cap0 + $plate}]
+
+    rect m6 [expr {$x_top - 0.82}] [expr {$y_island - 0.82}] [expr {$x_top + 0.82}] [expr {$y_cap0 + 2.0}]
+    rect m5 [expr {$x_top - 0.82}] [expr {$y_island - 0.82}] [expr {$x_top + 0.82}] [expr {$y_island + 0.82}]
+    rect via5 [expr {$x_top - 0.31}] [expr {$y_island - 0.06}] [expr {$x_top + 0.31}] [expr {$y_island + 0.56}]
+    plain_via via4 $x_top $y_top_via
+    vwire m4 $x_top [expr {$y_top_via - 0.375}] [expr {$y_top_via + 0.375}]
+
+    rect m5 [expr {$x_bot - 0.3}] [expr {$y_bot_via - 0.2}] [expr {$x_bot + 0.3}] [expr {$y_cap0 + 0.3}]
+    plain_via via4 $x_bot $y_bot_via
+    vwire m4 $x_bot [expr {$y_bot_via - 0.375}] [expr {$y_bot_via + 0.375}]
+}
+
+# CELL DEVICES (dp_cell and dp_sample_switch)
+set cell_nmos {
+    {MN1  sg13_lv_nmos 8   0.5  4 {VIN BOT VIN BOT VIN} EN}
+    {MSVB sg13_lv_nmos 6   0.3  2 {BOT VB BOT} RSEL}
+    {MSW  sg13_lv_nmos 4   0.3  2 {TOP VREF TOP} W_EN}
+    {MSR  sg13_lv_nmos 1.5 0.2  1 {TOP READ} R_EN}
+    {MNW1 sg13_lv_nmos 1   0.13 1 {W_ENB W_N1} SCLK}
+    {MNW2 sg13_lv_nmos 1   0.13 1 {W_N1 W_N2} SCLK_D}
+    {MNW3 sg13_lv_nmos 1   0.13 1 {W_N2 VSS} WSEL}
+    {MNW  sg13_lv_nmos 1   0.13 1 {VSS W_EN} W_ENB}
+    {MNE1 sg13_lv_nmos 1   0.13 1 {ENB E_N1} SCLK_D}
+    {MNE2 sg13_lv_nmos 1   0.13 1 {E_N1 VSS} WSEL}
+    {MNE  sg13_lv_nmos 1   0.13 1 {VSS EN} ENB}
+    {MNH1 sg13_lv_nmos 0.5 0.13 1 {HOLD VSS} WSEL}
+    {MNH2 sg13_lv_nmos 0.5 0.13 1 {VSS HOLD} RSEL}
+    {MNH  sg13_lv_nmos 0.5 0.13 1 {HOLD_B VSS} HOLD}
+    {MNR1 sg13_lv_nmos 1   0.13 1 {R_ENB R_N1} RTOP}
+    {MNR2 sg13_lv_nmos 1   0.13 1 {R_N1 VSS} RSEL}
+    {MNR  sg13_lv_nmos 1   0.13 1 {VSS R_EN} R_ENB}
+}
+set cell_pmos {
+    {MP1  sg13_lv_pmos 16  0.2  8 {BOT VIN BOT VIN BOT VIN BOT VIN BOT} ENB}
+    {MSH  sg13_lv_pmos 1   0.13 1 {BOT VDD} HOLD_B}
+    {MPH1 sg13_lv_pmos 1   0.13 1 {VDD H_P1} WSEL}
+    {MPH2 sg13_lv_pmos 1   0.13 1 {H_P1 HOLD} RSEL}
+    {MPH  sg13_lv_pmos 1   0.13 1 {HOLD_B VDD} HOLD}
+    {MPW1 sg13_lv_pmos 0.5 0.13 1 {VDD W_ENB} WSEL}
+    {MPW2 sg13_lv_pmos 0.5 0.13 1 {W_ENB VDD} SCLK}
+    {MPW3 sg13_lv_pmos 0.5 0.13 1 {VDD W_ENB} SCLK_D}
+    {MPW  sg13_lv_pmos 2   0.13 1 {W_EN VDD} W_ENB}
+    {MPE1 sg13_lv_pmos 1   0.13 1 {VDD ENB} WSEL}
+    {MPE2 sg13_lv_pmos 1   0.13 1 {ENB VDD} SCLK_D}
+    {MPE  sg13_lv_pmos 2   0.13 1 {VDD EN} ENB}
+    {MPR1 sg13_lv_pmos 0.5 0.13 1 {R_ENB VDD} RSEL}
+    {MPR2 sg13_lv_pmos 0.5 0.13 1 {VDD R_ENB} RTOP}
+    {MPR  sg13_lv_pmos 2   0.13 1 {R_EN VDD} R_ENB}
+}
+set cell_nets {EN ENB BOT TOP WSEL RSEL W_EN W_ENB W_N1 W_N2 E_N1 HOLD HOLD_B H_P1 R_ENB R_N1 R_EN
+    VB VIN RTOP VREF SCLK SCLK_D}
+set shared_nets {VB VIN RTOP VREF SCLK SCLK_D}
+
+# CLOCK BUFFER DEVICES (dp_clock_buffer)
+# MP4 is drawn as two fingers of 2 um so that it fits the row; w and l are those of the schematic.
+set clock_nmos {
+    {MN1 sg13_lv_nmos 1   0.13 1 {CLK_B VSS} CLK}
+    {MN2 sg13_lv_nmos 3   0.13 2 {SCLK VSS SCLK} CLK_B}
+    {MN3 sg13_lv_nmos 0.5 0.13 1 {DLY_B VSS} DLY}
+    {MN4 sg13_lv_nmos 2   0.13 1 {SCLK_D VSS} DLY_B}
+}
+set clock_pmos {
+    {MP1 sg13_lv_pmos 2   0.13 1 {CLK_B VDD} CLK}
+    {MP2 sg13_lv_pmos 6   0.13 3 {SCLK VDD SCLK VDD} CLK_B}
+    {MP3 sg13_lv_pmos 1   0.13 1 {DLY_B VDD} DLY}
+    {MP4 sg13_lv_pmos 4   0.13 2 {SCLK_D VDD SCLK_D} DLY_B}
+}
+set clock_nets {CLK CLK_B DLY DLY_B SCLK SCLK_D}
+
+# COLUMN PLAN
+# The storage unit sits on the left of the column, and its plates leave downwards at x_bot and
+# x_top through a gap that the PMOS row keeps clear.
+set x_cap 10.2
+set x_bot 15.0
+set x_top 17.5
+set keepout [list [list [expr {$x_bot - 0.75}] [expr {$x_top + 0.75}]]]
+
+# A first placement in a scratch cell gives the pins, so the tracks and the row heights.
+set pins {}
+set read_strips {}
+set y_vdd 0
+set y_pdiff 20
+set end_n [place_row rows_trial $cell_nmos n $y_ndiff 0.0 {}]
+set end_p [place_row rows_trial $cell_pmos p $y_pdiff 0.0 $keepout]
+lappend pins [list TOP $x_top 0 p] [list BOT $x_bot 0 p]
+set tracks_local [assign_tracks $cell_nets $shared_nets]
+set index $tracks_local
+foreach net $shared_nets {set track($net) $index; incr index}
+set y_track_last [expr {$y_track0 + ($index - 1) * $pitch_track}]
+
+set width [s [expr {ceil(10.0 * (max($end_n, $end_p, $x_cap + 9.7) + 0.3)) / 10.0}]]
+set y_pdiff [expr {$y_track_last + 3.1}]
+set y_vdd [expr {$y_pdiff + 0.8}]
+set y_cap0 [expr {$y_pdiff + 4.0}]
+set y_island [expr {$y_cap0 - 1.32}]
+set y_top_via [expr {$y_island - 0.55}]
+set y_bot_via [expr {$y_cap0 - 1.0}]
+set y_vout [expr {$y_cap0 + 19.4 + 0.9}]
+set height [s [expr {$y_vout + 1.0}]]
+puts "column $width x $height um, $tracks_local local tracks"
+foreach net [lsort [array names track]] {puts "TRACK $net $track($net)"}
+
+# SWITCHES OF ONE CELL
+set pins {}
+set read_strips {}
+place_row dp_array_switches $cell_nmos n $y_ndiff 0.0 {}
+place_row dp_array_switches $cell_pmos p $y_pdiff 0.0 $keepout
+lappend pins [list TOP $x_top $y_top_via p] [list BOT $x_bot $y_bot_via p]
+load dp_array_switches
+route $cell_nets
+set cell_pins $pins
+set x_read_strip [lindex $read_strips 0]
+foreach net {WSEL RSEL RTOP} {set x_tie($net) [pmos_pin_x $net]}
+set x_label(WSEL) $x_tie(WSEL)
+set x_label(RSEL) $x_tie(RSEL)
+set x_label(TOP) $x_top
+set x_label(BOT) $x_bot
+
+# COLUMN
+# Bus, shields, rails, shared tracks and the MIM unit, identical in all twenty columns.
+load dp_array_column
+shield_plane 0 $width [list $x_read_strip]
+hwire m3 $y_read 0 $width 0.25
+rails 0 $width
+foreach net {VB VIN VREF SCLK SCLK_D} {hwire m3 [track_y $net] 0 $width}
+mim_unit dp_array_column 18.2 $x_cap $x_top $x_bot
+hwire m5 $y_vout 0 $width 0.3
+
+# FEEDBACK LINKS
+# In the two feedback columns the top plate goes straight down to READ and the bottom plate up
+# to the VOUT line.
+load dp_array_feedback
+vwire m4 $x_top $y_top_via [expr {$y_read - 0.15}]
+plain_via via3 $x_top $y_read
+rect m5 [expr {$x_bot - 0.3}] [expr {$y_cap0 + 19.1}] [expr {$x_bot + 0.3}] [expr {$y_vout + 0.3}]
+
+# CLOCK BUFFER
+# The delay resistor lies across the top of the block and its capacitor under it.
+set clock_width 41.0
+set x_clock_cap 12.0
+set x_clock_top 17.0
+set x_clock_bot 14.5
+set x_res 20.5
+set y_res [expr {$y_cap0 + 17.0}]
+set x_res_sclk [expr {$x_res - 18.28}]
+set x_res_dly [expr {$x_res + 18.28}]
+set clock_keepouts [list [list [expr {$x_res_sclk - 0.75}] [expr {$x_res_sclk + 0.75}]] \
+    [list [expr {$x_clock_bot - 0.75}] [expr {$x_clock_top + 0.75}]]]
+set pins {}
+place_row dp_array_clock $clock_nmos n $y_ndiff 19.0 {}
+place_row dp_array_clock $clock_pmos p $y_pdiff 19.0 $clock_keepouts
+set resistor [generate rppd "w 0.5 l 36 bar 0 doports 0"]
+load dp_array_clock
+place $resistor $x_res $y_res 90
+stack $x_res_sclk $y_res 2 4
+stack $x_res_dly $y_res 2 4
+lappend pins [list SCLK $x_res_sclk $y_res p] [list DLY $x_res_dly $y_res p] \
+    [list DLY $x_clock_top $y_top_via p]
+foreach net {CLK CLK_B DLY DLY_B} {unset -nocomplain track($net)}
+assign_tracks $clock_nets {SCLK SCLK_D}
+load dp_array_clock
+route {CLK CLK_B DLY DLY_B}
+route {SCLK SCLK_D}
+foreach net {SCLK SCLK_D} {hwire m3 [track_y $net] 0 $clock_width}
+set x_clock_label [pmos_pin_x CLK]
+mim_unit dp_array_clock 14 $x_clock_cap $x_clock_top $x_clock_bot
+vwire m4 $x_clock_bot $y_bot_via [expr {$y_shield_high - 0.15}]
+plain_via via3 $x_clock_bot $y_shield_high
+shield_plane 0 $clock_width {}
+rails 0 $clock_width
+
+# ARRAY
+# Columns left to right: dummy, feedback unit A, cells 0 to 15, feedback unit B, dummy.
+load dp_array
+for {set column 0} {$column < 20} {incr column} {
+    set x0 [expr {$column * $width}]
+    place dp_array_column $x0 0
+    if {$column == 1 || $column == 18} {
+        place dp_array_feedback $x0 0
+    } else {
+        place dp_array_switches $x0 0
+    }
+}
+place dp_array_clock [expr {20 * $width}] 0
+
+# RTOP reaches the sixteen cells only. The dummies have their own piece of the track, which is
+# tied to VSS together with their selects.
+hwire m3 [track_y RTOP] $width [expr {19 * $width}]
+foreach column {0 19} {
+    set x0 [expr {$column * $width}]
+    foreach net {WSEL RSEL RTOP} {
+        set x [expr {$x0 + $x_tie($net)}]
+        vwire m4 $x [track_y $net] [expr {$y_shield_high - 0.15}]
+        plain_via via3 $x $y_shield_high
+    }
+}
+
+# LABELS
+proc port_label {name layer x y {port 1}} {
+    box [s [expr {$x - 0.1}]] [s [expr {$y - 0.1}]] [s [expr {$x + 0.1}]] [s [expr {$y + 0.1}]]
+    paint $layer
+    label $name c $layer
+    if {$port} {port make}
+}
+set x_end [expr {20 * $width}]
+port_label VIN m3 1.0 [track_y VIN]
+port_label READ m3 1.0 $y_read
+port_label VOUT m5 1.0 $y_vout
+port_label VREF m3 1.0 [track_y VREF]
+port_label VB m3 1.0 [track_y VB]
+port_label CLK m3 [expr {$x_end + $x_clock_label}] [track_y CLK]
+for {set cell 0} {$cell < 16} {incr cell} {
+    set x0 [expr {($cell + 2) * $width}]
+    port_label WSEL$cell m3 [expr {$x0 + $x_label(WSEL)}] [track_y WSEL]
+}
+for {set cell 0} {$cell < 16} {incr cell} {
+    set x0 [expr {($cell + 2) * $width}]
+    port_label RSEL$cell m3 [expr {$x0 + $x_label(RSEL)}] [track_y RSEL]
+}
+port_label RTOP m3 [expr {2 * $width + $x_tie(RTOP)}] [track_y RTOP]
+port_label VDD m1 1.0 $y_vdd
+port_label VSS m1 1.0 $y_vss
+for {set cell 0} {$cell < 16} {incr cell} {
+    set x0 [expr {($cell + 2) * $width}]
+    port_label TOP$cell m3 [expr {$x0 + $x_label(TOP)}] [track_y TOP] 0
+    port_label BOT$cell m3 [expr {$x0 + $x_label(BOT)}] [track_y BOT] 0
+}
+
+# OUTPUT
+foreach cell {scratch rows_trial} {catch {cellname delete $cell}}
+load dp_array
+select top cell
+puts "dp_array [box values]"
+gds write $out/dp_array.gds
+quit -noprompt
