@@ -48,7 +48,7 @@ build/schematic/dp_array.spice: spice/dp_array.spice $(ARRAY_LEAVES:%=build/xsch
 	cat $^ > $@
 
 doc/dp_array_layout.png: build/layout/dp_array.gds layout/dp_array_png.py
-	$(PYTHON_EXE) layout/dp_array_png.py $< $@
+	$(PYTHON) layout/dp_array_png.py $< $@
 
 # CHECKS
 test: all

@@ -187,7 +187,9 @@ proc route {nets} {
             }
         }
         if {[llength $xs] > 0} {
-            hwire m3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
+            hwire m3 $y $x1 $x2
         }
     }
 }
@@ -202,15 +204,16 @@ proc plain_via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Supply rails, taps and well of one column section from x1 to x2.
+# Supply rails, taps and well of one column section from x1 to x2. The well tap stops short of
+# the section's ends, so the well encloses it at the ends of the row.
 proc rails {x1 x2} {
     global y_vss y_vdd y_pdiff
     rect psd $x1 [expr {$y_vss - 0.25}] $x2 [expr {$y_vss + 0.25}]
     rect psc [expr {$x1 + 0.2}] [expr {$y_vss - 0.18}] [expr {$x2 - 0.2}] [expr {$y_vss + 0.18}]
     hwire m1 $y_vss $x1 $x2 0.3
     rect nwell $x1 [expr {$y_pdiff - 2.7}] $x2 [expr {$y_vdd + 0.7}]
-    rect nsd $x1 [expr {$y_vdd - 0.25}] $x2 [expr {$y_vdd + 0.25}]
-    rect nsc [expr {$x1 + 0.2}] [expr {$y_vdd - 0.18}] [expr {$x2 - 0.2}] [expr {$y_vdd + 0.18}]
+    rect nsd [expr {$x1 + 0.3}] [expr {$y_vdd - 0.25}] [expr {$x2 - 0.3}] [expr {$y_vdd + 0.25}]
+    rect nsc [expr {$x1 + 0.4}] [expr {$y_vdd - 0.18}] [expr {$x2 - 0.4}] [expr {$y_vdd + 0.18}]
     hwire m1 $y_vdd $x1 $x2 0.3
 }
 
