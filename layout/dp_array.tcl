@@ -63,13 +63,15 @@ proc place {cell x y {orientation 0}} {
 }
 
 # ROW FRAME (um, shared by every column)
-set y_plane_bottom 0.3
-set y_shield_low 0.75
-set y_read 1.55
-set y_shield_high 2.35
-set y_vss 3.3
-set y_ndiff 4.2
-set y_track0 8.3
+# READ is 0.3 um wide with 1 um to the shields on either side, which keeps its own wiring
+# capacitance near 0.2 fF/um.
+set y_plane_bottom 0.2
+set y_shield_low 0.5
+set y_read 1.8
+set y_shield_high 3.1
+set y_vss 3.95
+set y_ndiff 4.85
+set y_track0 8.95
 set pitch_track 0.6
 
 
@@ -225,7 +227,7 @@ proc shield_plane {x1 x2 cuts} {
     foreach x $cuts {lappend edges [expr {$x - 0.4}] [expr {$x + 0.4}]}
     lappend edges $x2
     foreach {a b} $edges {rect m2 $a $y_plane_bottom $b [expr {$y_vss + 0.3}]}
-    foreach x $cuts {rect m2 [expr {$x - 0.4}] $y_plane_bottom [expr {$x + 0.4}] 0.85}
+    foreach x $cuts {rect m2 [expr {$x - 0.4}] $y_plane_bottom [expr {$x + 0.4}] [expr {$::y_read - 0.45}]}
     for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.9} {set x [expr {$x + 2.0}]} {
         set clear 1
         foreach cut $cuts {if {abs($x - $cut) < 1.0} {set clear 0}}
@@ -234,8 +236,8 @@ proc shield_plane {x1 x2 cuts} {
         plain_via via2 $x $y_shield_low
         plain_via via2 $x $y_shield_high
     }
-    hwire m3 $y_shield_low $x1 $x2 0.25
-    hwire m3 $y_shield_high $x1 $x2 0.25
+    hwire m3 $y_shield_low $x1 $x2
+    hwire m3 $y_shield_high $x1 $x2
 }
 
 # MIM unit with the exits of both plates: the top plate through TopMetal1 to a Metal5 island,
@@ -332,8 +334,10 @@ set end_n [place_row rows_trial $cell_nmos n $y_ndiff 0.0 {}]
 set end_p [place_row rows_trial $cell_pmos p $y_pdiff 0.0 $keepout]
 lappend pins [list TOP $x_top 0 p] [list BOT $x_bot 0 p]
 set tracks_local [assign_tracks $cell_nets $shared_nets]
+# The shared lines run the whole row, so an empty track is left between each two of them.
 set index $tracks_local
-foreach net $shared_nets {set track($net) $index; incr index}
+foreach net $shared_nets {set track($net) $index; incr index 2}
+incr index -1
 set y_track_last [expr {$y_track0 + ($index - 1) * $pitch_track}]
 
 set width [s [expr {ceil(10.0 * (max($end_n, $end_p, $x_cap + 9.7) + 0.3)) / 10.0}]]
@@ -368,7 +372,7 @@ set x_label(BOT) $x_bot
 # Bus, shields, rails, shared tracks and the MIM unit, identical in all twenty columns.
 load dp_array_column
 shield_plane 0 $width [list $x_read_strip]
-hwire m3 $y_read 0 $width 0.25
+hwire m3 $y_read 0 $width
 rails 0 $width
 foreach net {VB VIN VREF SCLK SCLK_D} {hwire m3 [track_y $net] 0 $width}
 mim_unit dp_array_column 18.2 $x_cap $x_top $x_bot

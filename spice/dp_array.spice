@@ -50,11 +50,4 @@ xindummy1 VIN BOT_DUMMY1 EN_DUMMY1 ENB_DUMMY1 VDD VSS dp_sample_switch
 * FEEDBACK CAPACITOR
 xfeedback READ VOUT dp_feedback_cap
 
-* WIRE LOADS
-* Estimates for the schematic only. The drawn array replaces them with extracted capacitance.
-xcpread READ VSS cparasitic C=200f
-xcpvin VIN VSS cparasitic C=100f
-xcpvref VREF VSS cparasitic C=100f
-xcpsclk SCLK VSS cparasitic C=50f
-xcpsclkd SCLK_D VSS cparasitic C=50f
 .ends dp_array
