@@ -108,3 +108,25 @@ First read of a pass off by 3 mV
    spread 1.15% at worst). The slow amplifier is still moving 190 ns into the transfer, so the
    sample depends on the state that the previous read left. This is not mended yet; the gain
    spread row stands in the pending list until the fold branches are fixed.
+
+Clock buffer device drawn at two thirds of its width
+   The first layout of dp_array drew MN2 of the clock buffer with 2 um instead of 3 um. The
+   finger width was taken as w/ng in Tcl, where 3/2 is an integer division. It is now taken
+   in floating point, and LVS compares every device size.
+
+Track landing pads too close to the next track
+   Via stacks with tall Metal3 pads at the landings on the 0.6 um track pitch came within
+   0.08 um of the neighbouring track, and in one place joined EN to ENB in every cell. The
+   landings are now single vias, enclosed by the track itself and by the line that comes down
+   or up to it.
+
+Delay resistor not recognised
+   Magic writes the rppd of the clock buffer without EXTBlock (111/0), so the extraction found
+   no resistor and the DLY and SCLK nets did not match. The layout build adds EXTBlock around
+   the resistor's poly, 0.18 um wide, after Magic has written the GDS.
+
+READ bus wiring above its estimate
+   With READ 0.5 um wide and 0.3 um from its shields, the extracted bus came to 270 fF against
+   the 200 fF that the schematic had carried. READ is now 0.3 um wide with 1 um to either
+   shield, which gives 146 fF. The shared lines above the rows got an empty track between each
+   two of them for the same reason.

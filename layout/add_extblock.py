@@ -1,5 +1,3 @@
-"""Adds the EXTBlock layer (111/0) that Magic leaves out of the GDS around each rppd."""
-
 import sys
 
 import klayout.db as db
@@ -17,6 +15,8 @@ body = layout.layer(*POLYRES)
 block = layout.layer(*EXTBLOCK)
 grow = round(ENCLOSURE_UM / layout.dbu)
 
+# Magic writes an rppd without EXTBlock, and neither the DRC deck nor the extraction then sees a
+# resistor. The block covers the resistor's poly with 0.18 um to spare.
 for cell in layout.each_cell():
     if not cell.name.startswith("rppd"):
         continue

@@ -1,5 +1,3 @@
-# Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/dp_array.tcl
-
 set out build/layout
 file mkdir $out
 random seed 20261
@@ -73,7 +71,6 @@ set y_vss 3.95
 set y_ndiff 4.85
 set y_track0 8.95
 set pitch_track 0.6
-
 
 # MOS ROWS
 # A device is {name type w l nf strip-nets gate-net}, with its strips listed left to right.
@@ -182,10 +179,6 @@ proc route {nets} {
             } else {
                 vwire m4 $x $y_pin [expr {$y - 0.15}]
                 plain_via via3 $x $y
-            }
-            if {[info exists ::env(DEBUG_LABELS)]} {
-                box [s $x] [s $y] [s $x] [s $y]
-                label $name c m3
             }
         }
         if {[llength $xs] > 0} {
@@ -350,7 +343,6 @@ set y_bot_via [expr {$y_cap0 - 1.0}]
 set y_vout [expr {$y_cap0 + 19.4 + 0.9}]
 set height [s [expr {$y_vout + 1.0}]]
 puts "column $width x $height um, $tracks_local local tracks"
-foreach net [lsort [array names track]] {puts "TRACK $net $track($net)"}
 
 # SWITCHES OF ONE CELL
 set pins {}
@@ -360,13 +352,8 @@ place_row dp_array_switches $cell_pmos p $y_pdiff 0.0 $keepout
 lappend pins [list TOP $x_top $y_top_via p] [list BOT $x_bot $y_bot_via p]
 load dp_array_switches
 route $cell_nets
-set cell_pins $pins
 set x_read_strip [lindex $read_strips 0]
 foreach net {WSEL RSEL RTOP} {set x_tie($net) [pmos_pin_x $net]}
-set x_label(WSEL) $x_tie(WSEL)
-set x_label(RSEL) $x_tie(RSEL)
-set x_label(TOP) $x_top
-set x_label(BOT) $x_bot
 
 # COLUMN
 # Bus, shields, rails, shared tracks and the MIM unit, identical in all twenty columns.
@@ -463,19 +450,19 @@ port_label VB m3 1.0 [track_y VB]
 port_label CLK m3 [expr {$x_end + $x_clock_label}] [track_y CLK]
 for {set cell 0} {$cell < 16} {incr cell} {
     set x0 [expr {($cell + 2) * $width}]
-    port_label WSEL$cell m3 [expr {$x0 + $x_label(WSEL)}] [track_y WSEL]
+    port_label WSEL$cell m3 [expr {$x0 + $x_tie(WSEL)}] [track_y WSEL]
 }
 for {set cell 0} {$cell < 16} {incr cell} {
     set x0 [expr {($cell + 2) * $width}]
-    port_label RSEL$cell m3 [expr {$x0 + $x_label(RSEL)}] [track_y RSEL]
+    port_label RSEL$cell m3 [expr {$x0 + $x_tie(RSEL)}] [track_y RSEL]
 }
 port_label RTOP m3 [expr {2 * $width + $x_tie(RTOP)}] [track_y RTOP]
 port_label VDD m1 1.0 $y_vdd
 port_label VSS m1 1.0 $y_vss
 for {set cell 0} {$cell < 16} {incr cell} {
     set x0 [expr {($cell + 2) * $width}]
-    port_label TOP$cell m3 [expr {$x0 + $x_label(TOP)}] [track_y TOP] 0
-    port_label BOT$cell m3 [expr {$x0 + $x_label(BOT)}] [track_y BOT] 0
+    port_label TOP$cell m3 [expr {$x0 + $x_top}] [track_y TOP] 0
+    port_label BOT$cell m3 [expr {$x0 + $x_bot}] [track_y BOT] 0
 }
 
 # OUTPUT

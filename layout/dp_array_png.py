@@ -1,5 +1,3 @@
-"""Draws the array GDS into a small PNG: the whole row above, its left end below."""
-
 import os
 import sys
 import tempfile
@@ -9,7 +7,7 @@ import klayout.lay as lay
 from PIL import Image
 
 WIDTH_PX = 1400
-LEFT_END_UM = 5 * 33.2
+LEFT_END_COLUMNS = 5
 HIDDEN = {(189, 4), (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (8, 2), (10, 2), (30, 2), (67, 2)}
 
 
@@ -30,14 +28,14 @@ for layer in view.each_layer():
     if (layer.source_layer, layer.source_datatype) in HIDDEN:
         layer.visible = False
 
-top = view.cellview(0).layout().top_cell()
-bbox = top.dbbox()
-rows = []
+layout = view.cellview(0).layout()
+bbox = layout.top_cell().dbbox()
+pitch = layout.cell("dp_array_column").dbbox().width()
 with tempfile.TemporaryDirectory() as folder:
     whole = os.path.join(folder, "whole.png")
     render(view, bbox, round(WIDTH_PX * bbox.height() / bbox.width()), whole)
     end = os.path.join(folder, "end.png")
-    box = db.DBox(bbox.left, bbox.bottom, bbox.left + LEFT_END_UM, bbox.top)
+    box = db.DBox(bbox.left, bbox.bottom, bbox.left + LEFT_END_COLUMNS * pitch, bbox.top)
     render(view, box, round(WIDTH_PX * box.height() / box.width()), end)
     rows = [Image.open(whole).convert("RGB"), Image.open(end).convert("RGB")]
     sheet = Image.new("RGB", (WIDTH_PX, sum(row.height for row in rows) + 10), "white")
