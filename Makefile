@@ -32,6 +32,7 @@ build/controller/dp_controller_cosim.vvp: rtl/dp_controller.sv rtl/dp_controller
 # ARRAY LAYOUT
 # Magic goes on after a Tcl error in batch mode, so the GDS is removed first and checked after.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(PYTHON)
 ARRAY_LEAVES := dp_cell dp_sample_switch dp_feedback_cap dp_clock_buffer
 
 layout: build/layout/dp_array.gds build/schematic/dp_array.spice
@@ -39,7 +40,7 @@ layout: build/layout/dp_array.gds build/schematic/dp_array.spice
 build/layout/dp_array.gds: layout/dp_array.tcl layout/add_extblock.py
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dp_array.tcl > build/layout/magic.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dp_array.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/add_extblock.py $@
 
