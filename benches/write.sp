@@ -24,6 +24,13 @@ vclock clk_src 0 pulse(0 {vdd} 0 0.3n 0.3n 47.775n 96.15n)
 rclock clk_src clk 50
 rin vin_src vin 50
 
+* DC PATH FOR FLOATING NODES
+* Every top plate floats at power-up, held only by off switches. On the extracted array the
+* operating point then converges only through ngspice's transient fallback. A 1 Tohm shunt on
+* every node lets gmin stepping reach it and leaks under 1 pA, 0.3 uV on a cell in the 200 ns
+* between a write and the last sample of it that the bench takes.
+.option rshunt=1e12
+
 * ARRAY
 xarray vin read vout vref vb clk
 + wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had only the requirements and the plan.
 Each finding below was worked through as a concrete case, the plan was changed, and the table
 names the bench or test in this project that shows the fault is gone. A second reading of the
-plan found two more cases (R1 and R2).
+plan found two more cases (R1 and R2), and a reading of the first cut on transistors, with the
+netlists, benches, measurement code and waveforms of a whole run, found R3 to R9.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +92,63 @@ plan found two more cases (R1 and R2).
        benches with the extracted array inside the channel, held to the same limits. The array
        is not drawn yet, so this stands in the pending list.
      - not built yet (pending ``dp_array_extracted``).
+
+   * - R3
+     - high
+     - The fold sinks carried 55 uA against a 50 uA half tail, from two different mirrors, so
+       each fold branch had 5 uA at typical and 1.5 uA at fast_hot. Every transfer and reset
+       slewed at about 1 V/us, and fast_hot missed function, settling and linearity.
+     - Fold branches of at least 20 uA at every corner, with sinks that track the tail, and a
+       sink current that carries the 0.2 V read step in about 50 ns.
+     - stability bench (``fold_current_ua`` from the operating point); settle, linearity and
+       channel rows at fast_hot; the crossing runs.
+   * - R4
+     - high
+     - The matching bench sampled 190 ns into a two-crossing transfer while the amplifier was
+       still slewing. Reads at 0.9 V landed 18 to 31 mV under 0.65 V, so the gain spread
+       measured the amplifier's progress rather than the cells.
+     - The matching bench reads at the controller's timing: two crossings of reset, RSEL a
+       crossing before RTOP, and the sample on the falling edge 3.5 crossings after RTOP rises.
+     - matching rows; the bench fails when a read at 0.9 V lies more than 3 mV from 0.65 V.
+   * - R5
+     - high
+     - The settle bench judged one read, after a long reset, against its own value at the end of
+       RTOP. A tail slower than that, or carry-over from an incomplete reset, could not show.
+     - One cell is read after a long reset with a 2 us transfer and again right after a read of
+       the opposite extreme. Both reads are judged against the first read's value 2 us into its
+       transfer, and settle_ns is the worse.
+     - settle row at every corner (``settle_first_ns``, ``settle_following_ns``).
+   * - R6
+     - high
+     - With a 0.8 kΩ reset switch far faster than the amplifier, the charge frozen on READ is
+       kT(Cf + C_READ), 154 uV at the input at 85 C. A quieter amplifier cannot lower it.
+     - Two-step reset: a wide gate (ARSTW) clears the previous read in crossing 0, and a narrow
+       switch of 30 to 50 kΩ (ARST) opens last, at the end of crossing 1.
+     - noise bench reset term at every corner; controller test of ARSTW; channel bench with the
+       controller driving both reset lines.
+   * - R7
+     - high
+     - kT/Cs and the reset term leave at most 85 uV at 85 C for the read loop, which was 122 uV
+       at slow_hot (bias and boost devices, pair flicker, fold sinks).
+     - The pair is sized against C_READ of at most 0.35 pF, sink and mirror gm are held near
+       0.6 of the pair's, no boost loop is slower than the read loop, and the load and gm are
+       chosen together. The row stays pending until the redesign meets it.
+     - noise bench terms at every corner, recorded in the fourth noise attempt.
+   * - R8
+     - medium
+     - The noise, stability and write benches ran on an operating point reached only through
+       ngspice's transient fallback, so a node could float and the small-signal figures could
+       be wrong.
+     - A true DC operating point, with the key node voltages printed.
+     - noise and stability benches, with no fallback note in the sign-off report.
+   * - R9
+     - medium
+     - The write bench probed nets inside instances (the cells' W_EN and TOP nodes). Under a
+       layout fault only nets labelled in the top cell can be probed.
+     - The cells' TOP nets are brought out, the layout labels TOP0 to TOP15 and BOT0 to BOT15,
+       and the write bench probes only ports and those nets. The skew is the spread of the
+       sampling instants that a ramp through the falling edge gives each cell.
+     - write bench on the schematic and on the extracted array.
 
 Changes since the review
 ------------------------
