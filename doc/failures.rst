@@ -130,3 +130,16 @@ READ bus wiring above its estimate
    the 200 fF that the schematic had carried. READ is now 0.3 um wide with 1 um to either
    shield, which gives 146 fF. The shared lines above the rows got an empty track between each
    two of them for the same reason.
+
+Write bench operating point on the extracted array
+   On the schematic the write bench reached its operating point by gmin stepping, but on the
+   extracted array gmin and source stepping both failed and ngspice fell back to a transient,
+   because every top plate floats behind off switches at power-up. Nodesets on the TOP nets
+   did not help. A 1 TΩ shunt on every node (rshunt) lets gmin stepping converge, and leaks
+   too little to move a stored sample within the bench.
+
+Reads of the matching bench 6.6 mV high
+   Once the matching bench read at the controller's instant, every read sat about 6.6 mV
+   above its ideal value at both levels, with the gain within 0.02% of 0.5. The common shift
+   is the charge that the 0.8 kΩ reset switch injects into READ as it opens. It broke the
+   bench's own check that reads at 0.9 V land within 3 mV of 0.65 V.
