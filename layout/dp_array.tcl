@@ -340,7 +340,8 @@ set y_cap0 [expr {$y_pdiff + 4.0}]
 set y_island [expr {$y_cap0 - 1.32}]
 set y_top_via [expr {$y_island - 0.55}]
 set y_bot_via [expr {$y_cap0 - 1.0}]
-set y_vout [expr {$y_cap0 + 19.4 + 0.9}]
+set y_vout_shield [expr {$y_cap0 + 19.4 + 0.9}]
+set y_vout [expr {$y_vout_shield + 1.2}]
 set height [s [expr {$y_vout + 1.0}]]
 puts "column $width x $height um, $tracks_local local tracks"
 
@@ -365,6 +366,15 @@ foreach net {VB VIN VREF SCLK SCLK_D} {hwire m3 [track_y $net] 0 $width}
 mim_unit dp_array_column 18.2 $x_cap $x_top $x_bot
 hwire m5 $y_vout 0 $width 0.3
 
+# VOUT SHIELD
+# A VSS line on Metal5 lies between the bottom plates and VOUT. It is cut where a feedback plate
+# rises to VOUT, so each feedback column ties it to VSS on both sides of the cut.
+proc vout_shield {x1 x2} {hwire m5 $::y_vout_shield $x1 $x2 0.3}
+set x_shield_ties {5.0 25.0}
+
+load dp_array_switches
+vout_shield 0 $width
+
 # FEEDBACK LINKS
 # In the two feedback columns the top plate goes straight down to READ and the bottom plate up
 # to the VOUT line.
@@ -372,6 +382,13 @@ load dp_array_feedback
 vwire m4 $x_top $y_top_via [expr {$y_read - 0.15}]
 plain_via via3 $x_top $y_read
 rect m5 [expr {$x_bot - 0.3}] [expr {$y_cap0 + 19.1}] [expr {$x_bot + 0.3}] [expr {$y_vout + 0.3}]
+vout_shield 0 [expr {$x_bot - 1.0}]
+vout_shield [expr {$x_bot + 1.0}] $width
+foreach x $x_shield_ties {
+    vwire m4 $x [expr {$y_shield_high - 0.2}] [expr {$y_vout_shield + 0.2}] 0.2
+    plain_via via3 $x $y_shield_high
+    plain_via via4 $x $y_vout_shield
+}
 
 # CLOCK BUFFER
 # The delay resistor lies across the top of the block and its capacitor under it.
@@ -407,6 +424,8 @@ vwire m4 $x_clock_bot $y_bot_via [expr {$y_shield_high - 0.15}]
 plain_via via3 $x_clock_bot $y_shield_high
 shield_plane 0 $clock_width {}
 rails 0 $clock_width
+vout_shield 0 $clock_width
+vwire m5 $x_clock_cap [expr {$y_cap0 + 15.0}] $y_vout_shield 0.3
 
 # ARRAY
 # Columns left to right: dummy, feedback unit A, cells 0 to 15, feedback unit B, dummy.
