@@ -81,7 +81,7 @@ proc place_row {target devices kind y_edge x_start keepouts} {
     global pins
     set x_gate_via [expr {$x_start + 0.5}]
     foreach device $devices {
-        lassign $device name type w l nf strips gate
+        lassign $device name type w l nf strips gate options
         set finger [expr {double($w) / $nf}]
         set step [expr {$l + 0.38}]
         set span [expr {0.6 + $nf * $step}]
@@ -97,7 +97,7 @@ proc place_row {target devices kind y_edge x_start keepouts} {
             set y_origin [expr {$y_edge + $finger / 2.0 + 0.095}]
             set y_gate [expr {$y_edge + $finger + 0.22}]
             set y_strip [expr {$y_edge + $finger / 2.0}]
-            set cell [generate $type "w $finger l $l nf $nf topc 1 botc 0 viagate 0 doports 0"]
+            set cell [generate $type "w $finger l $l nf $nf topc 1 botc 0 viagate 0 doports 0 $options"]
         } else {
             set y_origin [expr {$y_edge - $finger / 2.0 - 0.095}]
             set y_gate [expr {$y_edge - $finger - 0.22}]
@@ -115,24 +115,48 @@ proc place_row {target devices kind y_edge x_start keepouts} {
         lappend pins [list $gate $x_gate_via $y_gate $kind]
 
         # strips
+        # A device with options has one short contact on each strip. The READ strip leaves it
+        # downwards from a via below the contact and the other strip upwards from a via above,
+        # so the two strips never run side by side on Metal2.
+        set offset [expr {$options eq "" ? 0 : 0.3}]
+        set x_read ""
         for {set k 0} {$k <= $nf} {incr k} {
             set net [lindex $strips $k]
             set x [expr {$x_strip0 + $k * $step}]
+            set y_via [expr {$net eq "READ" ? $y_strip - $offset : $y_strip + $offset}]
+            if {$offset > 0} {
+                rect m1 [expr {$x - 0.13}] [expr {min($y_via, $y_strip) - 0.15}] \
+                    [expr {$x + 0.13}] [expr {max($y_via, $y_strip) + 0.15}]
+                plain_via via1 $x $y_via
+            }
             if {$net eq "VSS" || $net eq "VDD"} {
                 vwire m1 $x $y_strip [expr {$net eq "VSS" ? $::y_vss : $::y_vdd}]
                 vwire m2 $x [expr {$y_strip - 0.375}] [expr {$y_strip + 0.375}]
             } elseif {$net eq "READ"} {
-                vwire m2 $x $y_strip [expr {$::y_read - 0.15}]
+                vwire m2 $x [expr {$y_via + 0.15}] [expr {$::y_read - 0.15}]
                 rect via2 [expr {$x - 0.1}] [expr {$::y_read - 0.1}] [expr {$x + 0.1}] [expr {$::y_read + 0.1}]
                 lappend ::read_strips $x
+                set x_read $x
             } elseif {$kind eq "n"} {
-                lappend pins [list $net $x $y_strip n]
+                lappend pins [list $net $x [expr {$y_via - $offset / 2.0}] n]
             } else {
                 stack $x $y_strip 2 4
                 lappend pins [list $net $x $y_strip p]
             }
         }
         set x_gate_via [expr {$x_strip0 + $nf * $step + 0.5}]
+
+        # VSS strip on Metal1 and Metal2 between READ and the next gate
+        if {$x_read ne ""} {
+            set x_shield [expr {$x_read + 0.9}]
+            set y_shield_top [expr {$::y_track0 - 0.45}]
+            vwire m1 $x_shield $::y_vss $y_shield_top 0.15
+            vwire m2 $x_shield $::y_vss $y_shield_top 0.15
+            for {set y [expr {$y_edge + 0.3}]} {$y < $y_shield_top - 0.3} {set y [expr {$y + 1.0}]} {
+                plain_via via1 $x_shield $y
+            }
+            set x_gate_via [expr {$x_shield + 0.9}]
+        }
     }
     return $x_gate_via
 }
@@ -258,7 +282,7 @@ set cell_nmos {
     {MN1  sg13_lv_nmos 8   0.5  4 {VIN BOT VIN BOT VIN} EN}
     {MSVB sg13_lv_nmos 6   0.3  2 {BOT VB BOT} RSEL}
     {MSW  sg13_lv_nmos 4   0.3  2 {TOP VREF TOP} W_EN}
-    {MSR  sg13_lv_nmos 1.5 0.2  1 {TOP READ} R_EN}
+    {MSR  sg13_lv_nmos 1.5 0.2  1 {TOP READ} R_EN {diffcov 20 viasrc 0 viadrn 0}}
     {MNW1 sg13_lv_nmos 1   0.13 1 {W_ENB W_N1} SCLK}
     {MNW2 sg13_lv_nmos 1   0.13 1 {W_N1 W_N2} SCLK_D}
     {MNW3 sg13_lv_nmos 1   0.13 1 {W_N2 VSS} WSEL}
