@@ -258,8 +258,9 @@ proc shield_plane {x1 x2 cuts} {
 }
 
 # MIM unit with the exits of both plates: the top plate through TopMetal1 to a Metal5 island,
-# the bottom plate on Metal5, each ending in a Via4 for a Metal4 line downwards.
-proc mim_unit {target w x_center x_top x_bot} {
+# the bottom plate on Metal5, each ending in a Via4 for a Metal4 line downwards. In the array
+# the top plate goes on down on Metal5 instead.
+proc mim_unit {target w x_center x_top x_bot {top_via 1}} {
     global y_cap0 y_island y_top_via y_bot_via
     set plate [expr {$w / 2.0 + 0.6}]
     set unit [generate cap_cmim "w $w l $w"]
@@ -269,8 +270,10 @@ proc mim_unit {target w x_center x_top x_bot} {
     rect m6 [expr {$x_top - 0.82}] [expr {$y_island - 0.82}] [expr {$x_top + 0.82}] [expr {$y_cap0 + 2.0}]
     rect m5 [expr {$x_top - 0.82}] [expr {$y_island - 0.82}] [expr {$x_top + 0.82}] [expr {$y_island + 0.82}]
     rect via5 [expr {$x_top - 0.31}] [expr {$y_island - 0.06}] [expr {$x_top + 0.31}] [expr {$y_island + 0.56}]
-    plain_via via4 $x_top $y_top_via
-    vwire m4 $x_top [expr {$y_top_via - 0.375}] [expr {$y_top_via + 0.375}]
+    if {$top_via} {
+        plain_via via4 $x_top $y_top_via
+        vwire m4 $x_top [expr {$y_top_via - 0.375}] [expr {$y_top_via + 0.375}]
+    }
 
     rect m5 [expr {$x_bot - 0.3}] [expr {$y_bot_via - 0.2}] [expr {$x_bot + 0.3}] [expr {$y_cap0 + 0.3}]
     plain_via via4 $x_bot $y_bot_via
@@ -283,19 +286,19 @@ set cell_nmos {
     {MSVB sg13_lv_nmos 6   0.3  2 {BOT VB BOT} RSEL}
     {MSW  sg13_lv_nmos 4   0.3  2 {TOP VREF TOP} W_EN}
     {MSR  sg13_lv_nmos 1.5 0.2  1 {TOP READ} R_EN {diffcov 20 viasrc 0 viadrn 0}}
-    {MNW1 sg13_lv_nmos 1   0.13 1 {W_ENB W_N1} SCLK}
-    {MNW2 sg13_lv_nmos 1   0.13 1 {W_N1 W_N2} SCLK_D}
-    {MNW3 sg13_lv_nmos 1   0.13 1 {W_N2 VSS} WSEL}
-    {MNW  sg13_lv_nmos 1   0.13 1 {VSS W_EN} W_ENB}
-    {MNE1 sg13_lv_nmos 1   0.13 1 {ENB E_N1} SCLK_D}
-    {MNE2 sg13_lv_nmos 1   0.13 1 {E_N1 VSS} WSEL}
-    {MNE  sg13_lv_nmos 1   0.13 1 {VSS EN} ENB}
-    {MNH1 sg13_lv_nmos 0.5 0.13 1 {HOLD VSS} WSEL}
-    {MNH2 sg13_lv_nmos 0.5 0.13 1 {VSS HOLD} RSEL}
-    {MNH  sg13_lv_nmos 0.5 0.13 1 {HOLD_B VSS} HOLD}
-    {MNR1 sg13_lv_nmos 1   0.13 1 {R_ENB R_N1} RTOP}
-    {MNR2 sg13_lv_nmos 1   0.13 1 {R_N1 VSS} RSEL}
     {MNR  sg13_lv_nmos 1   0.13 1 {VSS R_EN} R_ENB}
+    {MNR2 sg13_lv_nmos 1   0.13 1 {VSS R_N1} RSEL}
+    {MNH  sg13_lv_nmos 0.5 0.13 1 {HOLD_B VSS} HOLD}
+    {MNH2 sg13_lv_nmos 0.5 0.13 1 {VSS HOLD} RSEL}
+    {MNH1 sg13_lv_nmos 0.5 0.13 1 {HOLD VSS} WSEL}
+    {MNE  sg13_lv_nmos 1   0.13 1 {VSS EN} ENB}
+    {MNE2 sg13_lv_nmos 1   0.13 1 {VSS E_N1} WSEL}
+    {MNW  sg13_lv_nmos 1   0.13 1 {VSS W_EN} W_ENB}
+    {MNW3 sg13_lv_nmos 1   0.13 1 {W_N2 VSS} WSEL}
+    {MNR1 sg13_lv_nmos 1   0.13 1 {R_N1 R_ENB} RTOP}
+    {MNE1 sg13_lv_nmos 1   0.13 1 {E_N1 ENB} SCLK_D}
+    {MNW2 sg13_lv_nmos 1   0.13 1 {W_N2 W_N1} SCLK_D}
+    {MNW1 sg13_lv_nmos 1   0.13 1 {W_N1 W_ENB} SCLK}
 }
 set cell_pmos {
     {MP1  sg13_lv_pmos 16  0.2  8 {BOT VIN BOT VIN BOT VIN BOT VIN BOT} ENB}
@@ -304,15 +307,15 @@ set cell_pmos {
     {MPH2 sg13_lv_pmos 1   0.13 1 {H_P1 HOLD} RSEL}
     {MPH  sg13_lv_pmos 1   0.13 1 {HOLD_B VDD} HOLD}
     {MPW1 sg13_lv_pmos 0.5 0.13 1 {VDD W_ENB} WSEL}
-    {MPW2 sg13_lv_pmos 0.5 0.13 1 {W_ENB VDD} SCLK}
-    {MPW3 sg13_lv_pmos 0.5 0.13 1 {VDD W_ENB} SCLK_D}
-    {MPW  sg13_lv_pmos 2   0.13 1 {W_EN VDD} W_ENB}
-    {MPE1 sg13_lv_pmos 1   0.13 1 {VDD ENB} WSEL}
-    {MPE2 sg13_lv_pmos 1   0.13 1 {ENB VDD} SCLK_D}
-    {MPE  sg13_lv_pmos 2   0.13 1 {VDD EN} ENB}
-    {MPR1 sg13_lv_pmos 0.5 0.13 1 {R_ENB VDD} RSEL}
-    {MPR2 sg13_lv_pmos 0.5 0.13 1 {VDD R_ENB} RTOP}
     {MPR  sg13_lv_pmos 2   0.13 1 {R_EN VDD} R_ENB}
+    {MPR1 sg13_lv_pmos 0.5 0.13 1 {R_ENB VDD} RSEL}
+    {MPE  sg13_lv_pmos 2   0.13 1 {VDD EN} ENB}
+    {MPE1 sg13_lv_pmos 1   0.13 1 {VDD ENB} WSEL}
+    {MPW  sg13_lv_pmos 2   0.13 1 {W_EN VDD} W_ENB}
+    {MPR2 sg13_lv_pmos 0.5 0.13 1 {VDD R_ENB} RTOP}
+    {MPE2 sg13_lv_pmos 1   0.13 1 {ENB VDD} SCLK_D}
+    {MPW3 sg13_lv_pmos 0.5 0.13 1 {VDD W_ENB} SCLK_D}
+    {MPW2 sg13_lv_pmos 0.5 0.13 1 {W_ENB VDD} SCLK}
 }
 set cell_nets {EN ENB BOT TOP WSEL RSEL W_EN W_ENB W_N1 W_N2 E_N1 HOLD HOLD_B H_P1 R_ENB R_N1 R_EN
     VB VIN RTOP VREF SCLK SCLK_D}
@@ -336,11 +339,13 @@ set clock_nets {CLK CLK_B DLY DLY_B SCLK SCLK_D}
 
 # COLUMN PLAN
 # The storage unit sits on the left of the column, and its plates leave downwards at x_bot and
-# x_top through a gap that the PMOS row keeps clear.
+# x_top through a gap that the PMOS row keeps clear. The gap is wide enough on the right for the
+# VSS plate under the top plate's exit. The clocked gates are placed last in both rows, away
+# from READ and the TOP wiring.
 set x_cap 10.2
 set x_bot 15.0
 set x_top 17.5
-set keepout [list [list [expr {$x_bot - 0.75}] [expr {$x_top + 0.75}]]]
+set keepout [list [list [expr {$x_bot - 0.75}] [expr {$x_top + 1.5}]]]
 
 # A first placement in a scratch cell gives the pins, so the tracks and the row heights.
 set pins {}
@@ -351,11 +356,16 @@ set end_n [place_row rows_trial $cell_nmos n $y_ndiff 0.0 {}]
 set end_p [place_row rows_trial $cell_pmos p $y_pdiff 0.0 $keepout]
 lappend pins [list TOP $x_top 0 p] [list BOT $x_bot 0 p]
 set tracks_local [assign_tracks $cell_nets $shared_nets]
-# The shared lines run the whole row, so an empty track is left between each two of them.
+# The shared lines run the whole row with a VSS line on either side of each.
 set index $tracks_local
-foreach net $shared_nets {set track($net) $index; incr index 2}
-incr index -1
-set y_track_last [expr {$y_track0 + ($index - 1) * $pitch_track}]
+set y_vss_tracks {}
+foreach net $shared_nets {
+    lappend y_vss_tracks [expr {$y_track0 + $index * $pitch_track}]
+    set track($net) [expr {$index + 1}]
+    incr index 2
+}
+set y_track_last [expr {$y_track0 + $index * $pitch_track}]
+lappend y_vss_tracks $y_track_last
 
 set width [s [expr {ceil(10.0 * (max($end_n, $end_p, $x_cap + 9.7) + 0.3)) / 10.0}]]
 set y_pdiff [expr {$y_track_last + 3.1}]
@@ -363,6 +373,7 @@ set y_vdd [expr {$y_pdiff + 0.8}]
 set y_cap0 [expr {$y_pdiff + 4.0}]
 set y_island [expr {$y_cap0 - 1.32}]
 set y_top_via [expr {$y_island - 0.55}]
+set y_top_drop [expr {[lindex $y_vss_tracks 0] - 0.9}]
 set y_bot_via [expr {$y_cap0 - 1.0}]
 set y_vout_shield [expr {$y_cap0 + 19.4 + 0.9}]
 set y_vout [expr {$y_vout_shield + 1.2}]
@@ -374,7 +385,7 @@ set pins {}
 set read_strips {}
 place_row dp_array_switches $cell_nmos n $y_ndiff 0.0 {}
 place_row dp_array_switches $cell_pmos p $y_pdiff 0.0 $keepout
-lappend pins [list TOP $x_top $y_top_via p] [list BOT $x_bot $y_bot_via p]
+lappend pins [list TOP $x_top $y_top_drop p] [list BOT $x_bot $y_bot_via p]
 load dp_array_switches
 route $cell_nets
 set x_read_strip [lindex $read_strips 0]
@@ -387,7 +398,8 @@ shield_plane 0 $width [list $x_read_strip]
 hwire m3 $y_read 0 $width
 rails 0 $width
 foreach net {VB VIN VREF SCLK SCLK_D} {hwire m3 [track_y $net] 0 $width}
-mim_unit dp_array_column 18.2 $x_cap $x_top $x_bot
+foreach y $y_vss_tracks {hwire m3 $y 0 $width}
+mim_unit dp_array_column 18.2 $x_cap $x_top $x_bot 0
 hwire m5 $y_vout 0 $width 0.3
 
 # VOUT SHIELD
@@ -399,12 +411,33 @@ set x_shield_ties {5.0 25.0}
 load dp_array_switches
 vout_shield 0 $width
 
+# TOP PLATE EXIT
+# The top plate comes down on Metal5 over a VSS plate on Metal4, which covers the shared tracks
+# and is tied to the VSS lines between them. Below the plate it drops to Metal4.
+proc exit_plate {y_bottom half} {
+    global x_top y_island y_vss_tracks
+    rect m4 [expr {$x_top - $half}] [expr {$y_bottom - 0.25}] [expr {$x_top + $half}] [expr {$y_island + 0.5}]
+    foreach y $y_vss_tracks {
+        plain_via via3 [expr {$x_top - 0.5}] $y
+        plain_via via3 [expr {$x_top + 0.5}] $y
+    }
+}
+vwire m5 $x_top [expr {$y_top_drop - 0.2}] $y_island 0.2
+plain_via via4 $x_top $y_top_drop
+vwire m4 $x_top [expr {$y_top_drop - 0.3}] [expr {$y_top_drop + 0.3}]
+exit_plate [lindex $y_vss_tracks 0] 0.8
+
 # FEEDBACK LINKS
-# In the two feedback columns the top plate goes straight down to READ and the bottom plate up
-# to the VOUT line.
+# In the two feedback columns the top plate goes straight down to READ on Metal5 over the VSS
+# plate, and the bottom plate up to the VOUT line.
 load dp_array_feedback
-vwire m4 $x_top $y_top_via [expr {$y_read - 0.15}]
+vwire m5 $x_top [expr {$y_read - 0.2}] $y_island 0.2
+plain_via via4 $x_top $y_read
 plain_via via3 $x_top $y_read
+vwire m4 $x_top [expr {$y_read - 0.375}] [expr {$y_read + 0.375}]
+exit_plate $y_shield_high 2.0
+plain_via via3 [expr {$x_top - 0.5}] $y_shield_high
+plain_via via3 [expr {$x_top + 0.5}] $y_shield_high
 rect m5 [expr {$x_bot - 0.3}] [expr {$y_cap0 + 19.1}] [expr {$x_bot + 0.3}] [expr {$y_vout + 0.3}]
 vout_shield 0 [expr {$x_bot - 1.0}]
 vout_shield [expr {$x_bot + 1.0}] $width
@@ -412,6 +445,7 @@ foreach x $x_shield_ties {
     vwire m4 $x [expr {$y_shield_high - 0.2}] [expr {$y_vout_shield + 0.2}] 0.2
     plain_via via3 $x $y_shield_high
     plain_via via4 $x $y_vout_shield
+    foreach y $y_vss_tracks {plain_via via3 $x $y}
 }
 
 # CLOCK BUFFER
