@@ -117,16 +117,16 @@ proc place_row {target devices kind y_edge x_start keepouts} {
         # strips
         # A device with options has one short contact on each strip. The READ strip leaves it
         # downwards from a via below the contact and the other strip upwards from a via above,
-        # so the two strips never run side by side on Metal2.
-        set offset [expr {$options eq "" ? 0 : 0.3}]
+        # so the two strips face each other only at the contacts.
+        set offset [expr {$options eq "" ? 0 : 0.45}]
         set x_read ""
         for {set k 0} {$k <= $nf} {incr k} {
             set net [lindex $strips $k]
             set x [expr {$x_strip0 + $k * $step}]
             set y_via [expr {$net eq "READ" ? $y_strip - $offset : $y_strip + $offset}]
             if {$offset > 0} {
-                rect m1 [expr {$x - 0.13}] [expr {min($y_via, $y_strip) - 0.15}] \
-                    [expr {$x + 0.13}] [expr {max($y_via, $y_strip) + 0.15}]
+                set y_end [expr {$y_via + ($y_via > $y_strip ? 0.15 : -0.15)}]
+                vwire m1 $x $y_strip $y_end 0.13
                 plain_via via1 $x $y_via
             }
             if {$net eq "VSS" || $net eq "VDD"} {
@@ -138,7 +138,7 @@ proc place_row {target devices kind y_edge x_start keepouts} {
                 lappend ::read_strips $x
                 set x_read $x
             } elseif {$kind eq "n"} {
-                lappend pins [list $net $x [expr {$y_via - $offset / 2.0}] n]
+                lappend pins [list $net $x [expr {$y_via - min($offset, 0.15)}] n]
             } else {
                 stack $x $y_strip 2 4
                 lappend pins [list $net $x $y_strip p]
@@ -146,8 +146,12 @@ proc place_row {target devices kind y_edge x_start keepouts} {
         }
         set x_gate_via [expr {$x_strip0 + $nf * $step + 0.5}]
 
-        # VSS strip on Metal1 and Metal2 between READ and the next gate
+        # VSS strips on Metal1 and Metal2 between READ and the next gate, and below the other
+        # strip of the read switch
         if {$x_read ne ""} {
+            set x_other [expr {$x_read - $step}]
+            vwire m1 $x_other $::y_vss [expr {$y_strip - 0.35}] 0.08
+            vwire m2 $x_other $::y_vss $y_strip
             set x_shield [expr {$x_read + 0.9}]
             set y_shield_top [expr {$::y_track0 - 0.45}]
             vwire m1 $x_shield $::y_vss $y_shield_top 0.15
