@@ -440,6 +440,11 @@ plain_via via4 $x_top $y_read
 plain_via via3 $x_top $y_read
 vwire m4 $x_top [expr {$y_read - 0.375}] [expr {$y_read + 0.375}]
 exit_plate $y_shield_high 2.0
+# Over the tracks the plate is widened, since READ's fringe still reaches tracks several um to
+# the side. It runs on into the right tie, because a gap there would fall under the wide-metal
+# spacing of Metal4.
+set x_plate_right [expr {[lindex $x_shield_ties 1] + 0.2}]
+rect m4 [expr {$x_top - 7.0}] [expr {$y_shield_high - 0.25}] $x_plate_right [expr {$y_track_last + 0.6}]
 plain_via via3 [expr {$x_top - 0.5}] $y_shield_high
 plain_via via3 [expr {$x_top + 0.5}] $y_shield_high
 rect m5 [expr {$x_bot - 0.3}] [expr {$y_cap0 + 19.1}] [expr {$x_bot + 0.3}] [expr {$y_vout + 0.3}]
