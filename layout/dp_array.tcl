@@ -359,11 +359,12 @@ set y_pdiff 20
 set end_n [place_row rows_trial $cell_nmos n $y_ndiff 0.0 {}]
 set end_p [place_row rows_trial $cell_pmos p $y_pdiff 0.0 $keepout]
 lappend pins [list TOP $x_top 0 p] [list BOT $x_bot 0 p]
-set tracks_local [assign_tracks $cell_nets $shared_nets]
-# The shared lines run the whole row with a VSS line on either side of each.
+set tracks_local [assign_tracks $cell_nets [concat $shared_nets TOP]]
+# TOP and the shared lines each get a track above the local ones with a VSS line on either side.
+# The VSS lines run the whole row.
 set index $tracks_local
 set y_vss_tracks {}
-foreach net $shared_nets {
+foreach net [concat TOP $shared_nets] {
     lappend y_vss_tracks [expr {$y_track0 + $index * $pitch_track}]
     set track($net) [expr {$index + 1}]
     incr index 2
@@ -377,7 +378,6 @@ set y_vdd [expr {$y_pdiff + 0.8}]
 set y_cap0 [expr {$y_pdiff + 4.0}]
 set y_island [expr {$y_cap0 - 1.32}]
 set y_top_via [expr {$y_island - 0.55}]
-set y_top_drop [expr {[lindex $y_vss_tracks 0] - 0.9}]
 set y_bot_via [expr {$y_cap0 - 1.0}]
 set y_vout_shield [expr {$y_cap0 + 19.4 + 0.9}]
 set y_vout [expr {$y_vout_shield + 1.2}]
@@ -389,7 +389,7 @@ set pins {}
 set read_strips {}
 place_row dp_array_switches $cell_nmos n $y_ndiff 0.0 {}
 place_row dp_array_switches $cell_pmos p $y_pdiff 0.0 $keepout
-lappend pins [list TOP $x_top $y_top_drop p] [list BOT $x_bot $y_bot_via p]
+lappend pins [list TOP $x_top [track_y TOP] p] [list BOT $x_bot $y_bot_via p]
 load dp_array_switches
 route $cell_nets
 set x_read_strip [lindex $read_strips 0]
@@ -417,19 +417,21 @@ vout_shield 0 $width
 
 # TOP PLATE EXIT
 # The top plate comes down on Metal5 over a VSS plate on Metal4, which covers the shared tracks
-# and is tied to the VSS lines between them. Below the plate it drops to Metal4.
+# and is tied to the VSS lines between them, and drops to its own track just below the plate.
 proc exit_plate {y_bottom half} {
     global x_top y_island y_vss_tracks
-    rect m4 [expr {$x_top - $half}] [expr {$y_bottom - 0.25}] [expr {$x_top + $half}] [expr {$y_island + 0.5}]
+    rect m4 [expr {$x_top - $half}] [expr {$y_bottom - 0.15}] [expr {$x_top + $half}] [expr {$y_island + 0.5}]
     foreach y $y_vss_tracks {
+        if {$y < $y_bottom} continue
         plain_via via3 [expr {$x_top - 0.5}] $y
         plain_via via3 [expr {$x_top + 0.5}] $y
     }
 }
-vwire m5 $x_top [expr {$y_top_drop - 0.2}] $y_island 0.2
-plain_via via4 $x_top $y_top_drop
-vwire m4 $x_top [expr {$y_top_drop - 0.3}] [expr {$y_top_drop + 0.3}]
-exit_plate [lindex $y_vss_tracks 0] 0.8
+set y_top [track_y TOP]
+vwire m5 $x_top [expr {$y_top - 0.2}] $y_island 0.2
+plain_via via4 $x_top $y_top
+rect m4 [expr {$x_top - 0.13}] [expr {$y_top - 0.5}] [expr {$x_top + 0.13}] [expr {$y_top + 0.15}]
+exit_plate [lindex $y_vss_tracks 1] 0.8
 
 # FEEDBACK LINKS
 # In the two feedback columns the top plate goes straight down to READ on Metal5 over the VSS
