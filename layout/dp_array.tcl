@@ -360,17 +360,20 @@ set end_n [place_row rows_trial $cell_nmos n $y_ndiff 0.0 {}]
 set end_p [place_row rows_trial $cell_pmos p $y_pdiff 0.0 $keepout]
 lappend pins [list TOP $x_top 0 p] [list BOT $x_bot 0 p]
 set tracks_local [assign_tracks $cell_nets [concat $shared_nets TOP]]
-# TOP and the shared lines each get a track above the local ones with a VSS line on either side.
-# The VSS lines run the whole row.
+# Above the local tracks TOP runs between two VSS lines, and the shared lines follow with an
+# empty track between each two. One more VSS line parts the references from the clocks. The VSS
+# lines run the whole row.
 set index $tracks_local
 set y_vss_tracks {}
-foreach net [concat TOP $shared_nets] {
-    lappend y_vss_tracks [expr {$y_track0 + $index * $pitch_track}]
-    set track($net) [expr {$index + 1}]
-    incr index 2
+foreach name {VSS TOP VSS VB {} VIN {} RTOP {} VREF VSS SCLK {} SCLK_D} {
+    set y_track_last [expr {$y_track0 + $index * $pitch_track}]
+    if {$name eq "VSS"} {
+        lappend y_vss_tracks $y_track_last
+    } elseif {$name ne ""} {
+        set track($name) $index
+    }
+    incr index
 }
-set y_track_last [expr {$y_track0 + $index * $pitch_track}]
-lappend y_vss_tracks $y_track_last
 
 set width [s [expr {ceil(10.0 * (max($end_n, $end_p, $x_cap + 9.7) + 0.3)) / 10.0}]]
 set y_pdiff [expr {$y_track_last + 3.1}]
