@@ -130,3 +130,20 @@ READ bus wiring above its estimate
    the 200 fF that the schematic had carried. READ is now 0.3 um wide with 1 um to either
    shield, which gives 146 fF. The shared lines above the rows got an empty track between each
    two of them for the same reason.
+
+Clock and write edges coupled onto READ and the top plates
+   The first extraction of dp_array gave 3.05 fF from READ to SCLK, 0.35 fF from READ to each
+   top plate, 0.71 fF from each top plate to SCLK and 1.66 fF from VOUT to each bottom plate.
+   Writes go on during a read, so every such coupling puts charge on Cf, and 1 fF against a 1 V
+   edge is 1 mV at VOUT. The S_r drain came down to READ 0.3 um from the gate via of the SCLK
+   device next to it, and the feedback links crossed the shared tracks on Metal4. The top plate
+   crossed the same tracks on Metal4, ran beside the SCLK gate drop of the PMOS row, and its risers
+   in the NMOS row ran beside the SCLK riser. VOUT ran on Metal5 0.6 um from every bottom plate.
+
+   The shared tracks and TOP now lie between VSS lines, and the top plate and the feedback links
+   come down on Metal5 over a VSS plate on Metal4 that is tied to those lines. The clocked gates
+   are placed last in both rows. S_r has one short contact on each strip, with the READ via below
+   it and the TOP via above, and VSS strips stand beside its READ drop. A VSS line on Metal5 runs
+   between the bottom plates and VOUT. READ to SCLK is now below 1 aF, each top plate to SCLK
+   12 aF and VOUT to each bottom plate nil. READ to each top plate is still 45 aF, nearly all of
+   it between the two contacts of S_r across its gate, against 30 aF wanted.

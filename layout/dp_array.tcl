@@ -98,6 +98,7 @@ proc place_row {target devices kind y_edge x_start keepouts} {
             set y_gate [expr {$y_edge + $finger + 0.22}]
             set y_strip [expr {$y_edge + $finger / 2.0}]
             set cell [generate $type "w $finger l $l nf $nf topc 1 botc 0 viagate 0 doports 0 $options"]
+            if {$options ne ""} {split_contacts $cell $nf $step $strips}
         } else {
             set y_origin [expr {$y_edge - $finger / 2.0 - 0.095}]
             set y_gate [expr {$y_edge - $finger - 0.22}]
@@ -115,18 +116,16 @@ proc place_row {target devices kind y_edge x_start keepouts} {
         lappend pins [list $gate $x_gate_via $y_gate $kind]
 
         # strips
-        # A device with options has one short contact on each strip. The READ strip leaves it
-        # downwards from a via below the contact and the other strip upwards from a via above,
-        # so the two strips face each other only at the contacts.
-        set offset [expr {$options eq "" ? 0 : 0.45}]
+        # A device with options has one short contact on each strip, moved to the strip's end,
+        # and a via on it. The READ strip leaves downwards and the other strip upwards.
+        set offset [expr {$options eq "" ? 0 : $::contact_offset}]
         set x_read ""
         for {set k 0} {$k <= $nf} {incr k} {
             set net [lindex $strips $k]
             set x [expr {$x_strip0 + $k * $step}]
             set y_via [expr {$net eq "READ" ? $y_strip - $offset : $y_strip + $offset}]
             if {$offset > 0} {
-                set y_end [expr {$y_via + ($y_via > $y_strip ? 0.15 : -0.15)}]
-                vwire m1 $x $y_strip $y_end 0.13
+                rect m1 [expr {$x - 0.13}] [expr {$y_via - 0.18}] [expr {$x + 0.13}] [expr {$y_via + 0.18}]
                 plain_via via1 $x $y_via
             }
             if {$net eq "VSS" || $net eq "VDD"} {
@@ -163,6 +162,30 @@ proc place_row {target devices kind y_edge x_start keepouts} {
         }
     }
     return $x_gate_via
+}
+
+# The kit's generator centres the contacts on the strips. For the read switch each contact is
+# moved to the end of its strip, READ down and the other up, so that the two no longer face each
+# other across the gate.
+set contact_offset 0.5
+array set split {}
+proc split_contacts {cell nf step strips} {
+    global split contact_offset
+    if {[info exists split($cell)]} return
+    set split($cell) 1
+    load $cell
+    set y_center -0.095
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {($k - $nf / 2.0) * $step}]
+        set y [expr {[lindex $strips $k] eq "READ" ? $y_center - $contact_offset : $y_center + $contact_offset}]
+        box [s [expr {$x - 0.13}]] [s [expr {$y_center - 0.135}]] [s [expr {$x + 0.13}]] [s [expr {$y_center + 0.135}]]
+        erase m1
+        erase ndiffc
+        rect ndiff [expr {$x - 0.13}] [expr {$y_center - 0.135}] [expr {$x + 0.13}] [expr {$y_center + 0.135}]
+        rect ndiffc [expr {$x - 0.08}] [expr {$y - 0.135}] [expr {$x + 0.08}] [expr {$y + 0.135}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.135}] [expr {$x - 0.08}] [expr {$y + 0.135}]
+        rect m1 [expr {$x + 0.08}] [expr {$y - 0.135}] [expr {$x + 0.13}] [expr {$y + 0.135}]
+    }
 }
 
 # Each net gets one Metal3 track. Local nets are packed from the bottom, the shared ones sit above.
