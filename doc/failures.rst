@@ -140,10 +140,12 @@ Clock and write edges coupled onto READ and the top plates
    crossed the same tracks on Metal4, ran beside the SCLK gate drop of the PMOS row, and its risers
    in the NMOS row ran beside the SCLK riser. VOUT ran on Metal5 0.6 um from every bottom plate.
 
-   The shared tracks and TOP now lie between VSS lines, and the top plate and the feedback links
-   come down on Metal5 over a VSS plate on Metal4 that is tied to those lines. The clocked gates
-   are placed last in both rows. S_r has one short contact on each strip, with the READ via below
-   it and the TOP via above, and VSS strips stand beside its READ drop. A VSS line on Metal5 runs
-   between the bottom plates and VOUT. READ to SCLK is now below 1 aF, each top plate to SCLK
-   12 aF and VOUT to each bottom plate nil. READ to each top plate is still 45 aF, nearly all of
-   it between the two contacts of S_r across its gate, against 30 aF wanted.
+   TOP now has its own track between two VSS lines, one more VSS line parts the references
+   from the clocks, and the top plate and the feedback links come down on Metal5 over a VSS plate
+   on Metal4 that is tied to those lines. The clocked gates are placed last in both rows. The
+   kit's generator centres the contacts of S_r, which left 30 aF between them across the gate,
+   so the layout script moves the READ contact to the bottom of its strip and the TOP contact to
+   the top, and VSS strips stand beside the READ drop. A VSS line on Metal5 runs between the
+   bottom plates and VOUT. READ to SCLK is now below 1 aF, READ to each top plate 10 aF, each
+   top plate to SCLK 12 aF, and VOUT no longer couples to the bottom plates. The shields add
+   about 80 fF to SCLK, while READ stays at 147 fF.

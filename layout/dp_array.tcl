@@ -174,10 +174,11 @@ proc split_contacts {cell nf step strips} {
     if {[info exists split($cell)]} return
     set split($cell) 1
     load $cell
-    set y_center -0.095
+    set y_center -0.095 ;# diffusion centre, below the generated cell's origin
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {($k - $nf / 2.0) * $step}]
-        set y [expr {[lindex $strips $k] eq "READ" ? $y_center - $contact_offset : $y_center + $contact_offset}]
+        set shift [expr {[lindex $strips $k] eq "READ" ? -$contact_offset : $contact_offset}]
+        set y [expr {$y_center + $shift}]
         box [s [expr {$x - 0.13}]] [s [expr {$y_center - 0.135}]] [s [expr {$x + 0.13}]] [s [expr {$y_center + 0.135}]]
         erase m1
         erase ndiffc
@@ -443,7 +444,7 @@ vout_shield 0 $width
 
 # TOP PLATE EXIT
 # The top plate comes down on Metal5 over a VSS plate on Metal4, which covers the shared tracks
-# and is tied to the VSS lines between them, and drops to its own track just below the plate.
+# and is tied to the VSS lines among them, and drops to its own track just below the plate.
 proc exit_plate {y_bottom half} {
     global x_top y_island y_vss_tracks
     rect m4 [expr {$x_top - $half}] [expr {$y_bottom - 0.15}] [expr {$x_top + $half}] [expr {$y_island + 0.5}]
