@@ -131,6 +131,25 @@ READ bus wiring above its estimate
    shield, which gives 146 fF. The shared lines above the rows got an empty track between each
    two of them for the same reason.
 
+Clock and write edges coupled onto READ and the top plates
+   The first extraction of dp_array gave 3.05 fF from READ to SCLK, 0.35 fF from READ to each
+   top plate, 0.71 fF from each top plate to SCLK and 1.66 fF from VOUT to each bottom plate.
+   Writes go on during a read, so every such coupling puts charge on Cf, and 1 fF against a 1 V
+   edge is 1 mV at VOUT. The S_r drain came down to READ 0.3 um from the gate via of the SCLK
+   device next to it, and the feedback links crossed the shared tracks on Metal4. The top plate
+   crossed the same tracks on Metal4, ran beside the SCLK gate drop of the PMOS row, and its risers
+   in the NMOS row ran beside the SCLK riser. VOUT ran on Metal5 0.6 um from every bottom plate.
+
+   TOP now has its own track between two VSS lines, one more VSS line parts the references
+   from the clocks, and the top plate and the feedback links come down on Metal5 over a VSS plate
+   on Metal4 that is tied to those lines. The clocked gates are placed last in both rows. The
+   kit's generator centres the contacts of S_r, which left 30 aF between them across the gate,
+   so the layout script moves the READ contact to the bottom of its strip and the TOP contact to
+   the top, and VSS strips stand beside the READ drop. A VSS line on Metal5 runs between the
+   bottom plates and VOUT. READ to SCLK is now below 1 aF, READ to each top plate 10 aF, each
+   top plate to SCLK 12 aF, and VOUT no longer couples to the bottom plates. The shields add
+   about 80 fF to SCLK, while READ stays at 147 fF.
+
 Write bench operating point on the extracted array
    On the schematic the write bench reached its operating point by gmin stepping, but on the
    extracted array gmin and source stepping both failed and ngspice fell back to a transient,

@@ -81,7 +81,7 @@ proc place_row {target devices kind y_edge x_start keepouts} {
     global pins
     set x_gate_via [expr {$x_start + 0.5}]
     foreach device $devices {
-        lassign $device name type w l nf strips gate
+        lassign $device name type w l nf strips gate options
         set finger [expr {double($w) / $nf}]
         set step [expr {$l + 0.38}]
         set span [expr {0.6 + $nf * $step}]
@@ -97,7 +97,8 @@ proc place_row {target devices kind y_edge x_start keepouts} {
             set y_origin [expr {$y_edge + $finger / 2.0 + 0.095}]
             set y_gate [expr {$y_edge + $finger + 0.22}]
             set y_strip [expr {$y_edge + $finger / 2.0}]
-            set cell [generate $type "w $finger l $l nf $nf topc 1 botc 0 viagate 0 doports 0"]
+            set cell [generate $type "w $finger l $l nf $nf topc 1 botc 0 viagate 0 doports 0 $options"]
+            if {$options ne ""} {split_contacts $cell $nf $step $strips}
         } else {
             set y_origin [expr {$y_edge - $finger / 2.0 - 0.095}]
             set y_gate [expr {$y_edge - $finger - 0.22}]
@@ -115,26 +116,77 @@ proc place_row {target devices kind y_edge x_start keepouts} {
         lappend pins [list $gate $x_gate_via $y_gate $kind]
 
         # strips
+        # A device with options has one short contact on each strip, moved to the strip's end,
+        # and a via on it. The READ strip leaves downwards and the other strip upwards.
+        set offset [expr {$options eq "" ? 0 : $::contact_offset}]
+        set x_read ""
         for {set k 0} {$k <= $nf} {incr k} {
             set net [lindex $strips $k]
             set x [expr {$x_strip0 + $k * $step}]
+            set y_via [expr {$net eq "READ" ? $y_strip - $offset : $y_strip + $offset}]
+            if {$offset > 0} {
+                rect m1 [expr {$x - 0.13}] [expr {$y_via - 0.18}] [expr {$x + 0.13}] [expr {$y_via + 0.18}]
+                plain_via via1 $x $y_via
+            }
             if {$net eq "VSS" || $net eq "VDD"} {
                 vwire m1 $x $y_strip [expr {$net eq "VSS" ? $::y_vss : $::y_vdd}]
                 vwire m2 $x [expr {$y_strip - 0.375}] [expr {$y_strip + 0.375}]
             } elseif {$net eq "READ"} {
-                vwire m2 $x $y_strip [expr {$::y_read - 0.15}]
+                vwire m2 $x [expr {$y_via + 0.15}] [expr {$::y_read - 0.15}]
                 rect via2 [expr {$x - 0.1}] [expr {$::y_read - 0.1}] [expr {$x + 0.1}] [expr {$::y_read + 0.1}]
                 lappend ::read_strips $x
+                set x_read $x
             } elseif {$kind eq "n"} {
-                lappend pins [list $net $x $y_strip n]
+                lappend pins [list $net $x [expr {$y_via - min($offset, 0.15)}] n]
             } else {
                 stack $x $y_strip 2 4
                 lappend pins [list $net $x $y_strip p]
             }
         }
         set x_gate_via [expr {$x_strip0 + $nf * $step + 0.5}]
+
+        # VSS strips on Metal1 and Metal2 between READ and the next gate, and below the other
+        # strip of the read switch
+        if {$x_read ne ""} {
+            set x_other [expr {$x_read - $step}]
+            vwire m1 $x_other $::y_vss [expr {$y_strip - 0.35}] 0.08
+            vwire m2 $x_other $::y_vss $y_strip
+            set x_shield [expr {$x_read + 0.9}]
+            set y_shield_top [expr {$::y_track0 - 0.45}]
+            vwire m1 $x_shield $::y_vss $y_shield_top 0.15
+            vwire m2 $x_shield $::y_vss $y_shield_top 0.15
+            for {set y [expr {$y_edge + 0.3}]} {$y < $y_shield_top - 0.3} {set y [expr {$y + 1.0}]} {
+                plain_via via1 $x_shield $y
+            }
+            set x_gate_via [expr {$x_shield + 0.9}]
+        }
     }
     return $x_gate_via
+}
+
+# The kit's generator centres the contacts on the strips. For the read switch each contact is
+# moved to the end of its strip, READ down and the other up, so that the two no longer face each
+# other across the gate.
+set contact_offset 0.5
+array set split {}
+proc split_contacts {cell nf step strips} {
+    global split contact_offset
+    if {[info exists split($cell)]} return
+    set split($cell) 1
+    load $cell
+    set y_center -0.095 ;# diffusion centre, below the generated cell's origin
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {($k - $nf / 2.0) * $step}]
+        set shift [expr {[lindex $strips $k] eq "READ" ? -$contact_offset : $contact_offset}]
+        set y [expr {$y_center + $shift}]
+        box [s [expr {$x - 0.13}]] [s [expr {$y_center - 0.135}]] [s [expr {$x + 0.13}]] [s [expr {$y_center + 0.135}]]
+        erase m1
+        erase ndiffc
+        rect ndiff [expr {$x - 0.13}] [expr {$y_center - 0.135}] [expr {$x + 0.13}] [expr {$y_center + 0.135}]
+        rect ndiffc [expr {$x - 0.08}] [expr {$y - 0.135}] [expr {$x + 0.08}] [expr {$y + 0.135}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.135}] [expr {$x - 0.08}] [expr {$y + 0.135}]
+        rect m1 [expr {$x + 0.08}] [expr {$y - 0.135}] [expr {$x + 0.13}] [expr {$y + 0.135}]
+    }
 }
 
 # Each net gets one Metal3 track. Local nets are packed from the bottom, the shared ones sit above.
@@ -234,8 +286,9 @@ proc shield_plane {x1 x2 cuts} {
 }
 
 # MIM unit with the exits of both plates: the top plate through TopMetal1 to a Metal5 island,
-# the bottom plate on Metal5, each ending in a Via4 for a Metal4 line downwards.
-proc mim_unit {target w x_center x_top x_bot} {
+# the bottom plate on Metal5, each ending in a Via4 for a Metal4 line downwards. In the array
+# the top plate goes on down on Metal5 instead.
+proc mim_unit {target w x_center x_top x_bot {top_via 1}} {
     global y_cap0 y_island y_top_via y_bot_via
     set plate [expr {$w / 2.0 + 0.6}]
     set unit [generate cap_cmim "w $w l $w"]
@@ -245,8 +298,10 @@ proc mim_unit {target w x_center x_top x_bot} {
     rect m6 [expr {$x_top - 0.82}] [expr {$y_island - 0.82}] [expr {$x_top + 0.82}] [expr {$y_cap0 + 2.0}]
     rect m5 [expr {$x_top - 0.82}] [expr {$y_island - 0.82}] [expr {$x_top + 0.82}] [expr {$y_island + 0.82}]
     rect via5 [expr {$x_top - 0.31}] [expr {$y_island - 0.06}] [expr {$x_top + 0.31}] [expr {$y_island + 0.56}]
-    plain_via via4 $x_top $y_top_via
-    vwire m4 $x_top [expr {$y_top_via - 0.375}] [expr {$y_top_via + 0.375}]
+    if {$top_via} {
+        plain_via via4 $x_top $y_top_via
+        vwire m4 $x_top [expr {$y_top_via - 0.375}] [expr {$y_top_via + 0.375}]
+    }
 
     rect m5 [expr {$x_bot - 0.3}] [expr {$y_bot_via - 0.2}] [expr {$x_bot + 0.3}] [expr {$y_cap0 + 0.3}]
     plain_via via4 $x_bot $y_bot_via
@@ -258,20 +313,20 @@ set cell_nmos {
     {MN1  sg13_lv_nmos 8   0.5  4 {VIN BOT VIN BOT VIN} EN}
     {MSVB sg13_lv_nmos 6   0.3  2 {BOT VB BOT} RSEL}
     {MSW  sg13_lv_nmos 4   0.3  2 {TOP VREF TOP} W_EN}
-    {MSR  sg13_lv_nmos 1.5 0.2  1 {TOP READ} R_EN}
-    {MNW1 sg13_lv_nmos 1   0.13 1 {W_ENB W_N1} SCLK}
-    {MNW2 sg13_lv_nmos 1   0.13 1 {W_N1 W_N2} SCLK_D}
-    {MNW3 sg13_lv_nmos 1   0.13 1 {W_N2 VSS} WSEL}
-    {MNW  sg13_lv_nmos 1   0.13 1 {VSS W_EN} W_ENB}
-    {MNE1 sg13_lv_nmos 1   0.13 1 {ENB E_N1} SCLK_D}
-    {MNE2 sg13_lv_nmos 1   0.13 1 {E_N1 VSS} WSEL}
-    {MNE  sg13_lv_nmos 1   0.13 1 {VSS EN} ENB}
-    {MNH1 sg13_lv_nmos 0.5 0.13 1 {HOLD VSS} WSEL}
-    {MNH2 sg13_lv_nmos 0.5 0.13 1 {VSS HOLD} RSEL}
-    {MNH  sg13_lv_nmos 0.5 0.13 1 {HOLD_B VSS} HOLD}
-    {MNR1 sg13_lv_nmos 1   0.13 1 {R_ENB R_N1} RTOP}
-    {MNR2 sg13_lv_nmos 1   0.13 1 {R_N1 VSS} RSEL}
+    {MSR  sg13_lv_nmos 1.5 0.2  1 {TOP READ} R_EN {diffcov 20 viasrc 0 viadrn 0}}
     {MNR  sg13_lv_nmos 1   0.13 1 {VSS R_EN} R_ENB}
+    {MNR2 sg13_lv_nmos 1   0.13 1 {VSS R_N1} RSEL}
+    {MNH  sg13_lv_nmos 0.5 0.13 1 {HOLD_B VSS} HOLD}
+    {MNH2 sg13_lv_nmos 0.5 0.13 1 {VSS HOLD} RSEL}
+    {MNH1 sg13_lv_nmos 0.5 0.13 1 {HOLD VSS} WSEL}
+    {MNE  sg13_lv_nmos 1   0.13 1 {VSS EN} ENB}
+    {MNE2 sg13_lv_nmos 1   0.13 1 {VSS E_N1} WSEL}
+    {MNW  sg13_lv_nmos 1   0.13 1 {VSS W_EN} W_ENB}
+    {MNW3 sg13_lv_nmos 1   0.13 1 {W_N2 VSS} WSEL}
+    {MNR1 sg13_lv_nmos 1   0.13 1 {R_N1 R_ENB} RTOP}
+    {MNE1 sg13_lv_nmos 1   0.13 1 {E_N1 ENB} SCLK_D}
+    {MNW2 sg13_lv_nmos 1   0.13 1 {W_N2 W_N1} SCLK_D}
+    {MNW1 sg13_lv_nmos 1   0.13 1 {W_N1 W_ENB} SCLK}
 }
 set cell_pmos {
     {MP1  sg13_lv_pmos 16  0.2  8 {BOT VIN BOT VIN BOT VIN BOT VIN BOT} ENB}
@@ -280,15 +335,15 @@ set cell_pmos {
     {MPH2 sg13_lv_pmos 1   0.13 1 {H_P1 HOLD} RSEL}
     {MPH  sg13_lv_pmos 1   0.13 1 {HOLD_B VDD} HOLD}
     {MPW1 sg13_lv_pmos 0.5 0.13 1 {VDD W_ENB} WSEL}
-    {MPW2 sg13_lv_pmos 0.5 0.13 1 {W_ENB VDD} SCLK}
-    {MPW3 sg13_lv_pmos 0.5 0.13 1 {VDD W_ENB} SCLK_D}
-    {MPW  sg13_lv_pmos 2   0.13 1 {W_EN VDD} W_ENB}
-    {MPE1 sg13_lv_pmos 1   0.13 1 {VDD ENB} WSEL}
-    {MPE2 sg13_lv_pmos 1   0.13 1 {ENB VDD} SCLK_D}
-    {MPE  sg13_lv_pmos 2   0.13 1 {VDD EN} ENB}
-    {MPR1 sg13_lv_pmos 0.5 0.13 1 {R_ENB VDD} RSEL}
-    {MPR2 sg13_lv_pmos 0.5 0.13 1 {VDD R_ENB} RTOP}
     {MPR  sg13_lv_pmos 2   0.13 1 {R_EN VDD} R_ENB}
+    {MPR1 sg13_lv_pmos 0.5 0.13 1 {R_ENB VDD} RSEL}
+    {MPE  sg13_lv_pmos 2   0.13 1 {VDD EN} ENB}
+    {MPE1 sg13_lv_pmos 1   0.13 1 {VDD ENB} WSEL}
+    {MPW  sg13_lv_pmos 2   0.13 1 {W_EN VDD} W_ENB}
+    {MPR2 sg13_lv_pmos 0.5 0.13 1 {VDD R_ENB} RTOP}
+    {MPE2 sg13_lv_pmos 1   0.13 1 {ENB VDD} SCLK_D}
+    {MPW3 sg13_lv_pmos 0.5 0.13 1 {VDD W_ENB} SCLK_D}
+    {MPW2 sg13_lv_pmos 0.5 0.13 1 {W_ENB VDD} SCLK}
 }
 set cell_nets {EN ENB BOT TOP WSEL RSEL W_EN W_ENB W_N1 W_N2 E_N1 HOLD HOLD_B H_P1 R_ENB R_N1 R_EN
     VB VIN RTOP VREF SCLK SCLK_D}
@@ -312,11 +367,13 @@ set clock_nets {CLK CLK_B DLY DLY_B SCLK SCLK_D}
 
 # COLUMN PLAN
 # The storage unit sits on the left of the column, and its plates leave downwards at x_bot and
-# x_top through a gap that the PMOS row keeps clear.
+# x_top through a gap that the PMOS row keeps clear. The gap is wide enough on the right for the
+# VSS plate under the top plate's exit. The clocked gates are placed last in both rows, away
+# from READ and the TOP wiring.
 set x_cap 10.2
 set x_bot 15.0
 set x_top 17.5
-set keepout [list [list [expr {$x_bot - 0.75}] [expr {$x_top + 0.75}]]]
+set keepout [list [list [expr {$x_bot - 0.75}] [expr {$x_top + 1.5}]]]
 
 # A first placement in a scratch cell gives the pins, so the tracks and the row heights.
 set pins {}
@@ -326,12 +383,21 @@ set y_pdiff 20
 set end_n [place_row rows_trial $cell_nmos n $y_ndiff 0.0 {}]
 set end_p [place_row rows_trial $cell_pmos p $y_pdiff 0.0 $keepout]
 lappend pins [list TOP $x_top 0 p] [list BOT $x_bot 0 p]
-set tracks_local [assign_tracks $cell_nets $shared_nets]
-# The shared lines run the whole row, so an empty track is left between each two of them.
+set tracks_local [assign_tracks $cell_nets [concat $shared_nets TOP]]
+# Above the local tracks TOP runs between two VSS lines, and the shared lines follow with an
+# empty track between each two. One more VSS line parts the references from the clocks. The VSS
+# lines run the whole row.
 set index $tracks_local
-foreach net $shared_nets {set track($net) $index; incr index 2}
-incr index -1
-set y_track_last [expr {$y_track0 + ($index - 1) * $pitch_track}]
+set y_vss_tracks {}
+foreach name {VSS TOP VSS VB {} VIN {} RTOP {} VREF VSS SCLK {} SCLK_D} {
+    set y_track_last [expr {$y_track0 + $index * $pitch_track}]
+    if {$name eq "VSS"} {
+        lappend y_vss_tracks $y_track_last
+    } elseif {$name ne ""} {
+        set track($name) $index
+    }
+    incr index
+}
 
 set width [s [expr {ceil(10.0 * (max($end_n, $end_p, $x_cap + 9.7) + 0.3)) / 10.0}]]
 set y_pdiff [expr {$y_track_last + 3.1}]
@@ -340,7 +406,8 @@ set y_cap0 [expr {$y_pdiff + 4.0}]
 set y_island [expr {$y_cap0 - 1.32}]
 set y_top_via [expr {$y_island - 0.55}]
 set y_bot_via [expr {$y_cap0 - 1.0}]
-set y_vout [expr {$y_cap0 + 19.4 + 0.9}]
+set y_vout_shield [expr {$y_cap0 + 19.4 + 0.9}]
+set y_vout [expr {$y_vout_shield + 1.2}]
 set height [s [expr {$y_vout + 1.0}]]
 puts "column $width x $height um, $tracks_local local tracks"
 
@@ -349,7 +416,7 @@ set pins {}
 set read_strips {}
 place_row dp_array_switches $cell_nmos n $y_ndiff 0.0 {}
 place_row dp_array_switches $cell_pmos p $y_pdiff 0.0 $keepout
-lappend pins [list TOP $x_top $y_top_via p] [list BOT $x_bot $y_bot_via p]
+lappend pins [list TOP $x_top [track_y TOP] p] [list BOT $x_bot $y_bot_via p]
 load dp_array_switches
 route $cell_nets
 set x_read_strip [lindex $read_strips 0]
@@ -362,16 +429,62 @@ shield_plane 0 $width [list $x_read_strip]
 hwire m3 $y_read 0 $width
 rails 0 $width
 foreach net {VB VIN VREF SCLK SCLK_D} {hwire m3 [track_y $net] 0 $width}
-mim_unit dp_array_column 18.2 $x_cap $x_top $x_bot
+foreach y $y_vss_tracks {hwire m3 $y 0 $width}
+mim_unit dp_array_column 18.2 $x_cap $x_top $x_bot 0
 hwire m5 $y_vout 0 $width 0.3
 
+# VOUT SHIELD
+# A VSS line on Metal5 lies between the bottom plates and VOUT. It is cut where a feedback plate
+# rises to VOUT, so each feedback column ties it to VSS on both sides of the cut.
+proc vout_shield {x1 x2} {hwire m5 $::y_vout_shield $x1 $x2 0.3}
+set x_shield_ties {5.0 25.0}
+
+load dp_array_switches
+vout_shield 0 $width
+
+# TOP PLATE EXIT
+# The top plate comes down on Metal5 over a VSS plate on Metal4, which covers the shared tracks
+# and is tied to the VSS lines among them, and drops to its own track just below the plate.
+proc exit_plate {y_bottom half} {
+    global x_top y_island y_vss_tracks
+    rect m4 [expr {$x_top - $half}] [expr {$y_bottom - 0.15}] [expr {$x_top + $half}] [expr {$y_island + 0.5}]
+    foreach y $y_vss_tracks {
+        if {$y < $y_bottom} continue
+        plain_via via3 [expr {$x_top - 0.5}] $y
+        plain_via via3 [expr {$x_top + 0.5}] $y
+    }
+}
+set y_top [track_y TOP]
+vwire m5 $x_top [expr {$y_top - 0.2}] $y_island 0.2
+plain_via via4 $x_top $y_top
+rect m4 [expr {$x_top - 0.13}] [expr {$y_top - 0.5}] [expr {$x_top + 0.13}] [expr {$y_top + 0.15}]
+exit_plate [lindex $y_vss_tracks 1] 0.8
+
 # FEEDBACK LINKS
-# In the two feedback columns the top plate goes straight down to READ and the bottom plate up
-# to the VOUT line.
+# In the two feedback columns the top plate goes straight down to READ on Metal5 over the VSS
+# plate, and the bottom plate up to the VOUT line.
 load dp_array_feedback
-vwire m4 $x_top $y_top_via [expr {$y_read - 0.15}]
+vwire m5 $x_top [expr {$y_read - 0.2}] $y_island 0.2
+plain_via via4 $x_top $y_read
 plain_via via3 $x_top $y_read
+vwire m4 $x_top [expr {$y_read - 0.375}] [expr {$y_read + 0.375}]
+exit_plate $y_shield_high 2.0
+# Over the tracks the plate is widened, since READ's fringe still reaches tracks several um to
+# the side. It runs on into the right tie, because a gap there would fall under the wide-metal
+# spacing of Metal4.
+set x_plate_right [expr {[lindex $x_shield_ties 1] + 0.2}]
+rect m4 [expr {$x_top - 7.0}] [expr {$y_shield_high - 0.25}] $x_plate_right [expr {$y_track_last + 0.6}]
+plain_via via3 [expr {$x_top - 0.5}] $y_shield_high
+plain_via via3 [expr {$x_top + 0.5}] $y_shield_high
 rect m5 [expr {$x_bot - 0.3}] [expr {$y_cap0 + 19.1}] [expr {$x_bot + 0.3}] [expr {$y_vout + 0.3}]
+vout_shield 0 [expr {$x_bot - 1.0}]
+vout_shield [expr {$x_bot + 1.0}] $width
+foreach x $x_shield_ties {
+    vwire m4 $x [expr {$y_shield_high - 0.2}] [expr {$y_vout_shield + 0.2}] 0.2
+    plain_via via3 $x $y_shield_high
+    plain_via via4 $x $y_vout_shield
+    foreach y $y_vss_tracks {plain_via via3 $x $y}
+}
 
 # CLOCK BUFFER
 # The delay resistor lies across the top of the block and its capacitor under it.
@@ -407,6 +520,8 @@ vwire m4 $x_clock_bot $y_bot_via [expr {$y_shield_high - 0.15}]
 plain_via via3 $x_clock_bot $y_shield_high
 shield_plane 0 $clock_width {}
 rails 0 $clock_width
+vout_shield 0 $clock_width
+vwire m5 $x_clock_cap [expr {$y_cap0 + 15.0}] $y_vout_shield 0.3
 
 # ARRAY
 # Columns left to right: dummy, feedback unit A, cells 0 to 15, feedback unit B, dummy.
