@@ -17,13 +17,15 @@ rb vb_src vb 100
 
 * STATIC CONTROLS
 * CLK and every WSEL stay low so nothing writes. Cell 0 is selected for the read loop.
+* ARST and ARSTW follow VDD through gains that the control block sets.
 vclock clk_src 0 0
 rclock clk_src clk 50
 rin vin vin_src 50
 vin_source vin_src 0 0.6
-varst arst_src 0 {vdd}
+earst arst_src 0 vdd 0 1
 rarst arst_src arst 200
-rarstw arst_src arstw 200
+earstw arstw_src 0 vdd 0 0
+rarstw arstw_src arstw 200
 vhigh high_src 0 {vdd}
 rrsel0 high_src rsel0 200
 rrtop high_src rtop 200
@@ -67,29 +69,69 @@ xdut vdd 0 vin vref vref_amp vb ibias clk
 cadc vout 0 2p
 
 * DC PATH FOR THE READ LOOP
-* With S_rst open, READ has no DC path and the operating point drifts to a rail. This 100 Mohm
-* holds it near VOUT and is 10^4 above the READ node impedance at the loop crossing.
-* A choke does the same job but leaves the pseudo-transient operating point unsettled.
+* With the reset switch open, READ has no DC path and the operating point drifts to a rail. This
+* 100 Mohm holds it near VOUT and is 10^4 above the READ node impedance at the loop crossing.
 rhold vout xdut.read 100meg
 
-.control
-save v(vout) v(vref_amp) v(xdut.read) v(vb)
+* TRUE DC OPERATING POINT
+* Every operating point below is a DC solution (Newton, with gmin stepping where ngspice needs
+* it), never the transient fallback. The nodesets start READ and VOUT at the reset level, where
+* the read loop and the rhold path hold them. The key nodes are printed from each operating
+* point and once from a power-up transient in the final reset state, for comparison.
+.nodeset v(xdut.read)=0.45 v(vout)=0.45
 
-* RESET LOOP
+.control
+save v(vout) v(vref_amp) v(xdut.read) v(vb) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xdut.xamp.foldp)
++ @n.xdut.xamp.xm5.nsg13_lv_nmos[ids] @n.xdut.xamp.xm6.nsg13_lv_nmos[ids]
+
+* FOLD BRANCHES
+* M5 and M6 are the cascodes, each carrying one fold branch: the sink current minus half the tail.
+* Device names follow the leaf netlist (xm5 and xm6 inside xamp), with the kit's inner MOS.
+
+* RESET LOOP, NARROW SWITCH ALONE (ARST high, ARSTW low: the final reset state)
+alter earstw gain=0
+op
+print v(vout) v(xdut.read) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xdut.xamp.foldp)
+let fold_reset = 1e6 * min(@n.xdut.xamp.xm5.nsg13_lv_nmos[ids], @n.xdut.xamp.xm6.nsg13_lv_nmos[ids])
+print fold_reset
+set fold_reset = $&fold_reset
 ac dec 20 1k 10g
 let loop = v(xdut.read) / (v(vref_amp) - v(xdut.read))
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
-meas ac ugf_reset when loop_db=0
-meas ac phase_reset find loop_phase at=ugf_reset
-let pm_reset_deg = 180 + phase_reset
+meas ac ugf_narrow when loop_db=0
+meas ac phase_narrow find loop_phase at=ugf_narrow
+let pm_narrow_deg = 180 + phase_narrow
+print pm_narrow_deg
+set pm_narrow = $&pm_narrow_deg
+
+* RESET LOOP, BOTH SWITCHES (crossing 0 of a read)
+alter earstw gain=1
+op
+ac dec 20 1k 10g
+let loop = v(xdut.read) / (v(vref_amp) - v(xdut.read))
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac ugf_wide when loop_db=0
+meas ac phase_wide find loop_phase at=ugf_wide
+let pm_wide_deg = 180 + phase_wide
+print pm_wide_deg
+set pm_wide = $&pm_wide_deg
+let pm_reset_deg = $pm_narrow
+if $pm_wide < $pm_narrow
+  let pm_reset_deg = $pm_wide
+end
 print pm_reset_deg
 set pm_reset = $&pm_reset_deg
 
 * READ LOOP
-alter varst dc=0
+alter earst gain=0
+alter earstw gain=0
 op
-print v(vout) v(xdut.read) v(vref_amp)
+print v(vout) v(xdut.read) v(vref_amp) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xdut.xamp.foldp)
+let fold_read = 1e6 * min(@n.xdut.xamp.xm5.nsg13_lv_nmos[ids], @n.xdut.xamp.xm6.nsg13_lv_nmos[ids])
+print fold_read
+set fold_read = $&fold_read
 ac dec 20 1k 10g
 let loop = v(xdut.read) / (v(vref_amp) - v(xdut.read))
 let loop_db = db(loop)
@@ -108,11 +150,29 @@ ac dec 10 100 1k
 let gain_db = db(v(vout) / (v(vref_amp) - v(xdut.read)))
 meas ac dc_gain_db find gain_db at=100
 
-* WORST LOOP
+* TRANSIENT CHECK OF THE OPERATING POINT
+* Power-up from zero in the final reset state (ARST high, ARSTW low); its end values sit beside
+* those of the first operating point above.
+alter vamp_source acmag=1
+alter vb_source acmag=0
+alter earst gain=1
+tran 5n 3u uic
+let tran_vout = v(vout)[length(v(vout)) - 1]
+let tran_read = v(xdut.read)[length(v(xdut.read)) - 1]
+let tran_tail = v(xdut.xamp.tail)[length(v(xdut.xamp.tail)) - 1]
+let tran_foldn = v(xdut.xamp.foldn)[length(v(xdut.xamp.foldn)) - 1]
+print tran_vout tran_read tran_tail tran_foldn
+
+* WORST LOOP AND LEAST FOLD BRANCH
 let phase_margin_deg = $pm_read
 if $pm_reset < $pm_read
   let phase_margin_deg = $pm_reset
 end
 print phase_margin_deg
+let fold_current_ua = $fold_read
+if $fold_reset < $fold_read
+  let fold_current_ua = $fold_reset
+end
+print fold_current_ua
 .endc
 .end
