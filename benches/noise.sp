@@ -18,7 +18,8 @@ vb_source vb_src 0 0.5
 rb vb_src vb 100
 
 * STATIC CONTROLS
-* ARST and the cell 0 read select follow VDD through gains that the control block sets.
+* ARST and the cell 0 read select follow VDD through gains that the control block sets. ARSTW
+* stays low: the wide reset gate is open in both configurations.
 vclock clk_src 0 0
 rclock clk_src clk 50
 rin vin vin_src 50
@@ -73,6 +74,13 @@ cadc vout 0 2p
 * thermal noise would otherwise dominate the read term below 100 kHz.
 rhold vout xdut.read 100meg noisy=0
 
+* TRUE DC OPERATING POINT
+* Every operating point below is a DC solution (Newton, with gmin stepping where ngspice needs
+* it), never the transient fallback. The nodesets start READ and VOUT at the reset level, where
+* the reset switch or the read loop with rhold holds them. The key nodes are printed from each
+* operating point and once from a power-up transient in the reset configuration, for comparison.
+.nodeset v(xdut.read)=0.45 v(vout)=0.45
+
 * FROZEN CHARGE ON READ
 * nfrozen = (1 + C_READ/Cf) V(READ) - V(VOUT), the charge left on READ when S_rst opens, over Cf.
 * The gain of efrozen_read is set once C_READ/Cf is known.
@@ -97,7 +105,10 @@ set wr_singlescale
 set wr_vecnames
 
 * RESET CONFIGURATION
+* The narrow switch alone (ARST high, ARSTW low), the state in which the reset charge freezes.
 alter earst gain = 1
+op
+print v(vout) v(xdut.read) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xdut.xamp.foldp)
 noise v(nfrozen) vamp_source dec 20 10k 10g
 setplot previous
 wrdata noise_reset.txt onoise_spectrum
@@ -105,8 +116,22 @@ wrdata noise_reset.txt onoise_spectrum
 * READ CONFIGURATION
 alter earst gain = 0
 alter eselect gain = 1
+op
+print v(vout) v(xdut.read) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xdut.xamp.foldp)
 noise v(vout) vamp_source dec 20 10k 10g
 setplot previous
 wrdata noise_read.txt onoise_spectrum
+
+* TRANSIENT CHECK OF THE OPERATING POINT
+* Power-up from zero in the reset configuration; its end values sit beside the reset operating
+* point above.
+alter eselect gain = 0
+alter earst gain = 1
+tran 5n 3u uic
+let tran_vout = v(vout)[length(v(vout)) - 1]
+let tran_read = v(xdut.read)[length(v(xdut.read)) - 1]
+let tran_tail = v(xdut.xamp.tail)[length(v(xdut.xamp.tail)) - 1]
+let tran_foldn = v(xdut.xamp.foldn)[length(v(xdut.xamp.foldn)) - 1]
+print tran_vout tran_read tran_tail tran_foldn
 .endc
 .end
