@@ -75,8 +75,8 @@ rhold vout xdut.read 100meg
 
 * TRUE DC OPERATING POINT
 * Every operating point below is a DC solution (Newton, with gmin stepping where ngspice needs it),
-* never the transient fallback. The nodesets start READ and VOUT at the reset level, where the read
-* loop and the rhold path holds them. The held top plates of the unselected cells float between two
+* never the transient fallback. The nodesets start READ and VOUT at the reset level, where the reset
+* switch, or the read loop with rhold, holds them. The held top plates of the unselected cells float between two
 * off switches and, at slow_cold, leak only femtoamperes, so without help ngspice's gmin and source
 * stepping fail there and it falls back to a transient. rshunt puts 1 Tohm from every node to
 * ground as their DC path: 10^4 above rhold, a conductance of 1 pS, and noiseless. The key nodes
