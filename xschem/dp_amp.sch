@@ -7,8 +7,8 @@ E {}
 T {PMOS-input folded cascode, single ended} -400 -560 0 0 0.4 0.4 {}
 T {Biases come from IBIAS alone, so there is no start-up loop.} -400 -520 0 0 0.25 0.25 {}
 T {Sinks track the tail: their reference is a replica of the tail at the tail's own V_SD (MTR, MPR) plus a fixed fold current (MF).} -400 -490 0 0 0.25 0.25 {}
-T {Boost on the output cascode only (MA0 to MA4): its loop crosses near 60 MHz, far above the read loop (6 to 8 MHz), so it leaves no slow doublet.} -400 -460 0 0 0.25 0.25 {}
-T {Supply current about 218 uA at typical with the 5 uA of IBIAS.} -400 -430 0 0 0.25 0.25 {}
+T {Boost on the output cascode only (MA0 to MA4): its loop crosses at 65 to 110 MHz, ten times the read loop (5 to 7 MHz), so it leaves no slow doublet.} -400 -460 0 0 0.25 0.25 {}
+T {Supply current 220 uA at typical with the 5 uA of IBIAS; DC gain 58 to 77 dB over 0.35 to 0.65 V at the four corners.} -400 -430 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -320 0 0 {name=p1 lab=INN}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=INP}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=OUT}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 1120 90 0 0 {name=p11 lab=TAIL}
 C {lab_pin.sym} 1080 120 0 1 {name=p12 lab=INN}
 C {lab_pin.sym} 1120 150 0 0 {name=p13 lab=FOLDN}
 C {lab_pin.sym} 1120 120 0 0 {name=p14 lab=TAIL}
-T {pair, 55 uA a side, gm 1.05 mS at slow_hot (tau = C_L/(beta gm) near 27 ns); 120 x 0.25 um keeps C_READ near 0.28 pF, bulk on TAIL for headroom} 1150 100 0 0 0.2 0.2 {}
+T {pair, 55 uA a side, gm 1.05 mS at slow_hot (read loop crossing 5.4 MHz, tau 30 ns); 120 x 0.25 um keeps C_READ near 0.28 pF, bulk on TAIL for headroom} 1150 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 120 0 0 {name=M2 l=0.25u w=120u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 90 0 0 {name=p15 lab=TAIL}
 C {lab_pin.sym} 1980 120 0 1 {name=p16 lab=INP}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 2920 90 0 0 {name=p19 lab=FOLDN}
 C {lab_pin.sym} 2880 120 0 1 {name=p20 lab=SG}
 C {lab_pin.sym} 2920 150 0 0 {name=p21 lab=VSS}
 C {lab_pin.sym} 2920 120 0 0 {name=p22 lab=VSS}
-T {fold sink, 4 units of MSR: half tail plus 22 to 26 uA fold current; W/L 3 is the highest overdrive that 0.23 V on FOLD allows (epsilon near 0.7)} 2950 100 0 0 0.2 0.2 {}
+T {fold sink, 4 units of MSR: half tail plus a fold current of 24 to 29 uA; W/L 3 is the highest overdrive that 0.23 V on FOLD allows (epsilon 0.8 with the mirror)} 2950 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=M4 l=4u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=p23 lab=FOLDP}
 C {lab_pin.sym} 180 380 0 1 {name=p24 lab=SG}
@@ -84,7 +84,7 @@ T {matches M9; OUT reaches 0.65 V at 1.08 V} 2050 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 640 0 0 {name=COUT model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 610 0 0 {name=p51 lab=OUT}
 C {lab_pin.sym} 2900 670 0 0 {name=p52 lab=VSS}
-T {12.2 pF, with the 2 pF ADC load C_L near 14.2 pF: sets the read-loop noise, tau 27 ns at slow_hot} 2950 620 0 0 0.2 0.2 {}
+T {12.2 pF, with the 2 pF ADC load C_L near 14.2 pF: sets the read-loop noise; 13.4 pF at wcs keeps tau at 30 ns at slow_hot} 2950 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CT model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=p53 lab=TAIL}
 C {lab_pin.sym} 200 930 0 0 {name=p54 lab=VDD}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 2920 1130 0 0 {name=p79 lab=AS}
 C {lab_pin.sym} 2880 1160 0 1 {name=p80 lab=RN}
 C {lab_pin.sym} 2920 1190 0 0 {name=p81 lab=AM}
 C {lab_pin.sym} 2920 1160 0 0 {name=p82 lab=AS}
-T {boost pair, holds FOLDN at V(RN); gm near 0.1 mS into Cgs of M5 puts the boost loop near 60 MHz, ten times the read loop} 2950 1140 0 0 0.2 0.2 {}
+T {boost pair, holds FOLDN at V(RN); its loop crosses at 65 to 110 MHz with 56 to 69 deg, ten times the read loop, and gives 16 to 23 dB} 2950 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1420 0 0 {name=MA2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1390 0 0 {name=p83 lab=AS}
 C {lab_pin.sym} 180 1420 0 1 {name=p84 lab=FOLDN}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 1120 1390 0 0 {name=p87 lab=AM}
 C {lab_pin.sym} 1080 1420 0 1 {name=p88 lab=AM}
 C {lab_pin.sym} 1120 1450 0 0 {name=p89 lab=VSS}
 C {lab_pin.sym} 1120 1420 0 0 {name=p90 lab=VSS}
-T {boost mirror, W/L 0.5: low gm so it adds little noise, with its pole still near 150 MHz} 1150 1400 0 0 0.2 0.2 {}
+T {boost mirror, W/L 0.5: low gm so it adds little noise} 1150 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1420 0 0 {name=MA4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1390 0 0 {name=p91 lab=VG5}
 C {lab_pin.sym} 1980 1420 0 1 {name=p92 lab=AM}
