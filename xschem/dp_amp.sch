@@ -149,61 +149,53 @@ C {lab_pin.sym} 1980 1420 0 1 {name=p92 lab=AM}
 C {lab_pin.sym} 2020 1450 0 0 {name=p93 lab=VSS}
 C {lab_pin.sym} 2020 1420 0 0 {name=p94 lab=VSS}
 T {matches MA3} 2050 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 1420 0 0 {name=CBP model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 1390 0 0 {name=p95 lab=VBP}
-C {lab_pin.sym} 2900 1450 0 0 {name=p96 lab=VDD}
-T {2 pF, filters the noise of MBP, MB1 and MB0 on VBP above about 3 MHz; settles in about 50 ns at power-up} 2950 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1680 0 0 {name=CBN model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1650 0 0 {name=p97 lab=VBNC}
-C {lab_pin.sym} 200 1710 0 0 {name=p98 lab=VSS}
-T {2 pF, filters the cascode bias noise that reaches FOLDP through M6; about 100 ns at power-up} 250 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1680 0 0 {name=MB0 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1650 0 0 {name=p99 lab=IBIAS}
-C {lab_pin.sym} 1080 1680 0 1 {name=p100 lab=IBIAS}
-C {lab_pin.sym} 1120 1710 0 0 {name=p101 lab=VSS}
-C {lab_pin.sym} 1120 1680 0 0 {name=p102 lab=VSS}
-T {unit, sinks IBIAS (5 uA)} 1150 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1680 0 0 {name=MB1 l=4u w=7.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1650 0 0 {name=p103 lab=VBP}
-C {lab_pin.sym} 1980 1680 0 1 {name=p104 lab=IBIAS}
-C {lab_pin.sym} 2020 1710 0 0 {name=p105 lab=VSS}
-C {lab_pin.sym} 2020 1680 0 0 {name=p106 lab=VSS}
-T {0.9 unit, trims the tail to 117 uA at typical} 2050 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1680 0 0 {name=MBP l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 1650 0 0 {name=p107 lab=VDD}
-C {lab_pin.sym} 2880 1680 0 1 {name=p108 lab=VBP}
-C {lab_pin.sym} 2920 1710 0 0 {name=p109 lab=VBP}
-C {lab_pin.sym} 2920 1680 0 0 {name=p110 lab=VDD}
-T {PMOS unit of MT, MTR, MF, MA0 and MB2} 2950 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1940 0 0 {name=MB2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1910 0 0 {name=p111 lab=VDD}
-C {lab_pin.sym} 180 1940 0 1 {name=p112 lab=VBP}
-C {lab_pin.sym} 220 1970 0 0 {name=p113 lab=VBNC}
-C {lab_pin.sym} 220 1940 0 0 {name=p114 lab=VDD}
-T {5 uA into the cascode bias} 250 1920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1940 0 0 {name=MCN l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1910 0 0 {name=p115 lab=VBNC}
-C {lab_pin.sym} 1080 1940 0 1 {name=p116 lab=VBNC}
-C {lab_pin.sym} 1120 1970 0 0 {name=p117 lab=RN}
-C {lab_pin.sym} 1120 1940 0 0 {name=p118 lab=VSS}
-T {replica of M6 at a quarter of its width and current} 1150 1920 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 1940 0 0 {name=RN w=0.5e-6 l=88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 1910 0 0 {name=p119 lab=RN}
-C {lab_pin.sym} 2000 1970 0 0 {name=p120 lab=VSS}
-T {46 kohm, 5 uA put FOLDN and FOLDP near 0.22 V, the boost reference} 2050 1920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1940 0 0 {name=MB3 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 1910 0 0 {name=p121 lab=VBPC}
-C {lab_pin.sym} 2880 1940 0 1 {name=p122 lab=IBIAS}
-C {lab_pin.sym} 2920 1970 0 0 {name=p123 lab=VSS}
-C {lab_pin.sym} 2920 1940 0 0 {name=p124 lab=VSS}
-T {5 uA from the mirror cascode bias} 2950 1920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2200 0 0 {name=MCP l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2170 0 0 {name=p125 lab=RP}
-C {lab_pin.sym} 180 2200 0 1 {name=p126 lab=VBPC}
-C {lab_pin.sym} 220 2230 0 0 {name=p127 lab=VBPC}
-C {lab_pin.sym} 220 2200 0 0 {name=p128 lab=VDD}
-T {replica of M9 at a quarter of its current} 250 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 2200 0 0 {name=RP w=0.5e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 2170 0 0 {name=p129 lab=VDD}
-C {lab_pin.sym} 1100 2230 0 0 {name=p130 lab=RP}
-T {60 kohm, gives M7 and M8 about 0.27 V} 1150 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1420 0 0 {name=MB0 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 1390 0 0 {name=p95 lab=IBIAS}
+C {lab_pin.sym} 2880 1420 0 1 {name=p96 lab=IBIAS}
+C {lab_pin.sym} 2920 1450 0 0 {name=p97 lab=VSS}
+C {lab_pin.sym} 2920 1420 0 0 {name=p98 lab=VSS}
+T {unit, sinks IBIAS (5 uA)} 2950 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1680 0 0 {name=MB1 l=4u w=7.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1650 0 0 {name=p99 lab=VBP}
+C {lab_pin.sym} 180 1680 0 1 {name=p100 lab=IBIAS}
+C {lab_pin.sym} 220 1710 0 0 {name=p101 lab=VSS}
+C {lab_pin.sym} 220 1680 0 0 {name=p102 lab=VSS}
+T {0.9 unit, trims the tail to 117 uA at typical} 250 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1680 0 0 {name=MBP l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1650 0 0 {name=p103 lab=VDD}
+C {lab_pin.sym} 1080 1680 0 1 {name=p104 lab=VBP}
+C {lab_pin.sym} 1120 1710 0 0 {name=p105 lab=VBP}
+C {lab_pin.sym} 1120 1680 0 0 {name=p106 lab=VDD}
+T {PMOS unit of MT, MTR, MF, MA0 and MB2} 1150 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1680 0 0 {name=MB2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1650 0 0 {name=p107 lab=VDD}
+C {lab_pin.sym} 1980 1680 0 1 {name=p108 lab=VBP}
+C {lab_pin.sym} 2020 1710 0 0 {name=p109 lab=VBNC}
+C {lab_pin.sym} 2020 1680 0 0 {name=p110 lab=VDD}
+T {5 uA into the cascode bias} 2050 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1680 0 0 {name=MCN l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 1650 0 0 {name=p111 lab=VBNC}
+C {lab_pin.sym} 2880 1680 0 1 {name=p112 lab=VBNC}
+C {lab_pin.sym} 2920 1710 0 0 {name=p113 lab=RN}
+C {lab_pin.sym} 2920 1680 0 0 {name=p114 lab=VSS}
+T {replica of M6 at a quarter of its width and current} 2950 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RN w=0.5e-6 l=88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1910 0 0 {name=p115 lab=RN}
+C {lab_pin.sym} 200 1970 0 0 {name=p116 lab=VSS}
+T {46 kohm, 5 uA put FOLDN and FOLDP near 0.22 V, the boost reference} 250 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1940 0 0 {name=MB3 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1910 0 0 {name=p117 lab=VBPC}
+C {lab_pin.sym} 1080 1940 0 1 {name=p118 lab=IBIAS}
+C {lab_pin.sym} 1120 1970 0 0 {name=p119 lab=VSS}
+C {lab_pin.sym} 1120 1940 0 0 {name=p120 lab=VSS}
+T {5 uA from the mirror cascode bias} 1150 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1940 0 0 {name=MCP l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1910 0 0 {name=p121 lab=RP}
+C {lab_pin.sym} 1980 1940 0 1 {name=p122 lab=VBPC}
+C {lab_pin.sym} 2020 1970 0 0 {name=p123 lab=VBPC}
+C {lab_pin.sym} 2020 1940 0 0 {name=p124 lab=VDD}
+T {replica of M9 at a quarter of its current} 2050 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2900 1940 0 0 {name=RP w=0.5e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 1910 0 0 {name=p125 lab=VDD}
+C {lab_pin.sym} 2900 1970 0 0 {name=p126 lab=RP}
+T {60 kohm, gives M7 and M8 about 0.27 V} 2950 1920 0 0 0.2 0.2 {}
