@@ -108,3 +108,44 @@ First read of a pass off by 3 mV
    spread 1.15% at worst). The slow amplifier is still moving 190 ns into the transfer, so the
    sample depends on the state that the previous read left. This is not mended yet; the gain
    spread row stands in the pending list until the fold branches are fixed.
+
+Sink reference off its tail replica
+   The replica of a pair device that holds the sink reference at the tail's V_SD was first
+   drawn as one 37.5 um finger against the pair's 12.5 um fingers. Its V_SG came out 0.19 V
+   higher, so the replica tail sat 0.19 V closer to VDD than TAIL and went into triode. At
+   slow_cold the sinks then carried less than the half tail and the fold branches were dead.
+   The replica now has the pair's finger width, and its node tracks TAIL within 6 mV at every
+   corner.
+
+Folded cascode gain short without a boost
+   With the sinks tracking the tail, the gain was 45 to 57 dB. FOLD sat at 0.17 V, where the
+   sinks are at the edge of triode (gds near 100 uS), and the output cascode had an intrinsic
+   gain of only 18 to 22 even at L = 2 um. FOLD now sits at 0.22 V (its bias replica runs at
+   the cascode's current density), and a boost on the output cascode alone, whose loop
+   crosses at 65 to 110 MHz, gives 58 to 77 dB over the swing.
+
+Read too slow at slow_hot
+   With a 13.8 pF output capacitor (C_L near 17 pF with wcs capacitors) and the mirror at W/L 8
+   the read loop crossed at 4.7 MHz at slow_hot, a time constant of 34 ns, and the rising read
+   ramped at 2.4 V/us for 55 ns and settled in 257 ns. The capacitor is now 12.2 pF, which
+   gives 30 ns, and the mirror is at W/L 24, which passes three times the fold current with X
+   still above FOLDP. The ramp is 3 V/us (2.7 V/us with the mirror at W/L 8) and the read
+   settles in 221 ns.
+
+Operating point at slow_cold by transient fallback
+   With the new amplifier the stability and noise decks failed gmin and source stepping at
+   slow_cold and fell back to a transient operating point. The nodes that defeat Newton are
+   the held top plates of the unselected cells, which float between two off switches and leak
+   only femtoamperes at -20 C. Both decks now give every node 1 TOhm to ground
+   (.option rshunt=1e12), 10^4 above the READ hold resistor and noiseless, and converge by
+   DC methods at every corner.
+
+Bias filter caps delayed the first read
+   Caps of 2 pF on VBP and VBNC took 2 to 4 uV off the noise. They also delayed the bias after
+   power-up, so at slow_hot the first linearity read started from a reset level 8 mV high, and
+   INL came out at 1.87%. The caps were removed, and INL is 0.009% at slow_hot.
+
+Fold branches starved at fast_hot, mended
+   The sinks now take their reference from a replica of the tail at its own V_SD plus a fixed
+   fold current. The fold branches carry 23.6 to 29.0 uA at the four corners (the least of the
+   two, from the stability bench's operating points).
