@@ -106,7 +106,7 @@ C {lab_pin.sym} 2920 870 0 0 {name=p63 lab=VDD}
 C {lab_pin.sym} 2880 900 0 1 {name=p64 lab=VBP}
 C {lab_pin.sym} 2920 930 0 0 {name=p65 lab=SG}
 C {lab_pin.sym} 2920 900 0 0 {name=p66 lab=VDD}
-T {fixed fold current, 1.25 units of MBP (about 6 uA); four times it is the fold branch current at every corner} 2950 880 0 0 0.2 0.2 {}
+T {fixed fold current, 1.25 units of MBP (6 to 7 uA); four times it is the fold branch current at every corner} 2950 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1160 0 0 {name=MSC l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1130 0 0 {name=p67 lab=SG}
 C {lab_pin.sym} 180 1160 0 1 {name=p68 lab=VBNC}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 2920 1650 0 0 {name=p111 lab=VBNC}
 C {lab_pin.sym} 2880 1680 0 1 {name=p112 lab=VBNC}
 C {lab_pin.sym} 2920 1710 0 0 {name=p113 lab=RN}
 C {lab_pin.sym} 2920 1680 0 0 {name=p114 lab=VSS}
-T {replica of M6 at a quarter of its width and current} 2950 1660 0 0 0.2 0.2 {}
+T {replica of M6 at about its current density, a quarter of its width} 2950 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RN w=0.5e-6 l=88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1910 0 0 {name=p115 lab=RN}
 C {lab_pin.sym} 200 1970 0 0 {name=p116 lab=VSS}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 2020 1910 0 0 {name=p121 lab=RP}
 C {lab_pin.sym} 1980 1940 0 1 {name=p122 lab=VBPC}
 C {lab_pin.sym} 2020 1970 0 0 {name=p123 lab=VBPC}
 C {lab_pin.sym} 2020 1940 0 0 {name=p124 lab=VDD}
-T {replica of M9 at a quarter of its current} 2050 1920 0 0 0.2 0.2 {}
+T {replica of M9 at a lower current density, so M7 and M8 keep their V_SD} 2050 1920 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2900 1940 0 0 {name=RP w=0.5e-6 l=115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 1910 0 0 {name=p125 lab=VDD}
 C {lab_pin.sym} 2900 1970 0 0 {name=p126 lab=RP}

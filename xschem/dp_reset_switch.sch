@@ -7,7 +7,7 @@ E {}
 T {Reset switch across Cf, in two steps} -400 -560 0 0 0.4 0.4 {}
 T {Two-step reset across Cf. ARSTW (crossing 0 of a read, and idle) closes the wide gate, which clears the previous read quickly.} -400 -520 0 0 0.25 0.25 {}
 T {ARST (crossings 0 and 1, and idle) closes the narrow gate, which stays closed through crossing 1 and opens last.} -400 -490 0 0 0.25 0.25 {}
-T {Its time constant with Cf (35 to 45 ns) lets the wide gate's noise die out in crossing 1, and the frozen charge nears kT/Cf.} -400 -460 0 0 0.25 0.25 {}
+T {Its time constant with Cf (34 to 45 ns) lets the wide gate's noise die out in crossing 1, and the frozen charge nears kT/Cf.} -400 -460 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -350 0 0 {name=p1 lab=A}
 C {iopin.sym} -400 -310 0 0 {name=p2 lab=B}
 C {ipin.sym} -400 -270 0 0 {name=p3 lab=ARST}
@@ -42,17 +42,17 @@ C {lab_pin.sym} 220 320 0 0 {name=p23 lab=A}
 C {lab_pin.sym} 180 350 0 1 {name=p24 lab=ARST}
 C {lab_pin.sym} 220 380 0 0 {name=p25 lab=M}
 C {lab_pin.sym} 220 350 0 0 {name=p26 lab=VSS}
-T {narrow gate, 4 to 9 kohm, on the READ side so that half its charge goes to M and the driven VOUT} 250 330 0 0 0.2 0.2 {}
+T {narrow gate, 3 to 9 kohm at 0.45 V, on the READ side so that half its charge goes to M and the driven VOUT} 250 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 350 0 0 {name=MP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 320 0 0 {name=p27 lab=M}
 C {lab_pin.sym} 1080 350 0 1 {name=p28 lab=ARSTB}
 C {lab_pin.sym} 1120 380 0 0 {name=p29 lab=A}
 C {lab_pin.sym} 1120 350 0 0 {name=p30 lab=VDD}
-T {matches MN in on-resistance near 0.45 V} 1150 330 0 0 0.2 0.2 {}
+T {PMOS half of the narrow gate, same size as MN} 1150 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 350 0 0 {name=RS w=0.5e-6 l=66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 320 0 0 {name=p31 lab=M}
 C {lab_pin.sym} 2000 380 0 0 {name=p32 lab=B}
-T {34 kohm: with the gate the narrow switch is 34 to 45 kohm at every corner, which a MOS alone (1.5 to 2x spread) is not; gm x R near 40, well above C_L/Cf, so the amplifier follows its noise} 2050 330 0 0 0.2 0.2 {}
+T {34 kohm: with the gate the narrow switch is 34 to 45 kohm at 0.45 V at every corner, which a MOS alone (1.5 to 2x spread) is not; gm x R is 40 to 50 against C_L/Cf of 14, so the amplifier follows most of its noise} 2050 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 350 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 320 0 0 {name=p33 lab=VDD}
 C {lab_pin.sym} 2880 350 0 1 {name=p34 lab=ARST}
