@@ -114,11 +114,19 @@ the slow corners, and 0.032 at fast_hot. In the read the output ramps at about 3
 45 to 50 ns at slow_hot (4 V/us for 30 ns at typical and fast_hot), then settles
 exponentially.
 
+Other rows on this design: linearity.inl_pct is 0.009, 0.004, 0.009 and 0.115% at typical,
+slow_cold, slow_hot and fast_hot. channel.read_error_mv is 0.12 mV at typical, 0.19 mV at
+slow_hot and 0.68 mV at fast_hot, and channel.power_uw is 273 uW at typical. The matching bench
+at typical gives a gain spread of 0.13 to 0.28% and a pedestal spread of 0.03 to 0.05 mV rms
+over its 8 samples.
+
 Commands, from the project root, with ``--corner`` set to each corner of the table:
 
 - ``signoff sim signoff/datpipe.toml noise --corner slow_hot``
 - ``signoff sim signoff/datpipe.toml stability --corner slow_hot``
 - ``signoff sim signoff/datpipe.toml settle --corner slow_hot``
+- ``signoff sim signoff/datpipe.toml linearity --corner slow_hot`` and ``channel --corner
+  slow_hot`` (typical, slow_hot and fast_hot), ``matching --corner typical``
 
 Where the noise comes from
 --------------------------
