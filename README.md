@@ -26,12 +26,21 @@ which maps the input range 0.3 to 0.9 V onto 0.35 to 0.65 V.
            │          TOP ├── S_w ───── VREF (write)
            │              └── S_r ─┐
    READ bus ───────────────────────┴───┬────── Cf 2 x 0.5 pF ─────┐
-                                       │  ──── S_rst (ARST) ──────┤
+                                       │  ─ S_rst (ARSTW, ARST) ──┤
                                    (−) │                          │
    VREF_AMP ───────────────────── (+) dp_amp folded cascode ──────┴── VOUT ── ADC 2 pF
    SCLK ── dp_clock_buffer ── SCLK, SCLK_D (≥ 3 ns later) to every cell
-   dp_controller (SystemVerilog) ── kit buffers ── WSEL[15:0] RSEL[15:0] RTOP ARST
+   dp_controller (SystemVerilog) ── kit buffers ── WSEL[15:0] RSEL[15:0] RTOP ARST ARSTW
 ```
+
+The charge amplifier is a PMOS-input folded cascode with a 117 uA tail (typical) and a 12.2 pF
+output capacitor, so the read loop has a time constant of 30 ns at slow_hot. Its fold sinks
+carry half the tail plus a fixed fold current, taken from a replica of the tail at the tail's
+own V_SD, so each fold branch keeps 24 to 29 uA at every corner. A boost loop on the output
+cascode crosses at 65 to 110 MHz, ten times above the read loop. The reset is made in two
+steps. A wide gate on ARSTW clears the previous read in crossing 0, and a 34 to 45 kΩ switch
+on ARST opens last, at the end of crossing 1, slowly enough that the amplifier follows its
+noise.
 
 ## Results
 
@@ -127,7 +136,8 @@ ends SIGNOFF OPEN.
 | WSEL0 to WSEL15 | digital in | one-hot write select, changes after the rising edge |
 | RSEL0 to RSEL15 | digital in | read select, moves the bottom plate to VB |
 | RTOP | digital in | closes S_r of the selected cell |
-| ARST | digital in | amplifier reset while high |
+| ARST | digital in | closes the narrow reset switch while high, opens last |
+| ARSTW | digital in | closes the wide reset gate while high |
 | VOUT | analog out | to the ADC, 2 pF |
 
 A cell closes S_w only while WSEL, SCLK and SCLK_D are high, and its sample switch only while
@@ -146,26 +156,52 @@ it would hold a fourth cell, when it comes in the first 12 crossings after reset
 cell has been written again since crossing t − 12. The last case arises because releases and
 new holds within one lap of the pointer can skip four cells.
 
-A read takes ten crossings: ARST in 0 and 1, RSEL from 2 to 8, RTOP from 3 to 7, ADC_SAMPLE in
-6 (the ADC samples on its falling SCLK edge), and the cell is released at the start of
-crossing 10. In the channel bench the controller runs in Icarus through ngspice's d_cosim, and
-every WSEL, RSEL, RTOP, ARST and ADC_SAMPLE line is driven by a kit sg13g2 buffer.
+A read takes ten crossings: ARSTW in 0, ARST in 0 and 1, RSEL from 2 to 8, RTOP from 3 to 7,
+ADC_SAMPLE in 6 (the ADC samples on its falling SCLK edge), and the cell is released at the
+start of crossing 10. Both reset lines stay high while no read runs. In the channel bench the
+controller runs in Icarus through ngspice's d_cosim, and every WSEL, RSEL, RTOP, ARST, ARSTW
+and ADC_SAMPLE line is driven by a kit sg13g2 buffer.
 
 ## Benches
 
 | Bench | Holds | Figures |
 |---|---|---|
 | channel | dp_channel with the controller, a staircase of 37.5 mV a crossing, triggers in 20, 21, 22, 23 and 31 | read_error_mv, power_uw |
-| settle | dp_channel, a 0.9 V read with writes running and a 0.3 to 0.9 V write in the ADC crossing | settle_ns, adc_error_mv |
-| matching | dp_channel, every cell written and read at 0.3 V and 0.9 V, 8 mismatch samples | gain_spread_pct, pedestal_rms_mv |
-| linearity | dp_channel, cell 0 at nine levels | inl_pct |
-| noise | dp_channel in the reset and read configurations, .noise, an estimate | input_noise_uv and its three terms |
-| write | dp_array, 1 ns steps swept against the switch opening, WSEL up to 2 ns late | tau_ns, skew_ns, dr1_disturb_mv |
+| settle | dp_channel with writes running: cell 0 read after a long reset with a 2 us transfer, then read again right after a read of the opposite extreme, both against the first read's value 2 us into its transfer | settle_ns (the worse), adc_error_mv |
+| matching | dp_channel, every cell written and read at 0.3 V and 0.9 V at the controller's timing, 8 mismatch samples | gain_spread_pct, pedestal_rms_mv |
+| linearity | dp_channel, cell 0 at nine levels at the controller's timing | inl_pct |
+| noise | dp_channel in the reset (narrow switch alone) and read configurations, .noise, an estimate | input_noise_uv and its three terms |
+| write | dp_array alone, 1 ns steps swept against the switch opening, a ramp through the falling edge for every cell, WSEL up to 2 ns late; it probes only ports and the TOP and BOT nets | tau_ns, skew_ns, dr1_disturb_mv |
 | droop | dp_channel, a 0.9 V sample held 3.5 us | droop_mv |
-| stability | dp_channel around the amplifier, read and reset loops | phase_margin_deg |
+| stability | dp_channel around the amplifier, read loop and reset loop with each reset state, from a DC operating point | phase_margin_deg, fold_current_ua |
+
+A read in the settle, matching and linearity benches follows the controller: two crossings of
+reset, RSEL a crossing before RTOP, and the sample on the falling edge 3.5 crossings after RTOP
+rises. The matching bench fails when a read at 0.9 V lies more than 3 mV from 0.65 V, which
+would mean it samples before the read has settled. The skew is the spread of the instants at
+which the cells sample a 50 mV/ns ramp. The noise, stability and write benches reach a true DC
+operating point with a 1 TΩ shunt on every node (`.option rshunt`), since the held top plates
+float behind off switches.
 
 Stimulus files in `benches/` are generated by the module of the same name
 (`python3 -m datpipe.matching --stimulus` and so on) and are committed with it.
+
+## Layout
+
+`make layout` runs `layout/dp_array.tcl` in Magic and writes `build/layout/dp_array.gds`. The
+array is one row of twenty identical columns (a dummy, Cf unit A, cells 0 to 15, Cf unit B, a
+dummy) with the clock buffer at the right end. Each column holds its 0.5 pF unit, the cell
+switches and gates in two device rows below it, and the sample switch. READ runs along the row
+between VSS lines over a VSS plane, and the top plates, the feedback links and VOUT are
+shielded from the clocks and the bottom plates. Every port and the TOP0 to TOP15 and BOT0 to
+BOT15 nets are labelled on metal.
+
+![Layout of dp_array](doc/dp_array_layout.png)
+
+`signoff/dp_array.toml` signs off the drawn array alone: DRC in the kit's KLayout deck, LVS
+against the schematic, capacitance extraction, and the write bench at the four corners. In
+`signoff/datpipe.toml` the extracted array stands in for its leaves, so every channel bench
+holds it.
 
 ## Layout of the repository
 
@@ -177,5 +213,7 @@ Stimulus files in `benches/` are generated by the module of the same name
 | `benches/` | ngspice decks, one per bench, with their generated stimulus files |
 | `datpipe/` | measurements and stimulus generators (Python, numpy) |
 | `tests/` | pytest suite, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design failures, attempt records |
+| `layout/` | Magic script of dp_array, the GDS fix-up and the layout plot |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `crossings/` | configuration of the crossing corners, run by `make crossings` outside CI |
+| `doc/` | design review, design failures, attempt records, crossing runs, plots |
