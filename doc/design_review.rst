@@ -88,10 +88,10 @@ netlists, benches, measurement code and waveforms of a whole run, found R3 to R9
        constant on the extracted array, but the one configuration is of kind models and judges
        schematics. Layout spread (say 3 fF more wiring across the end cell's plates, 0.6% of
        gain) would never meet a limit.
-     - A configuration of kind analog for dp_array will run the settle, matching and write
-       benches with the extracted array inside the channel, held to the same limits. The array
-       is not drawn yet, so this stands in the pending list.
-     - not built yet (pending ``dp_array_extracted``).
+     - dp_array is drawn, and in the channel's configuration the extracted array stands in for
+       its leaves, so every channel bench holds it. A configuration of kind analog signs off the
+       drawn array alone with DRC, LVS and the write bench.
+     - every row of the channel on the extracted array; ``signoff/dp_array.toml``.
 
    * - R3
      - high
@@ -153,13 +153,18 @@ netlists, benches, measurement code and waveforms of a whole run, found R3 to R9
 Changes since the review
 ------------------------
 
-- The charge amplifier now has a 100 uA tail (50 uA a side), an 11 pF output capacitor and a
-  5 pF capacitor from the tail to VDD, and draws about 130 uA. The plan budgeted 110 uA and
-  3 to 5 pF. The change came from the noise attempts under ``doc/attempts``, which brought the
-  input-referred noise from 245 to 204 uV at the typical corner. It moves the settling margin
-  at slow_hot from about 75 ns to about 35 ns. This change has not had its own review yet and
-  stands in the pending list.
-- The noise budget of the plan does not hold. The reset term is at the kT/Cf floor of the
-  reset switch (70 uV at the output at 85 C, so 140 uV at the input), above the 100 uV that
-  the plan allowed, and the read-loop term is set by the input pair. The analysis is in the
-  third noise attempt.
+- The amplifier was redesigned to the second-round budget (fourth noise attempt). It has a
+  117 uA tail, fold branches of 24 to 29 uA from sinks that track the tail, a boost loop on
+  the output cascode ten times faster than the read loop, and a 12.2 pF output capacitor, and
+  draws 215 uA at typical. Two figures sit outside the plan: C_L is 14.2 pF against 15 to
+  18 pF, the largest load that keeps τ at 30 ns at slow_hot with the current the power limit
+  leaves, and ε is 0.8 against about 0.6, because the sinks and mirror must pass the fold
+  current at the overdrive the swing allows. Both feed the noise miss, and this departure has
+  not had its own review, so it stands in the pending list.
+- The noise budget of the plan does not hold at the corners with the redesign either. The
+  reset term is near its kT/Cf floor with the two-step reset, and the read-loop term is about
+  120 uV at 85 C against the 85 uV budget, most of it from the input pair (thermal, flicker
+  and induced gate noise).
+- The drawn array first coupled the clocks and the input onto READ, the top plates and VB,
+  which showed as kicks at every crossing in the settle bench on the extracted array. The
+  layout now shields those nets (see the design failures).
