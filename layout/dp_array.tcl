@@ -98,12 +98,13 @@ proc place_row {target devices kind y_edge x_start keepouts} {
             set y_gate [expr {$y_edge + $finger + 0.22}]
             set y_strip [expr {$y_edge + $finger / 2.0}]
             set cell [generate $type "w $finger l $l nf $nf topc 1 botc 0 viagate 0 doports 0 $options"]
-            if {$options ne ""} {split_contacts $cell $nf $step $strips}
+            if {$options ne ""} {split_contacts $cell n $finger $nf $step $strips}
         } else {
             set y_origin [expr {$y_edge - $finger / 2.0 - 0.095}]
             set y_gate [expr {$y_edge - $finger - 0.22}]
             set y_strip [expr {$y_edge - $finger / 2.0}]
-            set cell [generate $type "w $finger l $l nf $nf topc 0 botc 1 viagate 0 doports 0"]
+            set cell [generate $type "w $finger l $l nf $nf topc 0 botc 1 viagate 0 doports 0 $options"]
+            if {$options ne ""} {split_contacts $cell p $finger $nf $step $strips}
         }
         load $target
         place $cell $x_center $y_origin
@@ -117,16 +118,27 @@ proc place_row {target devices kind y_edge x_start keepouts} {
 
         # strips
         # A device with options has one short contact on each strip, moved to the strip's end,
-        # and a via on it. The READ strip leaves downwards and the other strip upwards.
-        set offset [expr {$options eq "" ? 0 : $::contact_offset}]
+        # and a via on it. Strips of one net are joined on Metal2 at their end and leave from
+        # one of them only, READ and VIN from the lower end and the others from the upper end.
+        set offset [expr {$options eq "" ? 0 : [contact_offset $finger]}]
         set x_read ""
+        array unset joined
         for {set k 0} {$k <= $nf} {incr k} {
             set net [lindex $strips $k]
             set x [expr {$x_strip0 + $k * $step}]
-            set y_via [expr {$net eq "READ" ? $y_strip - $offset : $y_strip + $offset}]
+            set lower [expr {[lsearch -exact $::lower_nets $net] >= 0}]
+            set y_via [expr {$lower ? $y_strip - $offset : $y_strip + $offset}]
             if {$offset > 0} {
                 rect m1 [expr {$x - 0.13}] [expr {$y_via - 0.18}] [expr {$x + 0.13}] [expr {$y_via + 0.18}]
                 plain_via via1 $x $y_via
+                if {$net ne "READ"} {
+                    lappend joined($net) $x
+                    if {[llength $joined($net)] > 1} {
+                        hwire m2 $y_via [expr {[lindex $joined($net) 0] - 0.15}] [expr {$x + 0.15}] 0.1
+                    }
+                    if {$lower && [llength $joined($net)] > 1} continue
+                    if {!$lower && [lsearch -exact [lrange $strips [expr {$k + 1}] end] $net] >= 0} continue
+                }
             }
             if {$net eq "VSS" || $net eq "VDD"} {
                 vwire m1 $x $y_strip [expr {$net eq "VSS" ? $::y_vss : $::y_vdd}]
@@ -138,6 +150,9 @@ proc place_row {target devices kind y_edge x_start keepouts} {
                 set x_read $x
             } elseif {$kind eq "n"} {
                 lappend pins [list $net $x [expr {$y_via - min($offset, 0.15)}] n]
+            } elseif {$offset > 0} {
+                stack $x $y_via 2 4
+                lappend pins [list $net $x $y_via p]
             } else {
                 stack $x $y_strip 2 4
                 lappend pins [list $net $x $y_strip p]
@@ -164,28 +179,36 @@ proc place_row {target devices kind y_edge x_start keepouts} {
     return $x_gate_via
 }
 
-# The kit's generator centres the contacts on the strips. For the read switch each contact is
-# moved to the end of its strip, READ down and the other up, so that the two no longer face each
-# other across the gate.
-set contact_offset 0.5
+# The kit's generator centres the contacts on the strips. For the read switch and the sample
+# switch each contact is moved to the end of its strip, so that the contacts of the two nets no
+# longer face each other across the gate. The sample switch has two cuts at each end to keep
+# the contact resistance down.
+set lower_nets {READ VIN}
 array set split {}
-proc split_contacts {cell nf step strips} {
-    global split contact_offset
+proc contact_height {finger} {expr {$finger >= 2.0 ? 0.54 : 0.27}}
+proc contact_offset {finger} {expr {$finger / 2.0 - 0.115 - [contact_height $finger] / 2.0}}
+proc split_contacts {cell kind finger nf step strips} {
+    global split lower_nets
     if {[info exists split($cell)]} return
     set split($cell) 1
     load $cell
-    set y_center -0.095 ;# diffusion centre, below the generated cell's origin
+    set diff ${kind}diff
+    set contact ${kind}diffc
+    set y_center [expr {$kind eq "n" ? -0.095 : 0.095}] ;# diffusion centre from the cell origin
+    set half [expr {$finger / 2.0}]
+    set reach [expr {[contact_height $finger] / 2.0}]
+    set offset [contact_offset $finger]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {($k - $nf / 2.0) * $step}]
-        set shift [expr {[lindex $strips $k] eq "READ" ? -$contact_offset : $contact_offset}]
-        set y [expr {$y_center + $shift}]
-        box [s [expr {$x - 0.13}]] [s [expr {$y_center - 0.135}]] [s [expr {$x + 0.13}]] [s [expr {$y_center + 0.135}]]
+        set lower [expr {[lsearch -exact $lower_nets [lindex $strips $k]] >= 0}]
+        set y [expr {$y_center + ($lower ? -$offset : $offset)}]
+        box [s [expr {$x - 0.13}]] [s [expr {$y_center - $half}]] [s [expr {$x + 0.13}]] [s [expr {$y_center + $half}]]
         erase m1
-        erase ndiffc
-        rect ndiff [expr {$x - 0.13}] [expr {$y_center - 0.135}] [expr {$x + 0.13}] [expr {$y_center + 0.135}]
-        rect ndiffc [expr {$x - 0.08}] [expr {$y - 0.135}] [expr {$x + 0.08}] [expr {$y + 0.135}]
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.135}] [expr {$x - 0.08}] [expr {$y + 0.135}]
-        rect m1 [expr {$x + 0.08}] [expr {$y - 0.135}] [expr {$x + 0.13}] [expr {$y + 0.135}]
+        erase $contact
+        rect $diff [expr {$x - 0.13}] [expr {$y_center - $half}] [expr {$x + 0.13}] [expr {$y_center + $half}]
+        rect $contact [expr {$x - 0.08}] [expr {$y - $reach}] [expr {$x + 0.08}] [expr {$y + $reach}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - $reach}] [expr {$x - 0.08}] [expr {$y + $reach}]
+        rect m1 [expr {$x + 0.08}] [expr {$y - $reach}] [expr {$x + 0.13}] [expr {$y + $reach}]
     }
 }
 
@@ -310,7 +333,7 @@ proc mim_unit {target w x_center x_top x_bot {top_via 1}} {
 
 # CELL DEVICES (dp_cell and dp_sample_switch)
 set cell_nmos {
-    {MN1  sg13_lv_nmos 8   0.5  4 {VIN BOT VIN BOT VIN} EN}
+    {MN1  sg13_lv_nmos 8   0.5  4 {VIN BOT VIN BOT VIN} EN {diffcov 20 viasrc 0 viadrn 0}}
     {MSVB sg13_lv_nmos 6   0.3  2 {BOT VB BOT} RSEL}
     {MSW  sg13_lv_nmos 4   0.3  2 {TOP VREF TOP} W_EN}
     {MSR  sg13_lv_nmos 1.5 0.2  1 {TOP READ} R_EN {diffcov 20 viasrc 0 viadrn 0}}
@@ -329,7 +352,7 @@ set cell_nmos {
     {MNW1 sg13_lv_nmos 1   0.13 1 {W_N1 W_ENB} SCLK}
 }
 set cell_pmos {
-    {MP1  sg13_lv_pmos 16  0.2  8 {BOT VIN BOT VIN BOT VIN BOT VIN BOT} ENB}
+    {MP1  sg13_lv_pmos 16  0.2  8 {BOT VIN BOT VIN BOT VIN BOT VIN BOT} ENB {diffcov 20 viasrc 0 viadrn 0}}
     {MSH  sg13_lv_pmos 1   0.13 1 {BOT VDD} HOLD_B}
     {MPH1 sg13_lv_pmos 1   0.13 1 {VDD H_P1} WSEL}
     {MPH2 sg13_lv_pmos 1   0.13 1 {H_P1 HOLD} RSEL}
@@ -389,7 +412,7 @@ set tracks_local [assign_tracks $cell_nets [concat $shared_nets TOP]]
 # lines run the whole row.
 set index $tracks_local
 set y_vss_tracks {}
-foreach name {VSS TOP VSS VB {} VIN {} RTOP {} VREF VSS SCLK {} SCLK_D} {
+foreach name {VSS TOP VSS VB {} VSS {} VIN {} VSS {} RTOP {} VREF VSS SCLK {} SCLK_D} {
     set y_track_last [expr {$y_track0 + $index * $pitch_track}]
     if {$name eq "VSS"} {
         lappend y_vss_tracks $y_track_last
