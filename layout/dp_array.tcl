@@ -81,7 +81,7 @@ proc place_row {target devices kind y_edge x_start keepouts} {
     global pins
     set x_gate_via [expr {$x_start + 0.5}]
     foreach device $devices {
-        lassign $device name type w l nf strips gate options
+        lassign $device name type w l nf strips gate options routing
         set finger [expr {double($w) / $nf}]
         set step [expr {$l + 0.38}]
         set span [expr {0.6 + $nf * $step}]
@@ -109,6 +109,13 @@ proc place_row {target devices kind y_edge x_start keepouts} {
         load $target
         place $cell $x_center $y_origin
 
+        # VSS fence on Metal1 and Metal2 at the gate via, between this device's contacts and
+        # those of the device before it
+        if {[dict exists $routing fence]} {
+            vwire m1 $x_gate_via $::y_vss [expr {$y_gate - 0.4}] 0.08
+            vwire m2 $x_gate_via $::y_vss [expr {$y_gate - 0.6}]
+        }
+
         # gate bar and its via
         set x_last_gate [expr {$x_strip0 + ($nf - 0.5) * $step}]
         rect m1 [expr {$x_gate_via - 0.16}] [expr {$y_gate - 0.08}] \
@@ -119,7 +126,8 @@ proc place_row {target devices kind y_edge x_start keepouts} {
         # strips
         # A device with options has one short contact on each strip, moved to the strip's end,
         # and a via on it. Strips of one net are joined on Metal2 at their end and leave from
-        # one of them only, READ and VIN from the lower end and the others from the upper end.
+        # one of them only, the first for the lower end and the last for the upper end unless
+        # the routing names another. A linked net does not leave at all.
         set offset [expr {$options eq "" ? 0 : [contact_offset $finger]}]
         set x_read ""
         array unset joined
@@ -136,8 +144,14 @@ proc place_row {target devices kind y_edge x_start keepouts} {
                     if {[llength $joined($net)] > 1} {
                         hwire m2 $y_via [expr {[lindex $joined($net) 0] - 0.15}] [expr {$x + 0.15}] 0.1
                     }
-                    if {$lower && [llength $joined($net)] > 1} continue
-                    if {!$lower && [lsearch -exact [lrange $strips [expr {$k + 1}] end] $net] >= 0} continue
+                    set same [lsearch -exact -all $strips $net]
+                    set exit [expr {$lower ? [lindex $same 0] : [lindex $same end]}]
+                    if {[dict exists $routing exit $net]} {set exit [dict get $routing exit $net]}
+                    if {$k != $exit} continue
+                    if {[dict exists $routing link] && [dict get $routing link] eq $net} {
+                        link_strip $net $x $y_via
+                        continue
+                    }
                 }
             }
             if {$net eq "VSS" || $net eq "VDD"} {
@@ -179,11 +193,11 @@ proc place_row {target devices kind y_edge x_start keepouts} {
     return $x_gate_via
 }
 
-# The kit's generator centres the contacts on the strips. For the read switch and the sample
-# switch each contact is moved to the end of its strip, so that the contacts of the two nets no
-# longer face each other across the gate. The sample switch has two cuts at each end to keep
-# the contact resistance down.
-set lower_nets {READ VIN}
+# The kit's generator centres the contacts on the strips. For the read switch, the VB switch
+# and the sample switch each contact is moved to the end of its strip, so that the contacts of
+# the two nets no longer face each other across the gate. The sample switch has two cuts at each
+# end to keep the contact resistance down.
+set lower_nets {READ VIN VB}
 array set split {}
 proc contact_height {finger} {expr {$finger >= 2.0 ? 0.54 : 0.27}}
 proc contact_offset {finger} {expr {$finger / 2.0 - 0.115 - [contact_height $finger] / 2.0}}
@@ -212,6 +226,19 @@ proc split_contacts {cell kind finger nf step strips} {
     }
 }
 
+# A strip that is linked on Metal3 to the riser of the same net in the previous device, so that
+# it needs no riser of its own.
+proc link_strip {net x y} {
+    foreach pin $::pins {
+        lassign $pin name x_pin y_pin kind
+        if {$name eq $net && $kind eq "n"} {set x_riser $x_pin}
+    }
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.375}] [expr {$x + 0.1}] [expr {$y + 0.375}]
+    plain_via via2 $x $y
+    plain_via via2 $x_riser $y
+    rect m3 [expr {min($x, $x_riser) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $x_riser) + 0.15}] [expr {$y + 0.15}]
+}
+
 # Each net gets one Metal3 track. Local nets are packed from the bottom, the shared ones sit above.
 proc assign_tracks {nets shared} {
     global pins track
@@ -232,6 +259,10 @@ proc assign_tracks {nets shared} {
     }
     return [llength $ends]
 }
+
+# VIN, VB and RTOP are drawn at the minimum width, which cuts the coupling where the risers
+# of one cross the track of another.
+proc track_half {net} {expr {$net in {VIN VB RTOP} ? 0.1 : 0.15}}
 
 proc track_y {net} {
     global track y_track0 pitch_track
@@ -258,8 +289,8 @@ proc route {nets} {
         }
         if {[llength $xs] > 0} {
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
-            hwire m3 $y $x1 $x2
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.15 / [track_half $net])}]
+            hwire m3 $y $x1 $x2 [track_half $net]
         }
     }
 }
@@ -334,7 +365,7 @@ proc mim_unit {target w x_center x_top x_bot {top_via 1}} {
 # CELL DEVICES (dp_cell and dp_sample_switch)
 set cell_nmos {
     {MN1  sg13_lv_nmos 8   0.5  4 {VIN BOT VIN BOT VIN} EN {diffcov 20 viasrc 0 viadrn 0}}
-    {MSVB sg13_lv_nmos 6   0.3  2 {BOT VB BOT} RSEL}
+    {MSVB sg13_lv_nmos 6   0.3  2 {VB BOT VB} RSEL {diffcov 20 viasrc 0 viadrn 0} {exit {VB 2} link BOT fence 1}}
     {MSW  sg13_lv_nmos 4   0.3  2 {TOP VREF TOP} W_EN}
     {MSR  sg13_lv_nmos 1.5 0.2  1 {TOP READ} R_EN {diffcov 20 viasrc 0 viadrn 0}}
     {MNR  sg13_lv_nmos 1   0.13 1 {VSS R_EN} R_ENB}
@@ -408,8 +439,8 @@ set end_p [place_row rows_trial $cell_pmos p $y_pdiff 0.0 $keepout]
 lappend pins [list TOP $x_top 0 p] [list BOT $x_bot 0 p]
 set tracks_local [assign_tracks $cell_nets [concat $shared_nets TOP]]
 # Above the local tracks TOP runs between two VSS lines, and the shared lines follow with an
-# empty track between each two. One more VSS line parts the references from the clocks. The VSS
-# lines run the whole row.
+# empty track between each two. VIN has a VSS line on either side, and one more VSS line parts
+# the references from the clocks. The VSS lines run the whole row.
 set index $tracks_local
 set y_vss_tracks {}
 foreach name {VSS TOP VSS VB {} VSS {} VIN {} VSS {} RTOP {} VREF VSS SCLK {} SCLK_D} {
@@ -442,6 +473,14 @@ place_row dp_array_switches $cell_pmos p $y_pdiff 0.0 $keepout
 lappend pins [list TOP $x_top [track_y TOP] p] [list BOT $x_bot $y_bot_via p]
 load dp_array_switches
 route $cell_nets
+
+# VIN and VB rise on Metal2 about 6 um apart, which is inside the extraction's coupling halo.
+# A VSS line continues the BOT riser up to the VSS line below VB and parts them.
+foreach pin $pins {if {[lindex $pin 0] eq "BOT" && [lindex $pin 3] eq "n"} {set x_parting [lindex $pin 1]}}
+set y_parting [lindex $y_vss_tracks 1]
+vwire m2 $x_parting [expr {[track_y BOT] + 0.55}] [expr {$y_parting + 0.15}]
+plain_via via2 $x_parting $y_parting
+
 set x_read_strip [lindex $read_strips 0]
 foreach net {WSEL RSEL RTOP} {set x_tie($net) [pmos_pin_x $net]}
 
@@ -451,7 +490,7 @@ load dp_array_column
 shield_plane 0 $width [list $x_read_strip]
 hwire m3 $y_read 0 $width
 rails 0 $width
-foreach net {VB VIN VREF SCLK SCLK_D} {hwire m3 [track_y $net] 0 $width}
+foreach net {VB VIN VREF SCLK SCLK_D} {hwire m3 [track_y $net] 0 $width [track_half $net]}
 foreach y $y_vss_tracks {hwire m3 $y 0 $width}
 mim_unit dp_array_column 18.2 $x_cap $x_top $x_bot 0
 hwire m5 $y_vout 0 $width 0.3
@@ -562,7 +601,7 @@ place dp_array_clock [expr {20 * $width}] 0
 
 # RTOP reaches the sixteen cells only. The dummies have their own piece of the track, which is
 # tied to VSS together with their selects.
-hwire m3 [track_y RTOP] $width [expr {19 * $width}]
+hwire m3 [track_y RTOP] $width [expr {19 * $width}] [track_half RTOP]
 foreach column {0 19} {
     set x0 [expr {$column * $width}]
     foreach net {WSEL RSEL RTOP} {
