@@ -203,3 +203,25 @@ Reads of the matching bench 6.6 mV high
    above its ideal value at both levels, with the gain within 0.02% of 0.5. The common shift
    is the charge that the 0.8 kΩ reset switch injects into READ as it opens. It broke the
    bench's own check that reads at 0.9 V land within 3 mV of 0.65 V.
+
+VIN coupled into the read through VB, RTOP and the bottom plates
+   On the extracted array every write crossing put a kick of about 0.2 mV on the read output,
+   which decayed over 100 ns at slow_hot, and the settle bench gave 1844 ns against 300 ns. VIN
+   steps by up to 0.6 V at a crossing, and the extraction gave 35.1 fF from VIN to VB, 29.0 fF
+   from VIN to RTOP, 14.7 fF from VIN to each bottom plate and 1.76 fF from VB to each bottom
+   plate. VIN ran 0.9 um from VB and from RTOP along the whole row. In the sample switch every
+   strip had its contact and vias over its full length and a riser of its own, so VIN and BOT
+   metal alternated at the strip pitch from the device up to the tracks. The VB switch was drawn
+   the same way, with VB between two BOT strips.
+
+   VIN now has a VSS line on either side, and VIN, VB and RTOP are 0.2 um wide, which lowers
+   the coupling where a riser crosses another track. The sample switch and the VB switch have
+   short contacts at the strip ends, VIN and VB at the lower end and BOT at the upper end. The
+   strips of one net are joined on Metal2 at their end and leave through one riser, and the BOT
+   strip of the VB switch is linked on Metal3 to the BOT riser of the sample switch. Risers 6 um
+   apart still couple within the extraction's halo, so a VSS line on Metal2 continues the BOT
+   riser up to the VSS line below VB, and a VSS fence stands between the VIN and VB contacts.
+
+   VIN to VB is now 0.52 fF, VIN to RTOP 0.86 fF, VIN to each bottom plate 0.76 fF and VB to
+   each bottom plate 0.24 fF. VIN's own total fell from 429 fF to 155 fF, and READ stays at
+   148 fF. The column is 2.4 um taller, and the read settles in 214 ns at slow_hot.
