@@ -81,7 +81,7 @@ proc place_row {target devices kind y_edge x_start keepouts} {
     global pins
     set x_gate_via [expr {$x_start + 0.5}]
     foreach device $devices {
-        lassign $device name type w l nf strips gate options
+        lassign $device name type w l nf strips gate options routing
         set finger [expr {double($w) / $nf}]
         set step [expr {$l + 0.38}]
         set span [expr {0.6 + $nf * $step}]
@@ -98,15 +98,23 @@ proc place_row {target devices kind y_edge x_start keepouts} {
             set y_gate [expr {$y_edge + $finger + 0.22}]
             set y_strip [expr {$y_edge + $finger / 2.0}]
             set cell [generate $type "w $finger l $l nf $nf topc 1 botc 0 viagate 0 doports 0 $options"]
-            if {$options ne ""} {split_contacts $cell $nf $step $strips}
+            if {$options ne ""} {split_contacts $cell n $finger $nf $step $strips}
         } else {
             set y_origin [expr {$y_edge - $finger / 2.0 - 0.095}]
             set y_gate [expr {$y_edge - $finger - 0.22}]
             set y_strip [expr {$y_edge - $finger / 2.0}]
-            set cell [generate $type "w $finger l $l nf $nf topc 0 botc 1 viagate 0 doports 0"]
+            set cell [generate $type "w $finger l $l nf $nf topc 0 botc 1 viagate 0 doports 0 $options"]
+            if {$options ne ""} {split_contacts $cell p $finger $nf $step $strips}
         }
         load $target
         place $cell $x_center $y_origin
+
+        # VSS fence on Metal1 and Metal2 at the gate via, between this device's contacts and
+        # those of the device before it
+        if {[dict exists $routing fence]} {
+            vwire m1 $x_gate_via $::y_vss [expr {$y_gate - 0.4}] 0.08
+            vwire m2 $x_gate_via $::y_vss [expr {$y_gate - 0.6}]
+        }
 
         # gate bar and its via
         set x_last_gate [expr {$x_strip0 + ($nf - 0.5) * $step}]
@@ -117,16 +125,34 @@ proc place_row {target devices kind y_edge x_start keepouts} {
 
         # strips
         # A device with options has one short contact on each strip, moved to the strip's end,
-        # and a via on it. The READ strip leaves downwards and the other strip upwards.
-        set offset [expr {$options eq "" ? 0 : $::contact_offset}]
+        # and a via on it. Strips of one net are joined on Metal2 at their end and leave from
+        # one of them only, the first for the lower end and the last for the upper end unless
+        # the routing names another. A linked net does not leave at all.
+        set offset [expr {$options eq "" ? 0 : [contact_offset $finger]}]
         set x_read ""
+        array unset joined
         for {set k 0} {$k <= $nf} {incr k} {
             set net [lindex $strips $k]
             set x [expr {$x_strip0 + $k * $step}]
-            set y_via [expr {$net eq "READ" ? $y_strip - $offset : $y_strip + $offset}]
+            set lower [expr {[lsearch -exact $::lower_nets $net] >= 0}]
+            set y_via [expr {$lower ? $y_strip - $offset : $y_strip + $offset}]
             if {$offset > 0} {
                 rect m1 [expr {$x - 0.13}] [expr {$y_via - 0.18}] [expr {$x + 0.13}] [expr {$y_via + 0.18}]
                 plain_via via1 $x $y_via
+                if {$net ne "READ"} {
+                    lappend joined($net) $x
+                    if {[llength $joined($net)] > 1} {
+                        hwire m2 $y_via [expr {[lindex $joined($net) 0] - 0.15}] [expr {$x + 0.15}] 0.1
+                    }
+                    set same [lsearch -exact -all $strips $net]
+                    set exit [expr {$lower ? [lindex $same 0] : [lindex $same end]}]
+                    if {[dict exists $routing exit $net]} {set exit [dict get $routing exit $net]}
+                    if {$k != $exit} continue
+                    if {[dict exists $routing link] && [dict get $routing link] eq $net} {
+                        link_strip $net $x $y_via
+                        continue
+                    }
+                }
             }
             if {$net eq "VSS" || $net eq "VDD"} {
                 vwire m1 $x $y_strip [expr {$net eq "VSS" ? $::y_vss : $::y_vdd}]
@@ -138,6 +164,9 @@ proc place_row {target devices kind y_edge x_start keepouts} {
                 set x_read $x
             } elseif {$kind eq "n"} {
                 lappend pins [list $net $x [expr {$y_via - min($offset, 0.15)}] n]
+            } elseif {$offset > 0} {
+                stack $x $y_via 2 4
+                lappend pins [list $net $x $y_via p]
             } else {
                 stack $x $y_strip 2 4
                 lappend pins [list $net $x $y_strip p]
@@ -164,29 +193,50 @@ proc place_row {target devices kind y_edge x_start keepouts} {
     return $x_gate_via
 }
 
-# The kit's generator centres the contacts on the strips. For the read switch each contact is
-# moved to the end of its strip, READ down and the other up, so that the two no longer face each
-# other across the gate.
-set contact_offset 0.5
+# The kit's generator centres the contacts on the strips. For the read switch, the VB switch
+# and the sample switch each contact is moved to the end of its strip, so that the contacts of
+# the two nets no longer face each other across the gate. The sample switch has two cuts at each
+# end to keep the contact resistance down.
+set lower_nets {READ VIN VB}
 array set split {}
-proc split_contacts {cell nf step strips} {
-    global split contact_offset
+proc contact_height {finger} {expr {$finger >= 2.0 ? 0.54 : 0.27}}
+proc contact_offset {finger} {expr {$finger / 2.0 - 0.115 - [contact_height $finger] / 2.0}}
+proc split_contacts {cell kind finger nf step strips} {
+    global split lower_nets
     if {[info exists split($cell)]} return
     set split($cell) 1
     load $cell
-    set y_center -0.095 ;# diffusion centre, below the generated cell's origin
+    set diff ${kind}diff
+    set contact ${kind}diffc
+    set y_center [expr {$kind eq "n" ? -0.095 : 0.095}] ;# diffusion centre from the cell origin
+    set half [expr {$finger / 2.0}]
+    set reach [expr {[contact_height $finger] / 2.0}]
+    set offset [contact_offset $finger]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {($k - $nf / 2.0) * $step}]
-        set shift [expr {[lindex $strips $k] eq "READ" ? -$contact_offset : $contact_offset}]
-        set y [expr {$y_center + $shift}]
-        box [s [expr {$x - 0.13}]] [s [expr {$y_center - 0.135}]] [s [expr {$x + 0.13}]] [s [expr {$y_center + 0.135}]]
+        set lower [expr {[lsearch -exact $lower_nets [lindex $strips $k]] >= 0}]
+        set y [expr {$y_center + ($lower ? -$offset : $offset)}]
+        box [s [expr {$x - 0.13}]] [s [expr {$y_center - $half}]] [s [expr {$x + 0.13}]] [s [expr {$y_center + $half}]]
         erase m1
-        erase ndiffc
-        rect ndiff [expr {$x - 0.13}] [expr {$y_center - 0.135}] [expr {$x + 0.13}] [expr {$y_center + 0.135}]
-        rect ndiffc [expr {$x - 0.08}] [expr {$y - 0.135}] [expr {$x + 0.08}] [expr {$y + 0.135}]
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.135}] [expr {$x - 0.08}] [expr {$y + 0.135}]
-        rect m1 [expr {$x + 0.08}] [expr {$y - 0.135}] [expr {$x + 0.13}] [expr {$y + 0.135}]
+        erase $contact
+        rect $diff [expr {$x - 0.13}] [expr {$y_center - $half}] [expr {$x + 0.13}] [expr {$y_center + $half}]
+        rect $contact [expr {$x - 0.08}] [expr {$y - $reach}] [expr {$x + 0.08}] [expr {$y + $reach}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - $reach}] [expr {$x - 0.08}] [expr {$y + $reach}]
+        rect m1 [expr {$x + 0.08}] [expr {$y - $reach}] [expr {$x + 0.13}] [expr {$y + $reach}]
     }
+}
+
+# A strip that is linked on Metal3 to the riser of the same net in the previous device, so that
+# it needs no riser of its own.
+proc link_strip {net x y} {
+    foreach pin $::pins {
+        lassign $pin name x_pin y_pin kind
+        if {$name eq $net && $kind eq "n"} {set x_riser $x_pin}
+    }
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.375}] [expr {$x + 0.1}] [expr {$y + 0.375}]
+    plain_via via2 $x $y
+    plain_via via2 $x_riser $y
+    rect m3 [expr {min($x, $x_riser) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $x_riser) + 0.15}] [expr {$y + 0.15}]
 }
 
 # Each net gets one Metal3 track. Local nets are packed from the bottom, the shared ones sit above.
@@ -209,6 +259,10 @@ proc assign_tracks {nets shared} {
     }
     return [llength $ends]
 }
+
+# VIN, VB and RTOP are drawn at the minimum width, which cuts the coupling where the risers
+# of one cross the track of another.
+proc track_half {net} {expr {$net in {VIN VB RTOP} ? 0.1 : 0.15}}
 
 proc track_y {net} {
     global track y_track0 pitch_track
@@ -235,8 +289,8 @@ proc route {nets} {
         }
         if {[llength $xs] > 0} {
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
-            hwire m3 $y $x1 $x2
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.15 / [track_half $net])}]
+            hwire m3 $y $x1 $x2 [track_half $net]
         }
     }
 }
@@ -310,8 +364,8 @@ proc mim_unit {target w x_center x_top x_bot {top_via 1}} {
 
 # CELL DEVICES (dp_cell and dp_sample_switch)
 set cell_nmos {
-    {MN1  sg13_lv_nmos 8   0.5  4 {VIN BOT VIN BOT VIN} EN}
-    {MSVB sg13_lv_nmos 6   0.3  2 {BOT VB BOT} RSEL}
+    {MN1  sg13_lv_nmos 8   0.5  4 {VIN BOT VIN BOT VIN} EN {diffcov 20 viasrc 0 viadrn 0}}
+    {MSVB sg13_lv_nmos 6   0.3  2 {VB BOT VB} RSEL {diffcov 20 viasrc 0 viadrn 0} {exit {VB 2} link BOT fence 1}}
     {MSW  sg13_lv_nmos 4   0.3  2 {TOP VREF TOP} W_EN}
     {MSR  sg13_lv_nmos 1.5 0.2  1 {TOP READ} R_EN {diffcov 20 viasrc 0 viadrn 0}}
     {MNR  sg13_lv_nmos 1   0.13 1 {VSS R_EN} R_ENB}
@@ -329,7 +383,7 @@ set cell_nmos {
     {MNW1 sg13_lv_nmos 1   0.13 1 {W_N1 W_ENB} SCLK}
 }
 set cell_pmos {
-    {MP1  sg13_lv_pmos 16  0.2  8 {BOT VIN BOT VIN BOT VIN BOT VIN BOT} ENB}
+    {MP1  sg13_lv_pmos 16  0.2  8 {BOT VIN BOT VIN BOT VIN BOT VIN BOT} ENB {diffcov 20 viasrc 0 viadrn 0}}
     {MSH  sg13_lv_pmos 1   0.13 1 {BOT VDD} HOLD_B}
     {MPH1 sg13_lv_pmos 1   0.13 1 {VDD H_P1} WSEL}
     {MPH2 sg13_lv_pmos 1   0.13 1 {H_P1 HOLD} RSEL}
@@ -385,11 +439,11 @@ set end_p [place_row rows_trial $cell_pmos p $y_pdiff 0.0 $keepout]
 lappend pins [list TOP $x_top 0 p] [list BOT $x_bot 0 p]
 set tracks_local [assign_tracks $cell_nets [concat $shared_nets TOP]]
 # Above the local tracks TOP runs between two VSS lines, and the shared lines follow with an
-# empty track between each two. One more VSS line parts the references from the clocks. The VSS
-# lines run the whole row.
+# empty track between each two. VIN has a VSS line on either side, and one more VSS line parts
+# the references from the clocks. The VSS lines run the whole row.
 set index $tracks_local
 set y_vss_tracks {}
-foreach name {VSS TOP VSS VB {} VIN {} RTOP {} VREF VSS SCLK {} SCLK_D} {
+foreach name {VSS TOP VSS VB {} VSS {} VIN {} VSS {} RTOP {} VREF VSS SCLK {} SCLK_D} {
     set y_track_last [expr {$y_track0 + $index * $pitch_track}]
     if {$name eq "VSS"} {
         lappend y_vss_tracks $y_track_last
@@ -419,6 +473,14 @@ place_row dp_array_switches $cell_pmos p $y_pdiff 0.0 $keepout
 lappend pins [list TOP $x_top [track_y TOP] p] [list BOT $x_bot $y_bot_via p]
 load dp_array_switches
 route $cell_nets
+
+# VIN and VB rise on Metal2 about 6 um apart, which is inside the extraction's coupling halo.
+# A VSS line continues the BOT riser up to the VSS line below VB and parts them.
+foreach pin $pins {if {[lindex $pin 0] eq "BOT" && [lindex $pin 3] eq "n"} {set x_parting [lindex $pin 1]}}
+set y_parting [lindex $y_vss_tracks 1]
+vwire m2 $x_parting [expr {[track_y BOT] + 0.55}] [expr {$y_parting + 0.15}]
+plain_via via2 $x_parting $y_parting
+
 set x_read_strip [lindex $read_strips 0]
 foreach net {WSEL RSEL RTOP} {set x_tie($net) [pmos_pin_x $net]}
 
@@ -428,7 +490,7 @@ load dp_array_column
 shield_plane 0 $width [list $x_read_strip]
 hwire m3 $y_read 0 $width
 rails 0 $width
-foreach net {VB VIN VREF SCLK SCLK_D} {hwire m3 [track_y $net] 0 $width}
+foreach net {VB VIN VREF SCLK SCLK_D} {hwire m3 [track_y $net] 0 $width [track_half $net]}
 foreach y $y_vss_tracks {hwire m3 $y 0 $width}
 mim_unit dp_array_column 18.2 $x_cap $x_top $x_bot 0
 hwire m5 $y_vout 0 $width 0.3
@@ -539,7 +601,7 @@ place dp_array_clock [expr {20 * $width}] 0
 
 # RTOP reaches the sixteen cells only. The dummies have their own piece of the track, which is
 # tied to VSS together with their selects.
-hwire m3 [track_y RTOP] $width [expr {19 * $width}]
+hwire m3 [track_y RTOP] $width [expr {19 * $width}] [track_half RTOP]
 foreach column {0 19} {
     set x0 [expr {$column * $width}]
     foreach net {WSEL RSEL RTOP} {
