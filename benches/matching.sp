@@ -3,7 +3,7 @@ datpipe matching: every cell written and read at 0.3 V and 0.9 V at the controll
 .include $ROOT/benches/channel_fixture.spice
 .include $ROOT/benches/matching_stimulus.spice
 
-.tran 1n 22.10u uic
+.tran 1n 23.64u uic
 
 .control
 save v(vout)

@@ -3,7 +3,7 @@ datpipe settle: reads of one cell after a long reset and after the opposite extr
 .include $ROOT/benches/channel_fixture.spice
 .include $ROOT/benches/settle_stimulus.spice
 
-.tran 1n 5.48u uic
+.tran 1n 6.83u uic
 
 .control
 save v(vout) v(clk) v(rtop)

@@ -1,6 +1,7 @@
 """Gain and pedestal spread over the 16 cells.
 
-Every cell is written at 0.3 V and read, then the same at 0.9 V. Each read is a slot of seven
+Every cell is first written once at 0.3 V, so that none holds its power-up state while others
+are read. Every cell is then written at 0.3 V and read, then the same at 0.9 V. Each read is a slot of seven
 crossings at the controller's timing: the cell is written in the first crossing while the
 amplifier is reset, and the ADC instant is the falling edge 3.5 crossings after RTOP rises.
 Every read therefore sees the same activity around it.
@@ -17,13 +18,14 @@ LOW, HIGH = 0.3, 0.9
 GAIN = 0.5
 VREF, VB = 0.45, 0.5
 SLOT = 7  # crossings
-CROSSINGS = 2 * CELLS * SLOT
+WARMUP = CELLS  # crossings, one write of every cell
+CROSSINGS = WARMUP + 2 * CELLS * SLOT
 HIGH_TOLERANCE = 3e-3  # V, a read at 0.9 V against its ideal 0.65 V
 
 
 def slot(index):
     """First crossing of read slot index; slots 0 to 15 read the LOW pass, 16 to 31 the HIGH one."""
-    return SLOT * index
+    return WARMUP + SLOT * index
 
 
 def sample_times():
@@ -31,14 +33,15 @@ def sample_times():
 
 
 def levels():
-    return [LOW if crossing < CELLS * SLOT else HIGH for crossing in range(CROSSINGS)]
+    return [LOW if crossing < slot(CELLS) else HIGH for crossing in range(CROSSINGS)]
 
 
 def schedule():
-    power_up = {"arst": [(1e-9, START + 1e-9)]}
+    power_up = {"arst": [(1e-9, START + WARMUP * CROSSING + 1e-9)]}
+    warmup = [{f"wsel{cell}": [stimulus.crossings(cell, cell)]} for cell in range(CELLS)]
     reads = [stimulus.read_slot(slot(index), index % CELLS, SLOT) for index in range(2 * CELLS)]
     writes = [{f"wsel{index % CELLS}": [stimulus.crossings(slot(index), slot(index))]} for index in range(2 * CELLS)]
-    return stimulus.merge(power_up, *reads, *writes)
+    return stimulus.merge(power_up, *warmup, *reads, *writes)
 
 
 def generate():

@@ -1,5 +1,6 @@
 """Settling of a read against a fully settled reference, with writes running.
 
+Every cell is written once before the first read, so that no cell holds its power-up state.
 Cell 0 is written at 0.9 V and read after a long reset with a 2 us transfer, whose end value is
 the reference. Cell 1 is then written at 0.3 V and read, cell 0 is written again at 0.9 V, and
 read right after that opposite extreme. Both reads of cell 0 are judged against the reference.
@@ -15,7 +16,7 @@ from .waves import MeasureError, column, command, falling_edges, read, rising_ed
 
 BAND = 1e-3  # share of the output step
 REFERENCE_TRANSFER = 2e-6  # s
-LONG_READ = 3  # first crossing of the long read of cell 0
+LONG_READ = 17  # first crossing of the long read of cell 0, after a lap of writes
 LONG_LENGTH = 28  # crossings, RTOP high for a little over 2 us
 OPPOSITE_READ = LONG_READ + LONG_LENGTH  # cell 1
 LAST_READ = OPPOSITE_READ + 10  # cell 0 again

@@ -99,15 +99,16 @@ Fold branches starved at fast_hot
    the cascode branches carry only what is left: 3.6 uA at typical, 7 uA at the slow corners
    and 1.5 uA at fast_hot (operating point of dp_amp alone). The amplifier then slews at well
    under 1 V/us, and at fast_hot the read settles in 376 ns and the channel reads 9.7 mV off.
-   The sinks need a fixed excess over the half tail, at a cost in noise from the mirror. This
-   is not mended yet and stands in the pending list.
+   The sinks need a fixed excess over the half tail, at a cost in noise from the mirror. The
+   entry "Fold branches starved at fast_hot, mended" below gives the fix.
 
 First read of a pass off by 3 mV
    With two crossings of reset the matching bench still read the first cell of each pass
    about 3 mV away from the cells that follow a read, in two of eight mismatch samples (gain
    spread 1.15% at worst). The slow amplifier is still moving 190 ns into the transfer, so the
-   sample depends on the state that the previous read left. This is not mended yet; the gain
-   spread row stands in the pending list until the fold branches are fixed.
+   sample depends on the state that the previous read left. The redesigned amplifier settles
+   well before the controller's instant, where the matching bench now reads, and two samples
+   on the extracted array gave a gain spread of 0.19 to 0.23%.
 
 Sink reference off its tail replica
    The replica of a pair device that holds the sink reference at the tail's V_SD was first
@@ -202,7 +203,9 @@ Reads of the matching bench 6.6 mV high
    Once the matching bench read at the controller's instant, every read sat about 6.6 mV
    above its ideal value at both levels, with the gain within 0.02% of 0.5. The common shift
    is the charge that the 0.8 kΩ reset switch injects into READ as it opens. It broke the
-   bench's own check that reads at 0.9 V land within 3 mV of 0.65 V.
+   bench's own check that reads at 0.9 V land within 3 mV of 0.65 V. With the two-step reset
+   the switch that opens last is a 1 um gate in series with a resistor, and the reads now sit
+   about 2 mV high (extracted array, typical).
 
 VIN coupled into the read through VB, RTOP and the bottom plates
    On the extracted array every write crossing put a kick of about 0.2 mV on the read output,

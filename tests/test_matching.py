@@ -47,7 +47,8 @@ def test_schedule_reads_each_cell_after_its_write():
     lines = matching.schedule()
     for cell in range(16):
         writes, reads_ = lines[f"wsel{cell}"], lines[f"rsel{cell}"]
-        assert writes[0][1] < reads_[0][0] < writes[1][0] < reads_[1][0]
+        assert len(writes) == 3 and writes[0][1] < lines["rsel0"][0][0]
+        assert writes[1][1] < reads_[0][0] < writes[2][0] < reads_[1][0]
 
 
 def test_reset_and_transfer_never_overlap():
