@@ -101,6 +101,8 @@ def main():
     if long_fall - long_rise < REFERENCE_TRANSFER:
         raise MeasureError(f"the long transfer lasts {(long_fall - long_rise) * 1e9:.0f} ns, under {REFERENCE_TRANSFER * 1e9:.0f} ns")
     reference = value_at(time, vout, long_rise + REFERENCE_TRANSFER)
+    # printed ahead of the settling times, which fail when a read never stays inside the band
+    say("following_error_mv", abs(value_at(time, vout, last_fall - 2e-9) - reference) * 1e3)
     first, _, step = settling(time, vout, long_rise, long_rise + REFERENCE_TRANSFER, reference)
     following, _, _ = settling(time, vout, last_rise, last_fall - 2e-9, reference)
     edges = falling_edges(time, column(table, "v(clk)"), threshold)

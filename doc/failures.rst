@@ -228,3 +228,15 @@ VIN coupled into the read through VB, RTOP and the bottom plates
    VIN to VB is now 0.52 fF, VIN to RTOP 0.86 fF, VIN to each bottom plate 0.76 fF and VB to
    each bottom plate 0.24 fF. VIN's own total fell from 429 fF to 155 fF, and READ stays at
    148 fF. The column is 2.4 um taller, and the read settles in 214 ns at slow_hot.
+
+Read output ramps at fast_hot
+   On the extracted array at fast_hot the read output ramps down by about 0.22 mV/us through
+   the whole transfer, in both reads of the settle bench, while READ stays within 50 uV of
+   VREF_AMP and every bias node of the amplifier is still. About 220 pA flows into READ and
+   is integrated on Cf. The input pair's gate current is about 60 pA of it (operating point at
+   fast_hot), and the rest is most likely the gate tunnelling current of the selected S_r,
+   whose gate sits at VDD over a channel at 0.45 V. Judged against the read's value 2 us into
+   the transfer, a read 300 ns in lies 0.37 to 0.41 mV high, over the 0.2 mV that 0.1% allows.
+   Earlier the bench wrote only the cells it read, and the held cells' power-up state made the
+   first read drift more; every cell is now written before the first read. Not mended yet: a
+   smaller S_r and a smaller pair gate area are the candidates, and both move the noise.

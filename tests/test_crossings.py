@@ -23,10 +23,18 @@ def test_record_holds_worst_values_of_the_benches_run(tmp_path):
     assert "   row gain_spread, missed on the schematic" in text
 
 
-def test_missing_run_or_log_fails(tmp_path):
+def test_missing_log_or_values_fails(tmp_path):
     run_folder(tmp_path, "blocks", [("stability", "sf", 71.5)])
-    with pytest.raises(MeasureError):
-        crossings.record(tmp_path)
     run_folder(tmp_path, "matching", [("gain_spread", "slow_hot sample 1", 0.2)], "no verdict here\n")
     with pytest.raises(MeasureError):
         crossings.record(tmp_path)
+    (tmp_path / "crossings.matching.log").write_text("row gain_spread, met on the schematic\n")
+    (tmp_path / "crossings" / "matching" / "spec" / "values.csv").unlink()
+    with pytest.raises(MeasureError):
+        crossings.record(tmp_path)
+
+
+def test_run_not_made_is_said(tmp_path):
+    run_folder(tmp_path, "blocks", [("stability", "sf", 71.5)])
+    text = crossings.record(tmp_path)
+    assert "Matching samples\n----------------\n\nNot run: there are no results of ``signoff sim" in text
