@@ -44,53 +44,65 @@ noise.
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, since the
-array is not drawn yet, in one run of `signoff run signoff/datpipe.toml` (each bench at each
-corner, the matching rows over 8 fixed-seed mismatch samples at typical, the droop row at 85 C).
-The table was generated from that run's `spec/values.csv` by `python3 -m datpipe.results`. A
-cell holds the worst value at that corner. Noise is an estimate from .noise and kT/Cs.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 572ef1b
+(`signoff run signoff/datpipe.toml`, each bench at each corner, the matching rows over 8
+fixed-seed mismatch samples at typical, the droop row at 85 C). The array is its extracted
+layout (capacitance only) in every bench, and the amplifier, the reset switch and the kit
+buffers are schematics. The signoff values name a row's source "schematic" where any schematic
+block took part and "configured" where the extracted array stood alone. The table was
+generated from that run's `spec/values.csv` by `python3 -m datpipe.results`. A cell holds the
+worst value at that corner. Noise is an estimate from .noise and kT/Cs.
 
-| Row | Bench figure | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
-|---|---|---|---|---|---|---|---|
-| function_typical | channel.read_error_mv | ≤ 3 mV | 0.2509 |  |  |  | met |
-| function | channel.read_error_mv | ≤ 3 mV | 0.2509 | 0.1253 | 0.1334 | 9.688 | missed |
-| settling | settle.settle_ns | ≤ 300 ns | 251.7 | 203.1 | 263.3 | 376 | missed |
-| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 1.151 |  |  |  | missed |
-| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.3654 |  |  |  | met |
-| linearity | linearity.inl_pct | ≤ 0.25 % | 0.03167 | 0.02212 | 0.01983 | 2.829 | missed |
-| noise | noise.input_noise_uv | ≤ 200 uV | 204.2 | 186 | 219.6 | 236.2 | missed |
-| write_tau | write.tau_ns | ≤ 4 ns | 0.7288 | 1.661 | 1.439 | 0.5605 | met |
-| power | channel.power_uw | ≤ 300 uW | 173.5 |  |  |  | met |
-| droop | droop.droop_mv | ≤ 0.2 mV | 0.002714 | 0.0005365 | 0.0005365 | 0.01822 | stretch, met |
-| skew | write.skew_ns | ≤ 0.5 ns | 0.003902 | 0.004913 | 0.009126 | 0.002937 | stretch, met |
-| stability | stability.phase_margin_deg | ≥ 60 deg | 72.61 | 76.18 | 76.49 | 67.86 | met |
-| model_agreement | model.max_error_mv | ≤ 1 mV |  |  |  |  | not measured |
-| logic_bench | logic.failures | ≤ 0 |  |  |  |  | not measured |
-| logic_reset | logic.unknown_outputs | ≤ 0 |  |  |  |  | not measured |
-| flow_route | flow.route_violations | ≤ 0 |  |  |  |  | not measured |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns |  |  |  |  | not measured |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns |  |  |  |  | not measured |
+| Row | Bench figure | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | channel.read_error_mv | ≤ 3 mV | 0.1279 |  |  |  | schematic | met |
+| function | channel.read_error_mv | ≤ 3 mV | 0.1279 | 0.05188 | 0.1715 | 0.4991 | schematic | met |
+| settling | settle.settle_ns | ≤ 300 ns |  |  |  |  |  | not measured |
+| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.273 |  |  |  | schematic | met |
+| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.04596 |  |  |  | schematic | met |
+| linearity | linearity.inl_pct | ≤ 0.25 % | 0.005645 | 0.02635 | 0.01202 | 0.07876 | schematic | met |
+| noise | noise.input_noise_uv | ≤ 200 uV | 210.3 | 186.6 | 219.1 | 242.3 | schematic | missed |
+| write_tau | write.tau_ns | ≤ 4 ns | 0.7501 | 1.696 | 1.477 | 0.5927 | configured | met |
+| power | channel.power_uw | ≤ 300 uW | 280.5 |  |  |  | schematic | met |
+| droop | droop.droop_mv | ≤ 0.2 mV | 0.03298 | 0.02852 | 0.02852 | 0.02887 | schematic | stretch, met |
+| skew | write.skew_ns | ≤ 0.5 ns | 0.00156 | 0.002484 | 0.002296 | 0.001398 | configured | stretch, met |
+| stability | stability.phase_margin_deg | ≥ 60 deg | 77.02 | 80.96 | 78.12 | 73.99 | schematic | met |
+| model_agreement | model.max_error_mv | ≤ 1 mV |  |  |  |  |  | not measured |
+| logic_bench | logic.failures | ≤ 0 |  |  |  |  |  | not measured |
+| logic_reset | logic.unknown_outputs | ≤ 0 |  |  |  |  |  | not measured |
+| flow_route | flow.route_violations | ≤ 0 |  |  |  |  |  | not measured |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns |  |  |  |  |  | not measured |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns |  |  |  |  |  | not measured |
+
+The settling row has no value in the table because its fast_hot run ended without one. The
+other three corners gave 161 ns (typical), 174 ns (slow_cold) and 212 ns (slow_hot). At
+fast_hot the following read ends 0.40 mV from the reference, twice the 0.2 mV band.
 
 Every row that is missed or not measured stands in `signoff/pending` with its reason, so the
 run ends SIGNOFF OPEN. In short:
 
-- The fold branches of the amplifier are starved at fast_hot (1.5 uA), which costs the
-  settling, linearity and function rows there. The other three corners meet them.
-- Noise is missed after three recorded attempts (`doc/attempts/`). The reset term sits at the
-  kT/Cf floor of the reset switch, and the input pair's own noise takes what is left.
-- Gain spread is missed in two of eight samples, from a read-history effect of the same slow
-  amplifier (the first read after a pass of writes).
-- The real-number model, the controller benches and flow, and the array layout are not built
-  yet.
+- Settling is missed at fast_hot. About 220 pA leaks into READ there, and VOUT ramps at
+  0.22 mV/us through the whole transfer. The crossing runs miss at ff, 1.32 V, −20 C too
+  (`doc/crossings.rst`), so the leak follows the supply rather than the temperature, as gate
+  tunnelling does.
+- Noise is missed after four recorded attempts (`doc/attempts/`). The reset term is near its
+  kT/Cf floor, and the read-loop term is set by the input pair.
+- The real-number model and the controller benches and flow are not built yet.
+
+`signoff run signoff/dp_array.toml` on the same clone ended SIGNOFF PASS: DRC clean, LVS
+matched, 40,025 um², the write time constant 0.59 to 1.70 ns over the corners, and the planted
+layout fault caught by LVS.
 
 Figures from the same runs that no row holds:
 
-| Figure | typical | Note |
-|---|---|---|
-| adc_error_mv (settle) | 0.10 mV | output at the ADC instant against the settled value, swept 0 to 3 ns after the edge, with a 0.3 to 0.9 V write in the ADC crossing; 0.03 mV at the slow corners, 8.1 mV at fast_hot where the read has not settled |
-| dr1_disturb_mv (write) | 0.074 mV | previously written cell with WSEL up to 2 ns late; 0.021 mV or less at the other corners |
-| write, reset and read-loop noise terms | 91, 143 and 114 uV | input-referred, slow_hot 99, 153 and 122 uV |
-| buffer_power_uw (channel) | 0.42 uW | the kit buffers on the controller outputs, not in power_uw |
+| Figure | typical | slow_cold | slow_hot | fast_hot | Note |
+|---|---|---|---|---|---|
+| adc_error_mv (settle) | 0.006 | 0.037 | 0.015 | | output at the ADC instant against the reference, swept 0 to 3 ns after the edge, with a 0.3 to 0.9 V write in the ADC crossing; no value at fast_hot |
+| dr1_disturb_mv (write) | 0.030 | 0.016 | 0.021 | 0.177 | previously written cell with WSEL up to 2 ns late |
+| write, reset and read-loop noise terms (uV) | 91, 149, 117 | 84, 131, 104 | 99, 151, 124 | 99, 168, 144 | input-referred |
+| fold_current_ua (stability) | 25.9 | 23.6 | 24.7 | 29.0 | least fold-branch current at the operating point |
+| power_uw (channel) | 281 | 226 | 237 | 339 | the row holds typical only |
+| buffer_power_uw (channel) | 1.0 | 0.8 | 0.8 | 1.5 | the kit buffers on the controller outputs, not in power_uw |
 
 ## Use
 
@@ -102,8 +114,8 @@ VOUT and the ADC samples:
 
 ![VIN, VOUT and the ADC samples of the channel bench](doc/channel_typical.png)
 
-The plot above was made by `make channel` from the schematic netlists at the typical corner.
-The four reads are of crossings 8, 9, 10 and 19, triggered in crossings 20, 21, 22 and 31; the
+The plot above was made by `make channel` at the typical corner, with the extracted array and
+the schematic amplifier. The four reads are of crossings 8, 9, 10 and 19, triggered in crossings 20, 21, 22 and 31; the
 trigger in 23 came while three cells were held and was rejected.
 
 The tests build everything from source, run the pytest suite, and then run `signoff run`
@@ -111,14 +123,23 @@ whole on each configuration in `signoff/`:
 
     make check
 
-`.ci/run` installs the Python packages and calls `make check`. On 8 cores it took 1570 s,
-most of it in the eight 16 us mismatch samples of the matching bench.
+`.ci/run` installs the Python packages, checks the tools, calls `make check` and prints the
+wall time and the summed simulation time. On 8 cores it took 1653 s, and the 46 ngspice runs
+summed to 11,704 s, above the 3-hour budget set for a 2-core machine. The eight
+23.6 us mismatch samples of the matching bench took 5,958 s of it. Run times were taken with
+eight runs at once, which slows each one against a run alone.
+
+`make crossings` runs the shortest bench of each block at the corners that the specification's
+ranges allow beyond the four locked ones (ff at 1.08 V and 85 C, ff at 1.32 V and −20 C, sf and
+fs at 1.2 V and 27 C, typical transistors with wcs and with bcs passives) and the matching
+samples at slow_hot and fast_hot, outside CI. `doc/crossings.rst` is written from its runs.
 
 ## Tools
 
 The project needs, on PATH: xschem, ngspice 45 with its XSPICE code models and the Icarus
-bridge (ivlng), Icarus Verilog, GNU make, Python 3 with numpy, pytest and matplotlib, the IHP
-SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose
+bridge (ivlng), Icarus Verilog, Magic, Netgen, KLayout, GNU make, Python 3 with numpy, pytest
+and matplotlib, the klayout Python module (in `$PYTHON_EXE`, or installed by `.ci/run`), the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off. While any row of `signoff/pending` stands, the run
 ends SIGNOFF OPEN.
 
