@@ -26,7 +26,7 @@ def main(folder, target):
     axes.plot(instants, values, "k.", ms=7, label="ADC samples")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
-    axes.set_title("channel bench at the typical corner, schematic netlists (signoff sim ... channel --corner typical)", fontsize=9)
+    axes.set_title("channel bench at the typical corner, extracted array, schematic amplifier (signoff sim ... channel --corner typical)", fontsize=9)
     axes.legend(fontsize=8, loc="upper left", ncol=3)
     axes.grid(alpha=0.3)
     figure.tight_layout()
