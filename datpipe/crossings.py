@@ -33,14 +33,15 @@ def list_table(head, body):
     return lines
 
 
-def summary(log):
-    """The lines of a run's log that give each row's verdict, as signoff printed them."""
+def summary(log, benches):
+    """The lines of a run's log that give each bench's figures and each row's verdict, as signoff printed them."""
     if not log.is_file():
         raise MeasureError(f"{log} does not exist")
-    found = [line.rstrip() for line in log.read_text().splitlines() if line.startswith("row ")]
+    lines = log.read_text().splitlines()
+    found = [line.rstrip() for line in lines if line.startswith("row ")]
     if not found:
         raise MeasureError(f"{log} holds no row line")
-    return found
+    return [line.rstrip() for line in lines if line.split(" ")[0] in benches] + found
 
 
 def record(build):
@@ -64,8 +65,8 @@ def record(build):
         text += [f"Run by ``{command}``.", ""]
         text += [f"- {corner}: {CORNER_TEXT[corner]}" for corner in corners] + [""]
         text += list_table(header(corners), found) + [""]
-        text += ["Verdicts as the run printed them:", "", "::", ""]
-        text += [f"   {line}" for line in summary(build / f"crossings.{folder}.log")] + [""]
+        text += ["Figures and verdicts as the run printed them:", "", "::", ""]
+        text += [f"   {line}" for line in summary(build / f"crossings.{folder}.log", benches)] + [""]
     return "\n".join(text)
 
 

@@ -240,3 +240,10 @@ Read output ramps at fast_hot
    Earlier the bench wrote only the cells it read, and the held cells' power-up state made the
    first read drift more; every cell is now written before the first read. Not mended yet: a
    smaller S_r and a smaller pair gate area are the candidates, and both move the noise.
+
+Matching reads past the 3 mV check at fast_hot
+   In the crossing runs two of the eight matching samples at fast_hot read 0.9 V at 3.3 and
+   3.4 mV from 0.65 V, so the bench gave no spread for them. Every read of a sample is shifted
+   alike, by the pedestal of about 2 mV and the sample's own amplifier offset, and the gain of
+   the other samples is within 0.3% of 0.5. The bench's check cannot tell that common shift
+   from a read taken too early. Not mended yet.

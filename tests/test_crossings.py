@@ -14,13 +14,14 @@ def run_folder(build, folder, records, log="row stability, met on the schematic\
 def test_record_holds_worst_values_of_the_benches_run(tmp_path):
     run_folder(tmp_path, "blocks", [("stability", "sf", 71.5), ("stability", "sf", 64.0), ("settling", "tt_bcs", 312)])
     run_folder(tmp_path, "matching", [("gain_spread", "slow_hot sample 3", 0.41), ("gain_spread", "slow_hot sample 1", 0.2)],
-               "row gain_spread, missed on the schematic\n")
+               "matching slow_hot mismatch: gain_spread_pct=0.2..0.41\nnoise of the run\nrow gain_spread, missed on the schematic\n")
     text = crossings.record(tmp_path)
     assert "   * - stability\n     - stability.phase_margin_deg\n     - ≥ 60 deg\n     -  \n     -  \n     - 64\n" in text
     assert "     - 312\n     - schematic\n     - missed" in text
     assert "     - 0.41\n     -  \n     - schematic\n     - missed" in text
     assert "flow_route" not in text
-    assert "   row gain_spread, missed on the schematic" in text
+    assert "   matching slow_hot mismatch: gain_spread_pct=0.2..0.41\n   row gain_spread, missed on the schematic" in text
+    assert "noise of the run" not in text
 
 
 def test_missing_log_or_values_fails(tmp_path):
