@@ -244,6 +244,7 @@ Read output ramps at fast_hot
 Matching reads past the 3 mV check at fast_hot
    In the crossing runs two of the eight matching samples at fast_hot read 0.9 V at 3.3 and
    3.4 mV from 0.65 V, so the bench gave no spread for them. Every read of a sample is shifted
-   alike, by the pedestal of about 2 mV and the sample's own amplifier offset, and the gain of
-   the other samples is within 0.3% of 0.5. The bench's check cannot tell that common shift
-   from a read taken too early. Not mended yet.
+   alike, by the pedestal and the sample's own amplifier offset (-0.7 to +3.2 mV at 0.9 V over
+   the eight samples), while the gain of every sample, those two included, lies between 0.4985
+   and 0.4992. The bench's check cannot tell that common shift from a read taken too early.
+   Not mended yet.
