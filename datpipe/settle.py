@@ -36,9 +36,8 @@ def background_writes():
     return {crossing: WRITES.get(crossing, cells[crossing]) for crossing in range(CROSSINGS)}
 
 
-def read_lines(first, length):
-    """Cell 0 or 1 read as the controller does, RSEL from crossing 2 to length - 2, RTOP from 3 to length - 3."""
-    cell = 1 if first == OPPOSITE_READ else 0
+def read_lines(first, cell, length):
+    """A read of cell as the controller does it, RSEL from crossing 2 to length - 2, RTOP from 3 to length - 3."""
     last = first + length - 1
     return {"arst": [stimulus.crossings(first, first + 1, trail=-3e-9)],
             f"rsel{cell}": [stimulus.crossings(first + 2, last - 1)],
@@ -50,7 +49,7 @@ def schedule():
     for crossing, cell in background_writes().items():
         writes.setdefault(f"wsel{cell}", []).append(stimulus.crossings(crossing, crossing))
     idle = {"arst": [(1e-9, START + LONG_READ * CROSSING + 1e-9)]}
-    reads = [read_lines(LONG_READ, LONG_LENGTH), read_lines(OPPOSITE_READ, READ_LENGTH), read_lines(LAST_READ, READ_LENGTH)]
+    reads = [read_lines(LONG_READ, 0, LONG_LENGTH), read_lines(OPPOSITE_READ, 1, READ_LENGTH), read_lines(LAST_READ, 0, READ_LENGTH)]
     return stimulus.merge(idle, writes, *reads)
 
 
