@@ -179,7 +179,8 @@ proc place_row {target devices kind y_edge x_start keepouts} {
         if {$x_read ne ""} {
             set x_other [expr {$x_read - $step}]
             vwire m1 $x_other $::y_vss [expr {$y_strip - 0.35}] 0.08
-            vwire m2 $x_other $::y_vss $y_strip
+            # ends 0.5 um under the via of the other strip, whatever the finger
+            vwire m2 $x_other $::y_vss [expr {$y_strip + $offset - 0.5}]
             set x_shield [expr {$x_read + 0.9}]
             set y_shield_top [expr {$::y_track0 - 0.45}]
             vwire m1 $x_shield $::y_vss $y_shield_top 0.15
@@ -367,7 +368,7 @@ set cell_nmos {
     {MN1  sg13_lv_nmos 8   0.5  4 {VIN BOT VIN BOT VIN} EN {diffcov 20 viasrc 0 viadrn 0}}
     {MSVB sg13_lv_nmos 6   0.3  2 {VB BOT VB} RSEL {diffcov 20 viasrc 0 viadrn 0} {exit {VB 2} link BOT fence 1}}
     {MSW  sg13_lv_nmos 4   0.3  2 {TOP VREF TOP} W_EN}
-    {MSR  sg13_lv_nmos 1.5 0.2  1 {TOP READ} R_EN {diffcov 20 viasrc 0 viadrn 0}}
+    {MSR  sg13_lv_nmos 1   0.13 1 {TOP READ} R_EN {diffcov 20 viasrc 0 viadrn 0}}
     {MNR  sg13_lv_nmos 1   0.13 1 {VSS R_EN} R_ENB}
     {MNR2 sg13_lv_nmos 1   0.13 1 {VSS R_N1} RSEL}
     {MNH  sg13_lv_nmos 0.5 0.13 1 {HOLD_B VSS} HOLD}
