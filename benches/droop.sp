@@ -3,7 +3,9 @@ datpipe droop: cell 0 holds a 0.9 V sample for 3.5 us while the others are writt
 .include $ROOT/benches/channel_fixture.spice
 .include $ROOT/benches/droop_stimulus.spice
 
-.tran 1n 4.35u uic
+* The step may grow to 5 ns between edges. Against a run at reltol=1e-4, the matching bench's
+* reads moved by up to 0.10 mV with 1 ns steps and 0.08 mV with 5 ns steps, at reltol=1e-3.
+.tran 5n 4.35u uic
 
 * The held difference top minus bottom carries the sample, so supply moves on the parked bottom plate cancel.
 .meas tran top_start find v(xdut.xarray.top0) at=0.835u

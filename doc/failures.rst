@@ -230,16 +230,35 @@ VIN coupled into the read through VB, RTOP and the bottom plates
    148 fF. The column is 2.4 um taller, and the read settles in 214 ns at slow_hot.
 
 Read output ramps at fast_hot
-   On the extracted array at fast_hot the read output ramps down by about 0.22 mV/us through
-   the whole transfer, in both reads of the settle bench, while READ stays within 50 uV of
-   VREF_AMP and every bias node of the amplifier is still. About 220 pA flows into READ and
-   is integrated on Cf. The input pair's gate current is about 60 pA of it (operating point at
-   fast_hot), and the rest is most likely the gate tunnelling current of the selected S_r,
-   whose gate sits at VDD over a channel at 0.45 V. Judged against the read's value 2 us into
-   the transfer, a read 300 ns in lies 0.37 to 0.41 mV high, over the 0.2 mV that 0.1% allows.
-   Earlier the bench wrote only the cells it read, and the held cells' power-up state made the
-   first read drift more; every cell is now written before the first read. Not mended yet: a
-   smaller S_r and a smaller pair gate area are the candidates, and both move the noise.
+   On the extracted array at fast_hot the read output ramped down by about 0.22 mV/us through
+   the whole transfer, in both reads of the settle bench, while READ stayed within 50 uV of
+   VREF_AMP and every bias node of the amplifier was still. About 228 pA flowed into READ and
+   was integrated on Cf. Judged against the read's value 2 us into the transfer, a read 300 ns
+   in lay 0.37 to 0.41 mV high, over the 0.2 mV that 0.1% allows.
+
+   The settle deck was run again with a 0 V source in each branch of READ (array, amplifier,
+   reset switch), and each suspect was then biased alone at fast_hot in a DC deck. All of it
+   is gate current from gates far from READ's 0.45 V:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source
+        - Into READ at fast_hot
+      * - selected S_r, 1.5 x 0.2 um, gate at VDD
+        - 104 pA
+      * - PMOS halves of the reset switch, gates at VDD
+        - 46 + 7 pA
+      * - input pair, gate at 0.45 V under a 0.76 V tail
+        - 32 to 39 pA
+      * - total, from the branch currents less the Cf current
+        - 228 pA
+
+   The reset switch is now NMOS only. At 0.35 to 0.65 V its PMOS halves conducted almost
+   nothing. The narrow switch's resistor sits on the READ side, so no gate touches READ and the
+   narrow gate's charge goes to the driven VOUT. S_r is 1 x 0.13 um, with 21 pA of gate
+   current and 1.5 to 16 kOhm on. The settle bench then gave 156 ns at fast_hot and 122 ns at
+   ff, 1.32 V, -20 C, where it had missed with 482 ns.
 
 Matching reads past the 3 mV check at fast_hot
    In the crossing runs two of the eight matching samples at fast_hot read 0.9 V at 3.3 and
@@ -247,4 +266,6 @@ Matching reads past the 3 mV check at fast_hot
    alike, by the pedestal and the sample's own amplifier offset (-0.7 to +3.2 mV at 0.9 V over
    the eight samples), while the gain of every sample, those two included, lies between 0.4985
    and 0.4992. The bench's check cannot tell that common shift from a read taken too early.
-   Not mended yet.
+   After the reset switch and S_r changes above, the same eight samples read 0.9 V between
+   648.3 and 652.7 mV, within the check, and the samples that had missed moved by about 1 mV.
+   We did not split that shift between the three changes.
