@@ -136,6 +136,15 @@ print v(vout) v(xdut.read) v(vref_amp) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xd
 let fold_read = 1e6 * min(@n.xdut.xamp.xm5.nsg13_lv_nmos[ids], @n.xdut.xamp.xm6.nsg13_lv_nmos[ids])
 print fold_read
 set fold_read = $&fold_read
+
+* NOISE BUDGET
+* epsilon is the gm of the fold sink and mirror over the pair's, the worse of the two sides.
+* c_load_pf is COUT at this corner's capacitor model plus the ADC load.
+let epsilon_n = (@n.xdut.xamp.xm3.nsg13_lv_nmos[gm] + @n.xdut.xamp.xm8.nsg13_lv_pmos[gm]) / @n.xdut.xamp.xm1.nsg13_lv_pmos[gm]
+let epsilon_p = (@n.xdut.xamp.xm4.nsg13_lv_nmos[gm] + @n.xdut.xamp.xm7.nsg13_lv_pmos[gm]) / @n.xdut.xamp.xm2.nsg13_lv_pmos[gm]
+let epsilon = max(epsilon_n, epsilon_p)
+let c_load_pf = 1e12 * (@c.xdut.xamp.xcout.c1[capacitance] + @cadc[capacitance])
+print epsilon c_load_pf
 ac dec 20 1k 10g
 let loop = v(xdut.read) / (v(vref_amp) - v(xdut.read))
 let loop_db = db(loop)

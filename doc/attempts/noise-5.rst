@@ -1,0 +1,145 @@
+Noise, attempt 5: amplifier on the planned load and epsilon
+===========================================================
+
+Change
+------
+
+Attempt 4 left two figures outside the plan: C_L was 14.2 pF against 15 to 18 pF, and ε, the
+gm of the fold sink and mirror over the pair's, was 0.8 against about 0.6. This attempt moves
+both into the plan within the 225 uA supply current. The topology of attempt 4 is kept.
+
+- COUT goes from 90 um to 98.3 um square, 14.5 pF. With the 2 pF ADC load C_L is 16.5 pF,
+  18.0 pF with wcs capacitors and 15.1 pF with bcs, so it stays inside 15 to 18 pF at every
+  corner.
+- The pair goes from 120 x 0.25 um to 160 x 0.2 um in 12 fingers, 7% more gate area. Its gm per
+  current rises by about 10%. Fingers of 15 um and wider raise |Vth| by up to 60 mV (165 x 0.2
+  um in 8 fingers), which the tail cannot spare at slow_cold, so the fingers are 13.3 um.
+- The tail grows from 24 to 26 units of MBP: 127 uA at typical, 120 uA at slow_hot. Pair gm is
+  1.25 mS at slow_hot.
+- The sink reference drops from 21 to 6.6 uA at typical. MTR is one tail unit (tail/26), MPR
+  is M2 at 1/13 of its width, and the wide-swing mirror copies the reference 13 times into
+  each sink (M3 and M4 in 13 fingers of 3.77 um, MSR one finger). MF is 0.33 units, so the
+  fold branches carry 21.0 to 26.9 uA.
+- The mirror M7 and M8 goes from W/L 24 to W/L 6, which takes its part of ε from 0.22 to 0.09.
+  Its cascodes M9 and M10 widen from 16 um to 32 um to stay in weak inversion, so OUT still
+  reaches 0.65 V at 1.08 V. RP goes to 270 um (about 120 kΩ at 2.5 uA, half the former
+  branch current), which gives M7 and M8 about 0.28 V.
+- The boost tail MA0 goes from 2 to 3 units (15 uA). With the faster read loop the boost
+  loop would otherwise cross at only 8 times the read loop at fast_hot. MA3 and MA4 go to
+  L = 2.4 um, which lowers their noise.
+- The FOLD reference branch carries 15 uA (MB2 three units, MCN 24 um) into a 15.5 kΩ RN
+  (29.3 um). The reference voltage is unchanged, and its noise, which the boost passes to
+  FOLDN, is lower.
+
+Supply current is 223 uA at typical, the current into the VDD pin plus the 5 uA fed into
+IBIAS (operating point of dp_amp alone with an ideal feedback that holds VOUT).
+
+Results
+-------
+
+All figures come from the schematic netlists. Noise is an estimate from .noise and kT/Cs.
+C_L, ε, fold current, crossing and phase margin are from the stability bench, where ε is the
+worse of the two sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - C_L (pF)
+     - 16.51
+     - 17.96
+     - 17.96
+     - 15.06
+   * - ε
+     - 0.615
+     - 0.617
+     - 0.588
+     - 0.597
+   * - Fold current (uA)
+     - 23.4
+     - 21.0
+     - 22.1
+     - 26.9
+   * - Read loop crossing (MHz)
+     - 7.34
+     - 7.81
+     - 5.47
+     - 6.70
+   * - Phase margin, worst loop (deg)
+     - 78.2
+     - 80.7
+     - 79.9
+     - 74.6
+   * - Boost loop crossing (MHz)
+     - 114
+     - 132
+     - 85
+     - 77
+   * - Settling (ns)
+     - 174.7
+     - 201.6
+     - 260.0
+     - 176.9
+   * - Reset term (uV)
+     - 153.6
+     - 135.7
+     - 152.8
+     - 169.7
+   * - Read-loop term (uV)
+     - 107.3
+     - 99.9
+     - 115.5
+     - 127.5
+   * - Input noise (uV)
+     - 208.3
+     - 188.1
+     - 215.8
+     - 234.4
+   * - INL (%)
+     - 0.005
+     - 0.026
+     - 0.020
+     - 0.083
+
+The read loop crossing at slow_hot is 5.47 MHz, a time constant of 29 ns. At the same commit
+attempt 4 gives an input noise of 210.3, 188.7, 219.7 and 240.7 uV, with read-loop terms of
+117.4, 107.6, 125.7 and 141.8 uV.
+
+The boost loop was measured with a series injection at the gate of MA2 in a private deck of
+dp_amp alone. It crosses at 11 to 17 times the read loop, with 52 to 74 degrees. The DC gain
+from the same deck is 58 to 76 dB over VOUT 0.35 to 0.65 V at the four corners, lowest at
+0.35 V at fast_hot.
+
+The channel bench gives a power of 283.4 uW at typical, against 281 uW before, and a read
+error of 0.11, 0.17 and 0.54 mV at typical, slow_hot and fast_hot. Settling is slowest at
+slow_hot, where the larger C_L and the W/L 6 mirror slow the slew. On the same deck attempt 4
+settles in 224 ns at slow_hot and 293 ns at fast_hot, where its following read ends 0.18 mV
+from the reference. Here that read ends 0.198 mV away, just inside the 0.2 mV band, most
+likely because the larger pair leaks more gate current into READ.
+
+Commands, from the project root:
+
+- ``signoff sim signoff/datpipe.toml stability --corner typical,slow_cold,slow_hot,fast_hot -j 3``
+- the same for ``noise``, ``settle`` and ``linearity``
+- ``signoff sim signoff/datpipe.toml channel --corner typical,slow_hot,fast_hot -j 3``
+
+What moved the reset term
+-------------------------
+
+The split of the noise by source (summed from the named sources, as in attempt 4) showed
+that the reset term rises with any change that lets the FOLDN voltage drive more current. The
+boost holds FOLDN at V(RN), so the noise of RN, of the FOLD reference current and of the boost
+pair reaches the output through the pair's output conductance and the FOLDN capacitance.
+
+- On the attempt 4 amplifier with the larger COUT, a 180 x 0.18 um pair raised the reset term
+  by 7 uV at slow_hot and a 150 x 0.22 um pair by 3 uV. With this attempt's currents the
+  150 x 0.22 um pair leaves ε at 0.64. Of the pairs tried, 160 x 0.2 um is the widest that
+  leaves the input noise below attempt 4 at every corner.
+- Twice the current in the FOLD reference branch, with half the RN, took 1.5 uV off the reset
+  term at typical, and three times the current with a third of RN took 2.5 uV off.
+- Longer MA3 and MA4 (2.4 um) took another 0.5 uV off the input noise at typical. At 3 um the
+  DC gain at 0.35 V fell to 54 dB at fast_hot.
