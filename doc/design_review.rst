@@ -156,16 +156,17 @@ Changes since the review
 - The amplifier was redesigned to the second-round budget (fourth noise attempt). It has a
   117 uA tail, fold branches of 24 to 29 uA from sinks that track the tail, a boost loop on
   the output cascode ten times faster than the read loop, and a 12.2 pF output capacitor, and
-  draws 215 uA at typical. Two figures sit outside the plan: C_L is 14.2 pF against 15 to
-  18 pF, the largest load that keeps τ at 30 ns at slow_hot with the current the power limit
-  leaves, and ε is 0.8 against about 0.6, because the sinks and mirror must pass the fold
-  current at the overdrive the swing allows. Both feed the noise miss, and this departure has
-  not had its own review, so it stands in the pending list.
+  draws 215 uA at typical. Two figures sat outside the plan: C_L was 14.2 pF against 15 to
+  18 pF, and ε was 0.8 against about 0.6.
 - The amplifier was then resized to the plan's load and ε (fifth noise attempt). C_L is 15.1
   to 18.0 pF and ε 0.59 to 0.62 at the four corners, with a 127 uA tail, a 160 x 0.2 um pair
   and a W/L 6 mirror, and the amplifier draws 223 uA at typical. The read loop crosses at
   5.47 MHz at slow_hot. The read-loop term falls by 8 to 14 uV and the input noise by 0.6 to
   6 uV, so the noise row is still missed at typical, slow_hot and fast_hot.
+- The reset switch is NMOS only, with the narrow switch's resistor on the READ side, and S_r is
+  1 x 0.13 um. Gate tunnelling from gates at VDD (the selected S_r and the PMOS halves of the
+  reset switch) had put about 150 pA into READ at fast_hot, which ramped every read (see the
+  design failures).
 - The noise budget of the plan does not hold at the corners with the redesign either. The
   reset term is near its kT/Cf floor with the two-step reset, and the read-loop term is about
   120 uV at 85 C against the 85 uV budget, most of it from the input pair (thermal, flicker

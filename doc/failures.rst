@@ -260,6 +260,12 @@ Read output ramps at fast_hot
    current and 1.5 to 16 kOhm on. The settle bench then gave 156 ns at fast_hot and 122 ns at
    ff, 1.32 V, -20 C, where it had missed with 482 ns.
 
+   With the amplifier on its planned load (160 x 0.2 um pair) the same split gives about
+   90 pA at fast_hot: 50 pA from the pair and 39 pA from the array, of which 21 pA is the
+   selected S_r. VOUT ramps at 0.088 mV/us, and the following read of the settle bench ends
+   0.14 mV from the 2 us reference, inside the 0.2 mV band. The pair's gate current now
+   binds. A smaller pair would cut it but raise the noise, which is over its limit already.
+
 Matching reads past the 3 mV check at fast_hot
    In the crossing runs two of the eight matching samples at fast_hot read 0.9 V at 3.3 and
    3.4 mV from 0.65 V, so the bench gave no spread for them. Every read of a sample is shifted

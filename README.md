@@ -39,8 +39,8 @@ of 29 ns at slow_hot. Its fold sinks carry half the tail plus a fixed fold curre
 replica of the tail at the tail's own V_SD, so each fold branch keeps 21 to 27 uA at every
 corner. The sinks and the PMOS mirror add 0.59 to 0.62 of the pair's gm. A boost loop on the
 output cascode crosses at 77 to 132 MHz, at least ten times above the read loop. The reset is
-made in two steps. A wide gate on ARSTW clears the previous read in crossing 0, and a 34 to
-45 kΩ switch on ARST opens last, at the end of crossing 1, slowly enough that the amplifier
+made in two steps. A wide gate on ARSTW clears the previous read in crossing 0, and a 32 to
+44 kΩ switch on ARST opens last, at the end of crossing 1, slowly enough that the amplifier
 follows its noise.
 
 ## Results
