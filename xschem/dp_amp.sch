@@ -130,20 +130,20 @@ C {lab_pin.sym} 2920 1130 0 0 {name=p79 lab=AS}
 C {lab_pin.sym} 2880 1160 0 1 {name=p80 lab=RN}
 C {lab_pin.sym} 2920 1190 0 0 {name=p81 lab=AM}
 C {lab_pin.sym} 2920 1160 0 0 {name=p82 lab=AS}
-T {boost pair, holds FOLDN at V(RN); its loop crosses at 77 to 132 MHz with 52 to 74 deg} 2950 1140 0 0 0.2 0.2 {}
+T {boost pair, holds FOLDN at V(RN); its loop crosses at 88 to 144 MHz with 58 to 69 deg} 2950 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1420 0 0 {name=MA2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1390 0 0 {name=p83 lab=AS}
 C {lab_pin.sym} 180 1420 0 1 {name=p84 lab=FOLDN}
 C {lab_pin.sym} 220 1450 0 0 {name=p85 lab=VG5}
 C {lab_pin.sym} 220 1420 0 0 {name=p86 lab=AS}
 T {matches MA1} 250 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1420 0 0 {name=MA3 l=2.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1420 0 0 {name=MA3 l=1.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1390 0 0 {name=p87 lab=AM}
 C {lab_pin.sym} 1080 1420 0 1 {name=p88 lab=AM}
 C {lab_pin.sym} 1120 1450 0 0 {name=p89 lab=VSS}
 C {lab_pin.sym} 1120 1420 0 0 {name=p90 lab=VSS}
-T {boost mirror, W/L 0.42: low gm so it adds little noise} 1150 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1420 0 0 {name=MA4 l=2.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {boost mirror, W/L 0.83: low gm so it adds little noise, yet AM sits near VG5 so both halves of the pair keep their V_SD; at W/L 0.42 MA1 neared triode and the boost held FOLDN up to 19 mV off V(RN)} 1150 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1420 0 0 {name=MA4 l=1.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1390 0 0 {name=p91 lab=VG5}
 C {lab_pin.sym} 1980 1420 0 1 {name=p92 lab=AM}
 C {lab_pin.sym} 2020 1450 0 0 {name=p93 lab=VSS}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 220 1650 0 0 {name=p99 lab=VBP}
 C {lab_pin.sym} 180 1680 0 1 {name=p100 lab=IBIAS}
 C {lab_pin.sym} 220 1710 0 0 {name=p101 lab=VSS}
 C {lab_pin.sym} 220 1680 0 0 {name=p102 lab=VSS}
-T {0.9 unit, trims the tail to 117 uA at typical} 250 1660 0 0 0.2 0.2 {}
+T {0.9 unit, sets the tail to 127 uA at typical} 250 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1680 0 0 {name=MBP l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1650 0 0 {name=p103 lab=VDD}
 C {lab_pin.sym} 1080 1680 0 1 {name=p104 lab=VBP}
@@ -173,12 +173,12 @@ C {lab_pin.sym} 1980 1680 0 1 {name=p108 lab=VBP}
 C {lab_pin.sym} 2020 1710 0 0 {name=p109 lab=VBNC}
 C {lab_pin.sym} 2020 1680 0 0 {name=p110 lab=VDD}
 T {15 uA into the cascode bias, 3 units} 2050 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1680 0 0 {name=MCN l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1680 0 0 {name=MCN l=1u w=22.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 1650 0 0 {name=p111 lab=VBNC}
 C {lab_pin.sym} 2880 1680 0 1 {name=p112 lab=VBNC}
 C {lab_pin.sym} 2920 1710 0 0 {name=p113 lab=RN}
 C {lab_pin.sym} 2920 1680 0 0 {name=p114 lab=VSS}
-T {replica of M6 at about its current density, three quarters of its width} 2950 1660 0 0 0.2 0.2 {}
+T {replica of M6 at about its current density, 0.7 of its width, so FOLDP sits at V(RN) like FOLDN: the sinks are near triode at the hot corners, and 20 mV between the fold nodes made 1 to 2.8 mV of input offset} 2950 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RN w=0.5e-6 l=29.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1910 0 0 {name=p115 lab=RN}
 C {lab_pin.sym} 200 1970 0 0 {name=p116 lab=VSS}
