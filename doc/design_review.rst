@@ -159,10 +159,11 @@ Changes since the review
   draws 215 uA at typical. Two figures sat outside the plan: C_L was 14.2 pF against 15 to
   18 pF, and ε was 0.8 against about 0.6.
 - The amplifier was then resized to the plan's load and ε (fifth noise attempt). C_L is 15.1
-  to 18.0 pF and ε 0.59 to 0.62 at the four corners, with a 127 uA tail, a 160 x 0.2 um pair
+  to 18.0 pF and ε 0.58 to 0.62 at the four corners, with a 127 uA tail, a 160 x 0.2 um pair
   and a W/L 6 mirror, and the amplifier draws 223 uA at typical. The read loop crosses at
-  5.47 MHz at slow_hot. The read-loop term falls by 8 to 14 uV and the input noise by 0.6 to
-  6 uV, so the noise row is still missed at typical, slow_hot and fast_hot.
+  5.53 MHz at slow_hot. Both fold nodes are held at one voltage, so the input offset stays
+  within 0.5 mV at every corner. The read-loop term falls by 7 to 10 uV and the input noise by
+  0.8 to 2.9 uV, so the noise row is still missed at typical, slow_hot and fast_hot.
 - The reset switch is NMOS only, with the narrow switch's resistor on the READ side, and S_r is
   1 x 0.13 um. Gate tunnelling from gates at VDD (the selected S_r and the PMOS halves of the
   reset switch) had put about 150 pA into READ at fast_hot, which ramped every read (see the

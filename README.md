@@ -36,9 +36,9 @@ which maps the input range 0.3 to 0.9 V onto 0.35 to 0.65 V.
 The charge amplifier is a PMOS-input folded cascode with a 127 uA tail (typical) and a 14.5 pF
 output capacitor, so the load is 15 to 18 pF with the ADC and the read loop has a time constant
 of 29 ns at slow_hot. Its fold sinks carry half the tail plus a fixed fold current, taken from a
-replica of the tail at the tail's own V_SD, so each fold branch keeps 21 to 27 uA at every
-corner. The sinks and the PMOS mirror add 0.59 to 0.62 of the pair's gm. A boost loop on the
-output cascode crosses at 77 to 132 MHz, at least ten times above the read loop. The reset is
+replica of the tail at the tail's own V_SD, so each fold branch keeps 21 to 26 uA at every
+corner. The sinks and the PMOS mirror add 0.58 to 0.62 of the pair's gm. A boost loop on the
+output cascode crosses at 88 to 144 MHz, at least ten times above the read loop. The reset is
 made in two steps. A wide gate on ARSTW clears the previous read in crossing 0, and a 32 to
 44 kΩ switch on ARST opens last, at the end of crossing 1, slowly enough that the amplifier
 follows its noise.
