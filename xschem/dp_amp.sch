@@ -173,12 +173,12 @@ C {lab_pin.sym} 1980 1680 0 1 {name=p108 lab=VBP}
 C {lab_pin.sym} 2020 1710 0 0 {name=p109 lab=VBNC}
 C {lab_pin.sym} 2020 1680 0 0 {name=p110 lab=VDD}
 T {15 uA into the cascode bias, 3 units} 2050 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1680 0 0 {name=MCN l=1u w=22.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1680 0 0 {name=MCN l=1u w=25.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 1650 0 0 {name=p111 lab=VBNC}
 C {lab_pin.sym} 2880 1680 0 1 {name=p112 lab=VBNC}
 C {lab_pin.sym} 2920 1710 0 0 {name=p113 lab=RN}
 C {lab_pin.sym} 2920 1680 0 0 {name=p114 lab=VSS}
-T {replica of M6 at about its current density, 0.7 of its width, so FOLDP sits at V(RN) like FOLDN: the sinks are near triode at the hot corners, and 20 mV between the fold nodes made 1 to 2.8 mV of input offset} 2950 1660 0 0 0.2 0.2 {}
+T {replica of M6 at about its current density, 0.8 of its width, so FOLDP sits near V(RN) like FOLDN: the sinks are near triode at the hot corners, and 20 mV between the fold nodes made 1 to 2.8 mV of input offset} 2950 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RN w=0.5e-6 l=29.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1910 0 0 {name=p115 lab=RN}
 C {lab_pin.sym} 200 1970 0 0 {name=p116 lab=VSS}
