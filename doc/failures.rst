@@ -275,3 +275,18 @@ Matching reads past the 3 mV check at fast_hot
    After the reset switch and S_r changes above, the same eight samples read 0.9 V between
    648.3 and 652.7 mV, within the check, and the samples that had missed moved by about 1 mV.
    We did not split that shift between the three changes.
+
+Input offset of the resized amplifier at the hot corners
+   The amplifier on its planned load first had an input offset of -1.3 mV at slow_hot,
+   -1.5 mV at fast_hot and -2.8 mV at ff, 1.08 V, 85 C, against -0.6 to +0.1 mV before, and one
+   slow_hot matching sample in the crossing runs read 0.9 V 3.2 mV low. The fold sinks run at
+   the edge of triode at the hot corners, and the two fold nodes sat 20 to 23 mV apart: the
+   boost held FOLDN above V(RN) because its MA1 neared triode against the diode MA3, and FOLDP
+   sat under V(RN) because MCN ran at a lower current density than M6. The sink currents then
+   differed by 1.2 to 1.7 uA. MA3 and MA4 are now 1 x 1.2 um and MCN 25.5 um, and the offset is
+   -1.1 to -0.3 mV at the four corners.
+
+A smaller S_w to cut the pedestal's growth with VDD
+   The reads share a pedestal that is higher at fast_hot than at slow_hot by about 2 mV, as
+   the channel charge of S_w grows with VDD. With S_w at 2 um in place of 4 um the write time
+   constant at slow_cold went from 1.7 to 6.9 ns, over the 4 ns limit, so S_w stays at 4 um.

@@ -27,7 +27,7 @@ both into the plan within the 225 uA supply current. The topology of attempt 4 i
 - The boost tail MA0 goes from 2 to 3 units (15 uA). With the faster read loop the boost
   loop would otherwise cross at only 8 times the read loop at fast_hot. MA3 and MA4 go to
   1 x 1.2 um (see the input offset below).
-- The FOLD reference branch carries 15 uA (MB2 three units, MCN 24 um) into a 15.5 kΩ RN
+- The FOLD reference branch carries 15 uA (MB2 three units, MCN 25.5 um) into a 15.5 kΩ RN
   (29.3 um). The reference voltage is unchanged, and its noise, which the boost passes to
   FOLDN, is lower.
 
@@ -127,10 +127,18 @@ The crossing run of the matching bench then read 0.9 V 3.2 mV low in one slow_ho
 The sinks run near triode at the hot corners, so their currents follow the fold-node voltages.
 FOLDN sat up to 19 mV above V(RN), because MA1 neared triode against the diode MA3, and FOLDP
 sat 14 mV under V(RN), because MCN ran at a lower current density than M6. MA3 and MA4 at
-1 x 1.2 um and MCN at 22.5 um bring both nodes to within a few mV of V(RN). The offset is
-then -0.44 to +0.48 mV at the four corners and -0.15 to +0.32 mV in the crossing runs, and the
-boost loop gains phase margin. The shorter boost mirror costs about 4 uV of input noise at
-fast_hot.
+1 x 1.2 um bring FOLDN to V(RN), and the boost loop gains phase margin. The shorter boost
+mirror costs about 4 uV of input noise at fast_hot.
+
+MCN then sets where the offset lands. At 22.5 um the offset was -0.44 to +0.48 mV at the four
+corners and -0.15 to +0.32 mV in the crossing runs. The matching samples still read 0.9 V
+with a common shift that grows with VDD, as the channel charge of S_w does (S_w opens at a
+fixed potential). Their mean was +1.2 mV at typical, +0.2 mV at slow_hot and +2.0 mV at
+fast_hot, and one fast_hot sample read 4.1 mV high. At 25.5 um the offset is -0.28, -0.41,
+-1.06 and -0.37 mV at typical, slow_cold, slow_hot and fast_hot. At 1.5 times the input change
+this moves the reads by -0.5, -0.9 and -1.3 mV at typical, slow_hot and fast_hot. A smaller
+S_w would shrink the shift itself, but at 2 um the write time constant at slow_cold grew from
+1.7 to 6.9 ns.
 
 Commands, from the project root:
 
