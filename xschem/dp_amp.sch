@@ -7,8 +7,8 @@ E {}
 T {PMOS-input folded cascode, single ended} -400 -560 0 0 0.4 0.4 {}
 T {Biases come from IBIAS alone, so there is no start-up loop.} -400 -520 0 0 0.25 0.25 {}
 T {Sinks track the tail: their reference is a replica of the tail at the tail's own V_SD (MTR, MPR) plus a fixed fold current (MF).} -400 -490 0 0 0.25 0.25 {}
-T {Boost on the output cascode only (MA0 to MA4): its loop crosses at 77 to 132 MHz, at least ten times the read loop, so it leaves no slow doublet.} -400 -460 0 0 0.25 0.25 {}
-T {Supply current 223 uA at typical with the 5 uA of IBIAS; DC gain 58 to 76 dB over 0.35 to 0.65 V at the four corners.} -400 -430 0 0 0.25 0.25 {}
+T {Boost on the output cascode only (MA0 to MA4): its loop crosses at 88 to 144 MHz, at least ten times the read loop, so it leaves no slow doublet.} -400 -460 0 0 0.25 0.25 {}
+T {Supply current 223 uA at typical with the 5 uA of IBIAS; DC gain 65 to 75 dB at the reset level at the four corners.} -400 -430 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -320 0 0 {name=p1 lab=INN}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=INP}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=OUT}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 1120 90 0 0 {name=p11 lab=TAIL}
 C {lab_pin.sym} 1080 120 0 1 {name=p12 lab=INN}
 C {lab_pin.sym} 1120 150 0 0 {name=p13 lab=FOLDN}
 C {lab_pin.sym} 1120 120 0 0 {name=p14 lab=TAIL}
-T {pair, 60 uA a side, gm 1.25 mS at slow_hot (read loop crossing 5.5 MHz, tau 29 ns); 160 x 0.2 um has 7% more gate than 120 x 0.25 um and 10% more gm per current. Fingers are kept at 13.3 um, because wider ones raise |Vth| (60 mV at 20 um), which the tail cannot spare at slow_cold. Bulk on TAIL for headroom} 1150 100 0 0 0.2 0.2 {}
+T {pair, 60 uA a side, gm 1.25 mS at slow_hot (read loop crossing 5.4 MHz, tau 29 ns); 160 x 0.2 um has 7% more gate than 120 x 0.25 um and 10% more gm per current. Fingers are kept at 13.3 um, because wider ones raise |Vth| (60 mV at 20 um), which the tail cannot spare at slow_cold. Bulk on TAIL for headroom} 1150 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 120 0 0 {name=M2 l=0.2u w=160u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 90 0 0 {name=p15 lab=TAIL}
 C {lab_pin.sym} 1980 120 0 1 {name=p16 lab=INP}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 2920 350 0 0 {name=p35 lab=VDD}
 C {lab_pin.sym} 2880 380 0 1 {name=p36 lab=X}
 C {lab_pin.sym} 2920 410 0 0 {name=p37 lab=MIRP}
 C {lab_pin.sym} 2920 380 0 0 {name=p38 lab=VDD}
-T {mirror, W/L 6: gm 0.12 to 0.14 mS, so the sinks and mirror stay at 0.59 to 0.62 of the pair gm. A lower W/L slows the rising slew, because X must drop further to pass three times the fold current} 2950 360 0 0 0.2 0.2 {}
+T {mirror, W/L 6: gm 0.12 to 0.14 mS, so the sinks and mirror stay at 0.58 to 0.62 of the pair gm. A lower W/L slows the rising slew, because X must drop further to pass three times the fold current} 2950 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 640 0 0 {name=M8 l=1u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 610 0 0 {name=p39 lab=VDD}
 C {lab_pin.sym} 180 640 0 1 {name=p40 lab=X}

@@ -37,9 +37,10 @@ IBIAS (operating point of dp_amp alone with an ideal feedback that holds VOUT).
 Results
 -------
 
-All figures come from the schematic netlists. Noise is an estimate from .noise and kT/Cs.
-C_L, ε, fold current, crossing and phase margin are from the stability bench, where ε is the
-worse of the two sides.
+The figures come from the sign-off run of ``.ci/run`` on commit c809899 (boost loop from a deck of
+dp_amp alone), with the array extracted and the amplifier and reset switch as schematics.
+Noise is an estimate from .noise and kT/Cs. C_L, ε, fold current, crossing and phase margin
+are from the stability bench, where ε is the worse of the two sides.
 
 .. list-table::
    :header-rows: 1
@@ -55,65 +56,65 @@ worse of the two sides.
      - 17.96
      - 15.06
    * - ε
-     - 0.613
+     - 0.614
      - 0.616
-     - 0.584
-     - 0.584
+     - 0.583
+     - 0.581
    * - Fold current (uA)
-     - 23.2
-     - 20.9
-     - 21.7
-     - 25.9
+     - 23.4
+     - 21.0
+     - 22.0
+     - 26.6
    * - Read loop crossing (MHz)
-     - 7.37
-     - 7.82
-     - 5.53
-     - 6.79
+     - 7.33
+     - 7.81
+     - 5.45
+     - 6.67
    * - Phase margin, worst loop (deg)
      - 78.3
      - 80.7
-     - 80.1
-     - 75.0
+     - 80.2
+     - 74.9
    * - Boost loop crossing (MHz)
      - 126
      - 144
      - 97
      - 88
    * - Settling (ns)
-     - 173.0
-     - 201.1
-     - 255.5
-     - 172.2
+     - 174.4
+     - 201.2
+     - 260.9
+     - 177.2
    * - Reset term (uV)
-     - 153.8
-     - 135.3
-     - 154.0
-     - 171.1
+     - 153.6
+     - 135.2
+     - 153.7
+     - 170.7
    * - Read-loop term (uV)
-     - 108.4
-     - 100.1
-     - 117.0
+     - 107.9
+     - 100.0
+     - 117.1
      - 131.9
    * - Input noise (uV)
-     - 209.0
-     - 187.9
+     - 208.6
+     - 187.8
      - 217.4
-     - 237.8
+     - 237.5
    * - INL (%)
      - 0.006
-     - 0.026
-     - 0.024
+     - 0.027
+     - 0.021
      - 0.081
 
-The read loop crossing at slow_hot is 5.53 MHz, a time constant of 29 ns. Attempt 4, with
+The read loop crossing at slow_hot is 5.45 MHz, a time constant of 29 ns. Attempt 4, with
 the reset switch and S_r of this attempt, gave an input noise of 210.3, 188.7, 219.7 and
 240.7 uV, with read-loop terms of 117.4, 107.6, 125.7 and 141.8 uV.
 
 The boost loop was measured with a series injection at the gate of MA2 in a deck of dp_amp
-alone, with its phase margin 58 to 69 degrees. The DC gain in the read loop is 66 to 76 dB at
+alone, with its phase margin 58 to 69 degrees. The DC gain in the read loop is 65 to 75 dB at
 the reset level (stability bench).
 
-The channel bench gives a power of 283.0 uW at typical, and a read error of 0.12 and 0.53 mV
+The channel bench gives a power of 283.5 uW at typical, and a read error of 0.12 and 0.55 mV
 at typical and fast_hot.
 
 Input offset

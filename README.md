@@ -45,7 +45,7 @@ follows its noise.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 572ef1b
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c809899
 (`signoff run signoff/datpipe.toml`, each bench at each corner, the matching rows over 8
 fixed-seed mismatch samples at typical, the droop row at 85 C). The array is its extracted
 layout (capacitance only) in every bench, and the amplifier, the reset switch and the kit
@@ -56,18 +56,18 @@ worst value at that corner. Noise is an estimate from .noise and kT/Cs.
 
 | Row | Bench figure | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | channel.read_error_mv | ≤ 3 mV | 0.1279 |  |  |  | schematic | met |
-| function | channel.read_error_mv | ≤ 3 mV | 0.1279 | 0.05188 | 0.1715 | 0.4991 | schematic | met |
-| settling | settle.settle_ns | ≤ 300 ns |  |  |  |  |  | not measured |
-| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.273 |  |  |  | schematic | met |
-| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.04596 |  |  |  | schematic | met |
-| linearity | linearity.inl_pct | ≤ 0.25 % | 0.005645 | 0.02635 | 0.01202 | 0.07876 | schematic | met |
-| noise | noise.input_noise_uv | ≤ 200 uV | 210.3 | 186.6 | 219.1 | 242.3 | schematic | missed |
-| write_tau | write.tau_ns | ≤ 4 ns | 0.7501 | 1.696 | 1.477 | 0.5927 | configured | met |
-| power | channel.power_uw | ≤ 300 uW | 280.5 |  |  |  | schematic | met |
-| droop | droop.droop_mv | ≤ 0.2 mV | 0.03298 | 0.02852 | 0.02852 | 0.02887 | schematic | stretch, met |
-| skew | write.skew_ns | ≤ 0.5 ns | 0.00156 | 0.002484 | 0.002296 | 0.001398 | configured | stretch, met |
-| stability | stability.phase_margin_deg | ≥ 60 deg | 77.02 | 80.96 | 78.12 | 73.99 | schematic | met |
+| function_typical | channel.read_error_mv | ≤ 3 mV | 0.1177 |  |  |  | schematic | met |
+| function | channel.read_error_mv | ≤ 3 mV | 0.1177 | 0.08043 | 0.1707 | 0.5506 | schematic | met |
+| settling | settle.settle_ns | ≤ 300 ns | 174.4 | 201.2 | 260.9 | 177.2 | schematic | met |
+| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3208 |  |  |  | schematic | met |
+| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.05338 |  |  |  | schematic | met |
+| linearity | linearity.inl_pct | ≤ 0.25 % | 0.005682 | 0.02667 | 0.02065 | 0.08133 | schematic | met |
+| noise | noise.input_noise_uv | ≤ 200 uV | 208.6 | 187.8 | 217.4 | 237.5 | schematic | missed |
+| write_tau | write.tau_ns | ≤ 4 ns | 0.7497 | 1.696 | 1.477 | 0.5848 | configured | met |
+| power | channel.power_uw | ≤ 300 uW | 283.5 |  |  |  | schematic | met |
+| droop | droop.droop_mv | ≤ 0.2 mV | 0.03316 | 0.02858 | 0.02858 | 0.0299 | schematic | stretch, met |
+| skew | write.skew_ns | ≤ 0.5 ns | 0.001725 | 0.002704 | 0.002535 | 0.00346 | configured | stretch, met |
+| stability | stability.phase_margin_deg | ≥ 60 deg | 78.28 | 80.73 | 80.19 | 74.9 | schematic | met |
 | model_agreement | model.max_error_mv | ≤ 1 mV |  |  |  |  |  | not measured |
 | logic_bench | logic.failures | ≤ 0 |  |  |  |  |  | not measured |
 | logic_reset | logic.unknown_outputs | ≤ 0 |  |  |  |  |  | not measured |
@@ -75,34 +75,32 @@ worst value at that corner. Noise is an estimate from .noise and kT/Cs.
 | flow_setup | flow.setup_slack_ns | ≥ 0 ns |  |  |  |  |  | not measured |
 | flow_hold | flow.hold_slack_ns | ≥ 0 ns |  |  |  |  |  | not measured |
 
-The settling row has no value in the table because its fast_hot run ended without one. The
-other three corners gave 161 ns (typical), 174 ns (slow_cold) and 212 ns (slow_hot). At
-fast_hot the following read ends 0.40 mV from the reference, twice the 0.2 mV band.
-
 Every row that is missed or not measured stands in `signoff/pending` with its reason, so the
 run ends SIGNOFF OPEN. In short:
 
-- Settling is missed at fast_hot. About 220 pA leaks into READ there, and VOUT ramps at
-  0.22 mV/us through the whole transfer. The crossing runs miss at ff, 1.32 V, −20 C too
-  (`doc/crossings.rst`), so the leak follows the supply rather than the temperature, as gate
-  tunnelling does.
-- Noise is missed after four recorded attempts (`doc/attempts/`). The reset term is near its
-  kT/Cf floor, and the read-loop term is set by the input pair.
+- Noise is missed after five recorded attempts (`doc/attempts/`). The read-loop term is set by
+  the input pair, and the reset term lies 9 to 21% above its kT/Cf floor at 85 C.
 - The real-number model and the controller benches and flow are not built yet.
+- The crossing runs (`doc/crossings.rst`) meet every block row but noise. One of the eight
+  matching samples at fast_hot reads 0.9 V 3.10 mV from 0.65 V, past the bench's 3 mV check.
 
 `signoff run signoff/dp_array.toml` on the same clone ended SIGNOFF PASS: DRC clean, LVS
-matched, 40,025 um², the write time constant 0.59 to 1.70 ns over the corners, and the planted
+matched, 39,915 um², the write time constant 0.58 to 1.70 ns over the corners, and the planted
 layout fault caught by LVS.
 
 Figures from the same runs that no row holds:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Note |
 |---|---|---|---|---|---|
-| adc_error_mv (settle) | 0.006 | 0.037 | 0.015 | | output at the ADC instant against the reference, swept 0 to 3 ns after the edge, with a 0.3 to 0.9 V write in the ADC crossing; no value at fast_hot |
-| dr1_disturb_mv (write) | 0.030 | 0.016 | 0.021 | 0.177 | previously written cell with WSEL up to 2 ns late |
-| write, reset and read-loop noise terms (uV) | 91, 149, 117 | 84, 131, 104 | 99, 151, 124 | 99, 168, 144 | input-referred |
-| fold_current_ua (stability) | 25.9 | 23.6 | 24.7 | 29.0 | least fold-branch current at the operating point |
-| power_uw (channel) | 281 | 226 | 237 | 339 | the row holds typical only |
+| adc_error_mv (settle) | 0.019 | 0.039 | 0.032 | 0.064 | output at the ADC instant against the reference, swept 0 to 3 ns after the edge, with a 0.3 to 0.9 V write in the ADC crossing |
+| following_error_mv (settle) | 0.037 | 0.009 | 0.044 | 0.127 | the read after the opposite extreme, at its end, against the reference |
+| dr1_disturb_mv (write) | 0.017 | 0.016 | 0.022 | 0.125 | previously written cell with WSEL up to 2 ns late |
+| write, reset and read-loop noise terms (uV) | 91, 154, 108 | 84, 135, 100 | 99, 154, 117 | 99, 171, 132 | input-referred |
+| fold_current_ua (stability) | 23.4 | 21.0 | 22.0 | 26.6 | least fold-branch current at the operating point |
+| epsilon (stability) | 0.61 | 0.62 | 0.58 | 0.58 | gm of the fold sink and mirror over the pair's, worse side |
+| c_load_pf (stability) | 16.5 | 18.0 | 18.0 | 15.1 | output capacitor and ADC load |
+| ugf_read (stability, MHz) | 7.33 | 7.81 | 5.45 | 6.67 | read loop crossing, 29 ns at slow_hot |
+| power_uw (channel) | 283 | 228 | 239 | 343 | the row holds typical only |
 | buffer_power_uw (channel) | 1.0 | 0.8 | 0.8 | 1.5 | the kit buffers on the controller outputs, not in power_uw |
 
 ## Use
@@ -125,10 +123,13 @@ whole on each configuration in `signoff/`:
     make check
 
 `.ci/run` installs the Python packages, checks the tools, calls `make check` and prints the
-wall time and the summed simulation time. On 8 cores it took 1653 s, and the 46 ngspice runs
-summed to 11,704 s, above the 3-hour budget set for a 2-core machine. The eight
-23.6 us mismatch samples of the matching bench took 5,958 s of it. Run times were taken with
-eight runs at once, which slows each one against a run alone.
+wall time and the summed simulation time. On 8 cores it took 1451 s, and the 46 ngspice runs
+summed to 10,077 s, under the 3-hour budget set for a 2-core machine. The eight 23.6 us
+mismatch samples of the matching bench took 4,722 s of it. Run times were taken with eight
+runs at once, which slows each one against a run alone. The matching, settle, linearity and
+droop benches let ngspice step up to 5 ns between edges. Against a run at reltol=1e-4 the
+matching reads moved by up to 0.08 mV with 5 ns steps and 0.10 mV with 1 ns steps. The
+channel bench keeps 1 ns steps, because one of its reads moved by 0.28 mV at 5 ns.
 
 `make crossings` runs the shortest bench of each block at the corners that the specification's
 ranges allow beyond the four locked ones (ff at 1.08 V and 85 C, ff at 1.32 V and −20 C, sf and
