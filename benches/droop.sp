@@ -3,8 +3,7 @@ datpipe droop: cell 0 holds a 0.9 V sample for 3.5 us while the others are writt
 .include $ROOT/benches/channel_fixture.spice
 .include $ROOT/benches/droop_stimulus.spice
 
-* The step may grow to 5 ns between edges. Against a run at reltol=1e-4, the matching bench's
-* reads moved by up to 0.10 mV with 1 ns steps and 0.08 mV with 5 ns steps, at reltol=1e-3.
+* The step may grow to 5 ns between edges, as in the matching bench.
 .tran 5n 4.35u uic
 
 * The held difference top minus bottom carries the sample, so supply moves on the parked bottom plate cancel.

@@ -3,8 +3,7 @@ datpipe linearity: cell 0 written and read at nine levels
 .include $ROOT/benches/channel_fixture.spice
 .include $ROOT/benches/linearity_stimulus.spice
 
-* The step may grow to 5 ns between edges. Against a run at reltol=1e-4, the matching bench's
-* reads moved by up to 0.10 mV with 1 ns steps and 0.08 mV with 5 ns steps, at reltol=1e-3.
+* The step may grow to 5 ns between edges, as in the matching bench.
 .tran 5n 6.59u uic
 
 .control

@@ -258,7 +258,9 @@ Read output ramps at fast_hot
    nothing. The narrow switch's resistor sits on the READ side, so no gate touches READ and the
    narrow gate's charge goes to the driven VOUT. S_r is 1 x 0.13 um, with 21 pA of gate
    current and 1.5 to 16 kOhm on. The settle bench then gave 156 ns at fast_hot and 122 ns at
-   ff, 1.32 V, -20 C, where it had missed with 482 ns.
+   ff, 1.32 V, -20 C, where it had missed with 482 ns. These figures come from ``signoff sim
+   signoff/datpipe.toml settle --corner fast_hot`` and ``signoff sim crossings/datpipe.toml settle
+   --corner ff_high_cold``, extracted array with the amplifier and reset switch as schematics.
 
    With the amplifier on its planned load (160 x 0.2 um pair) the same split gives about
    90 pA at fast_hot: 50 pA from the pair and 39 pA from the array, of which 21 pA is the
@@ -287,6 +289,7 @@ Input offset of the resized amplifier at the hot corners
    -1.1 to -0.3 mV at the four corners.
 
 A smaller S_w to cut the pedestal's growth with VDD
-   The reads share a pedestal that is higher at fast_hot than at slow_hot by about 2 mV, as
-   the channel charge of S_w grows with VDD. With S_w at 2 um in place of 4 um the write time
+   The reads share a pedestal that is higher at fast_hot than at slow_hot by about 2 mV. We
+   take it to be mostly the channel charge of S_w, which grows with VDD, but did not split it
+   in simulation. With S_w at 2 um in place of 4 um the write time
    constant at slow_cold went from 1.7 to 6.9 ns, over the 4 ns limit, so S_w stays at 4 um.
