@@ -85,7 +85,7 @@ rhold vout xdut.read 100meg
 .nodeset v(xdut.read)=0.45 v(vout)=0.45
 
 .control
-save v(vout) v(vref_amp) v(xdut.read) v(vb) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xdut.xamp.foldp)
+save v(vout) v(vref_amp) v(xdut.read) v(vb) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xdut.xamp.foldp) v(xdut.xamp.fbn) v(xdut.xamp.fbp)
 + @n.xdut.xamp.xm5.nsg13_lv_nmos[ids] @n.xdut.xamp.xm6.nsg13_lv_nmos[ids]
 
 * FOLD BRANCHES
@@ -154,6 +154,7 @@ meas ac phase_read find loop_phase at=ugf_read
 let pm_read_deg = 180 + phase_read
 print pm_read_deg
 set pm_read = $&pm_read_deg
+set ugf_read_hz = $&ugf_read
 
 * DC GAIN
 * Driven from VB with VREF_AMP still, so the input common mode stays put.
@@ -163,11 +164,44 @@ ac dec 10 100 1k
 let gain_db = db(v(vout) / (v(vref_amp) - v(xdut.read)))
 meas ac dc_gain_db find gain_db at=100
 
+* BOOST LOOPS
+* Each boost amplifier senses its fold node through a 0 V source in dp_amp (VPN for FOLDN, VPP for
+* FOLDP). Its AC value injects in series at the sensing gate, where the fold node (about 1/gm of
+* the cascode) drives a gate of tens of fF, so T = -V(fold node) / V(sensing gate) is the loop gain.
+* A boost loop must cross well above the read loop, or it leaves a slow doublet.
+alter vb_source acmag=0
+alter @v.xdut.xamp.vpn[acmag]=1
+ac dec 20 1k 10g
+let boost = -v(xdut.xamp.foldn) / v(xdut.xamp.fbn)
+let boost_db = db(boost)
+let boost_phase = 180 / pi * cph(boost)
+meas ac ugf_boost_n when boost_db=0 cross=last
+meas ac phase_boost_n find boost_phase at=ugf_boost_n
+let pm_boost_n_deg = 180 + phase_boost_n
+print pm_boost_n_deg
+set ugf_boost_n_hz = $&ugf_boost_n
+alter @v.xdut.xamp.vpn[acmag]=0
+alter @v.xdut.xamp.vpp[acmag]=1
+ac dec 20 1k 10g
+let boost = -v(xdut.xamp.foldp) / v(xdut.xamp.fbp)
+let boost_db = db(boost)
+let boost_phase = 180 / pi * cph(boost)
+meas ac ugf_boost_p when boost_db=0 cross=last
+meas ac phase_boost_p find boost_phase at=ugf_boost_p
+let pm_boost_p_deg = 180 + phase_boost_p
+print pm_boost_p_deg
+set ugf_boost_p_hz = $&ugf_boost_p
+alter @v.xdut.xamp.vpp[acmag]=0
+let boost_over_read = $ugf_boost_n_hz / $ugf_read_hz
+if $ugf_boost_p_hz < $ugf_boost_n_hz
+  let boost_over_read = $ugf_boost_p_hz / $ugf_read_hz
+end
+print boost_over_read
+
 * TRANSIENT CHECK OF THE OPERATING POINT
 * Power-up from zero in the final reset state (ARST high, ARSTW low); its end values sit beside
 * those of the first operating point above.
 alter vamp_source acmag=1
-alter vb_source acmag=0
 alter earst gain=1
 tran 5n 3u uic
 let tran_vout = v(vout)[length(v(vout)) - 1]

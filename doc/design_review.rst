@@ -161,13 +161,18 @@ Changes since the review
 - The amplifier was then resized to the plan's load and ε (fifth noise attempt). C_L is 15.1
   to 18.0 pF and ε 0.58 to 0.62 at the four corners, with a 127 uA tail, a 160 x 0.2 um pair
   and a W/L 6 mirror, and the amplifier draws 223 uA at typical. The read loop crosses at
-  5.53 MHz at slow_hot. Both fold nodes are held at one voltage, so the input offset stays
-  within 0.5 mV at every corner. The read-loop term falls by 7 to 10 uV and the input noise by
+  5.53 MHz at slow_hot. The read-loop term falls by 7 to 10 uV and the input noise by
   0.8 to 2.9 uV, so the noise row is still missed at typical, slow_hot and fast_hot.
 - The reset switch is NMOS only, with the narrow switch's resistor on the READ side, and S_r is
   1 x 0.13 um. Gate tunnelling from gates at VDD (the selected S_r and the PMOS halves of the
   reset switch) had put about 150 pA into READ at fast_hot, which ramped every read (see the
   design failures).
+- Both cascodes of the amplifier are now boosted, so both fold nodes follow V(RN), and S_r is
+  1.25 x 0.13 um. The input offset had been -1.06 mV at slow_hot and -0.37 mV at fast_hot,
+  and one fast_hot matching sample read 0.9 V 3.10 mV from 0.65 V in the crossing runs, past
+  the R4 check. The offset is now -0.09 to -0.39 mV at the four corners, and the reads lie
+  within 0.6 mV of each other over the corners with nominal models. This costs 7.6 uA and 1 to
+  2.4% of input noise (see the design failures).
 - The noise budget of the plan does not hold at the corners with the redesign either. The
   reset term is near its kT/Cf floor with the two-step reset, and the read-loop term is about
   120 uV at 85 C against the 85 uV budget, most of it from the input pair (thermal, flicker

@@ -293,3 +293,57 @@ A smaller S_w to cut the pedestal's growth with VDD
    take it to be mostly the channel charge of S_w, which grows with VDD, but did not split it
    in simulation. With S_w at 2 um in place of 4 um the write time
    constant at slow_cold went from 1.7 to 6.9 ns, over the 4 ns limit, so S_w stays at 4 um.
+   The split in the next entry shows that the amplifier's offset made most of that shift.
+
+Matching reads shifted between the hot corners, split and mended
+   The split used a shortened copy of the matching deck: the same controller timing, cells 0
+   and 1 read at 0.9 V and cell 2 at 0.3 V, 3 us in place of 23.6 us. It was run by hand on the
+   netlist that signoff writes, and is not committed. On fast_hot sample 2 it gave the matching
+   bench's reads of cells 1 and 2 to within 3 uV. With nominal models it read 0.9 V at 650.83,
+   650.25, 649.16 and 650.67 mV at typical, slow_cold, slow_hot and fast_hot. In the crossing
+   run the eight fast_hot samples read cell 15 from 2.5 mV under to 2.4 mV over that value.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part of the shift
+        - slow_hot
+        - fast_hot
+        - How it was found
+      * - amplifier input offset, carried 1.5 times (1 + Cs/Cf)
+        - -1.06 mV
+        - -0.37 mV
+        - dp_amp alone with READ tied to VOUT, operating point
+      * - top plate step when S_w opens, 0.5 times at the output
+        - -6.1 mV
+        - -10.8 mV
+        - one dp_cell with BOT held at 0.9 V and VREF through 100 Ω and 5 pF
+
+   So the amplifier made 1.0 mV of the 1.5 mV between the two hot corners. S_w alone would make
+   2.4 mV, and the gate charge of S_r and the other switches takes back all but about 0.5 mV of
+   it. The cause in the amplifier: M6 had a fixed gate (VBNC) and its drain on X, which follows
+   VDD (0.38 V at slow_hot, 0.69 V at fast_hot). FOLDP therefore sat 17 mV under FOLDN at
+   slow_hot and 4 mV under it at fast_hot. The sinks are in triode there, with 0.22 V on their
+   drains against a V_DSAT of 0.24 V, so they turned that gap into up to 1 uA between the
+   sides. Tuning MCN moved both corners together and could not close the gap. With M6's gate
+   driven by an ideal amplifier that holds FOLDP at V(RN), the offset was 0.00 to -0.32 mV at
+   all eight corners.
+
+   Fix: M6 has its own boost amplifier (MA0P to MA4P, 7.6 uA), so both fold nodes follow
+   V(RN). The input offset is now -0.11, -0.09, -0.29 and -0.39 mV at the four corners, and
+   -0.61 to +0.03 mV at the crossing corners. S_r is 1.25 um wide: its larger gate charge takes
+   0.2 to 0.3 mV off every read and centres them. The shortened deck then reads 650.86, 650.58,
+   650.27 and 650.38 mV with nominal models, and the eight samples lie 2.15 mV under to
+   2.19 mV over 0.65 V at typical, slow_hot and fast_hot.
+
+   Costs: the channel's power rose from 283.5 to 292.7 uW at typical. Input noise rose by 1 to
+   2.4% (243.2 against 237.5 uV at fast_hot). The regulated FOLDP passes the sink's noise
+   current on to the mirror as it passes the signal, and C_READ is about 2% higher with the
+   wider S_r. The new boost's own noise is not the cause: with its mirror at 1 x 2.4 um the
+   noise did not move. The settling improved: 148.6 ns at fast_hot and 223.8 ns at slow_hot,
+   against 177.2 and 260.9 ns before (``signoff sim signoff/datpipe.toml settle --corner
+   fast_hot,slow_hot``).
+
+   In ``make crossings`` all sixteen matching samples then passed the 3 mV check. At 0.9 V they
+   read 648.60 to 652.25 mV at slow_hot and 647.76 to 651.87 mV at fast_hot (cell values in
+   each run's post.log).

@@ -368,7 +368,7 @@ set cell_nmos {
     {MN1  sg13_lv_nmos 8   0.5  4 {VIN BOT VIN BOT VIN} EN {diffcov 20 viasrc 0 viadrn 0}}
     {MSVB sg13_lv_nmos 6   0.3  2 {VB BOT VB} RSEL {diffcov 20 viasrc 0 viadrn 0} {exit {VB 2} link BOT fence 1}}
     {MSW  sg13_lv_nmos 4   0.3  2 {TOP VREF TOP} W_EN}
-    {MSR  sg13_lv_nmos 1   0.13 1 {TOP READ} R_EN {diffcov 20 viasrc 0 viadrn 0}}
+    {MSR  sg13_lv_nmos 1.25 0.13 1 {TOP READ} R_EN {diffcov 20 viasrc 0 viadrn 0}}
     {MNR  sg13_lv_nmos 1   0.13 1 {VSS R_EN} R_ENB}
     {MNR2 sg13_lv_nmos 1   0.13 1 {VSS R_N1} RSEL}
     {MNH  sg13_lv_nmos 0.5 0.13 1 {HOLD_B VSS} HOLD}

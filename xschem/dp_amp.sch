@@ -7,8 +7,8 @@ E {}
 T {PMOS-input folded cascode, single ended} -400 -560 0 0 0.4 0.4 {}
 T {Biases come from IBIAS alone, so there is no start-up loop.} -400 -520 0 0 0.25 0.25 {}
 T {Sinks track the tail: their reference is a replica of the tail at the tail's own V_SD (MTR, MPR) plus a fixed fold current (MF).} -400 -490 0 0 0.25 0.25 {}
-T {Boost on the output cascode only (MA0 to MA4): its loop crosses at 88 to 144 MHz, at least ten times the read loop, so it leaves no slow doublet.} -400 -460 0 0 0.25 0.25 {}
-T {Supply current 223 uA at typical with the 5 uA of IBIAS; DC gain 65 to 75 dB at the reset level at the four corners.} -400 -430 0 0 0.25 0.25 {}
+T {Both cascodes are boosted (MA0 to MA4 on M5, MA0P to MA4P on M6), so both fold nodes sit at V(RN) and the sinks, near triode at the hot corners, carry equal currents. The stability bench measures both boost loops through VPN and VPP.} -400 -460 0 0 0.25 0.25 {}
+T {Supply current 231 uA at typical with the 5 uA of IBIAS; DC gain 65 to 75 dB at the reset level at the four corners.} -400 -430 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -320 0 0 {name=p1 lab=INN}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=INP}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=OUT}
@@ -53,10 +53,10 @@ C {lab_pin.sym} 1120 380 0 0 {name=p30 lab=VSS}
 T {output cascode, weak inversion so OUT reaches 0.35 V with 0.23 V on FOLDN; gate from the boost amplifier MA0 to MA4} 1150 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 380 0 0 {name=M6 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 350 0 0 {name=p31 lab=X}
-C {lab_pin.sym} 1980 380 0 1 {name=p32 lab=VBNC}
+C {lab_pin.sym} 1980 380 0 1 {name=p32 lab=VG6}
 C {lab_pin.sym} 2020 410 0 0 {name=p33 lab=FOLDP}
 C {lab_pin.sym} 2020 380 0 0 {name=p34 lab=VSS}
-T {matches M5, fixed gate: X is a low-impedance node and needs no boost} 2050 360 0 0 0.2 0.2 {}
+T {matches M5; gate from its own boost amplifier MA0P to MA4P, so FOLDP sits at V(RN) like FOLDN at every corner} 2050 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 380 0 0 {name=M7 l=1u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 350 0 0 {name=p35 lab=VDD}
 C {lab_pin.sym} 2880 380 0 1 {name=p36 lab=X}
@@ -130,10 +130,10 @@ C {lab_pin.sym} 2920 1130 0 0 {name=p79 lab=AS}
 C {lab_pin.sym} 2880 1160 0 1 {name=p80 lab=RN}
 C {lab_pin.sym} 2920 1190 0 0 {name=p81 lab=AM}
 C {lab_pin.sym} 2920 1160 0 0 {name=p82 lab=AS}
-T {boost pair, holds FOLDN at V(RN); its loop crosses at 88 to 144 MHz with 58 to 69 deg} 2950 1140 0 0 0.2 0.2 {}
+T {boost pair, holds FOLDN at V(RN); the loop crosses at 80 to 124 MHz with 61 to 68 deg (stability bench)} 2950 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1420 0 0 {name=MA2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1390 0 0 {name=p83 lab=AS}
-C {lab_pin.sym} 180 1420 0 1 {name=p84 lab=FOLDN}
+C {lab_pin.sym} 180 1420 0 1 {name=p84 lab=FBN}
 C {lab_pin.sym} 220 1450 0 0 {name=p85 lab=VG5}
 C {lab_pin.sym} 220 1420 0 0 {name=p86 lab=AS}
 T {matches MA1} 250 1400 0 0 0.2 0.2 {}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 2920 1650 0 0 {name=p111 lab=VBNC}
 C {lab_pin.sym} 2880 1680 0 1 {name=p112 lab=VBNC}
 C {lab_pin.sym} 2920 1710 0 0 {name=p113 lab=RN}
 C {lab_pin.sym} 2920 1680 0 0 {name=p114 lab=VSS}
-T {replica of M6 at about its current density, 0.8 of its width, so FOLDP sits near V(RN) like FOLDN: the sinks are near triode at the hot corners, and 20 mV between the fold nodes made 1 to 2.8 mV of input offset} 2950 1660 0 0 0.2 0.2 {}
+T {diode at about the current density of M6, sets VBNC for the replica cascode MSC only} 2950 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RN w=0.5e-6 l=29.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1910 0 0 {name=p115 lab=RN}
 C {lab_pin.sym} 200 1970 0 0 {name=p116 lab=VSS}
@@ -199,3 +199,41 @@ C {sg13g2_pr/rppd.sym} 2900 1940 0 0 {name=RP w=0.5e-6 l=270e-6 model=rppd body=
 C {lab_pin.sym} 2900 1910 0 0 {name=p125 lab=VDD}
 C {lab_pin.sym} 2900 1970 0 0 {name=p126 lab=RP}
 T {120 kohm, gives M7 and M8 about 0.28 V} 2950 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2200 0 0 {name=MA0P l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2170 0 0 {name=p127 lab=VDD}
+C {lab_pin.sym} 180 2200 0 1 {name=p128 lab=VBP}
+C {lab_pin.sym} 220 2230 0 0 {name=p129 lab=ASP}
+C {lab_pin.sym} 220 2200 0 0 {name=p130 lab=VDD}
+T {tail of the FOLDP boost, 1.5 units of MBP, 7.6 uA at typical: M6 drives only X, a low-impedance node, so half the current of the FOLDN boost is enough; the loop crosses at 49 to 88 MHz with 64 to 78 deg, 6.6 times the read loop or more (stability bench)} 250 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2200 0 0 {name=MA1P l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 2170 0 0 {name=p131 lab=ASP}
+C {lab_pin.sym} 1080 2200 0 1 {name=p132 lab=RN}
+C {lab_pin.sym} 1120 2230 0 0 {name=p133 lab=AMP}
+C {lab_pin.sym} 1120 2200 0 0 {name=p134 lab=ASP}
+T {boost pair, holds FOLDP at V(RN); matches MA1} 1150 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2200 0 0 {name=MA2P l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2170 0 0 {name=p135 lab=ASP}
+C {lab_pin.sym} 1980 2200 0 1 {name=p136 lab=FBP}
+C {lab_pin.sym} 2020 2230 0 0 {name=p137 lab=VG6}
+C {lab_pin.sym} 2020 2200 0 0 {name=p138 lab=ASP}
+T {matches MA1P} 2050 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 2200 0 0 {name=MA3P l=1.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 2170 0 0 {name=p139 lab=AMP}
+C {lab_pin.sym} 2880 2200 0 1 {name=p140 lab=AMP}
+C {lab_pin.sym} 2920 2230 0 0 {name=p141 lab=VSS}
+C {lab_pin.sym} 2920 2200 0 0 {name=p142 lab=VSS}
+T {boost mirror, matches MA3} 2950 2180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2460 0 0 {name=MA4P l=1.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2430 0 0 {name=p143 lab=VG6}
+C {lab_pin.sym} 180 2460 0 1 {name=p144 lab=AMP}
+C {lab_pin.sym} 220 2490 0 0 {name=p145 lab=VSS}
+C {lab_pin.sym} 220 2460 0 0 {name=p146 lab=VSS}
+T {matches MA3P} 250 2440 0 0 0.2 0.2 {}
+C {vsource.sym} 1100 2460 0 0 {name=VPN value=0 savecurrent=false}
+C {lab_pin.sym} 1100 2430 0 0 {name=p147 lab=FBN}
+C {lab_pin.sym} 1100 2490 0 0 {name=p148 lab=FOLDN}
+T {0 V: the FOLDN boost senses FOLDN through it; the stability bench drives its AC value to measure that loop} 1150 2440 0 0 0.2 0.2 {}
+C {vsource.sym} 2000 2460 0 0 {name=VPP value=0 savecurrent=false}
+C {lab_pin.sym} 2000 2430 0 0 {name=p149 lab=FBP}
+C {lab_pin.sym} 2000 2490 0 0 {name=p150 lab=FOLDP}
+T {0 V, the same for the FOLDP boost} 2050 2440 0 0 0.2 0.2 {}

@@ -30,12 +30,12 @@ C {lab_pin.sym} 280 0 0 1 {name=l16 lab=W_EN}
 C {lab_pin.sym} 320 30 0 0 {name=l17 lab=VREF}
 C {lab_pin.sym} 320 0 0 0 {name=l18 lab=VSS}
 T {S_w, about 1.3 kOhm at 0.45 V, slow_cold} 360 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MSR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MSR l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l19 lab=TOP}
 C {lab_pin.sym} 580 0 0 1 {name=l20 lab=R_EN}
 C {lab_pin.sym} 620 30 0 0 {name=l21 lab=READ}
 C {lab_pin.sym} 620 0 0 0 {name=l22 lab=VSS}
-T {S_r, 1.5 to 16 kOhm at 0.45 V (ff hot to ss cold). Small gate: with VDD on it, its tunnelling current flows into READ all through a read, 21 pA at fast_hot against 104 pA for 1.5 x 0.2 um} 660 -40 0 0 0.2 0.2 {}
+T {S_r, 1.2 to 13 kOhm at 0.45 V (ff hot to ss cold). Its gate charge, which the amplifier supplies through Cf when S_r closes, takes back part of the charge that S_w leaves on TOP: at 1.25 um the reads at the four corners lie within 0.6 mV of each other. Small gate, because with VDD on it its tunnelling current flows into READ all through a read: 27 pA at fast_hot} 660 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MSVB l=0.3u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l23 lab=BOT}
 C {lab_pin.sym} 880 0 0 1 {name=l24 lab=RSEL}

@@ -164,3 +164,41 @@ pair reaches the output through the pair's output conductance and the FOLDN capa
   term at typical, and three times the current with a third of RN took 2.5 uV off.
 - Longer MA3 and MA4 (2.4 um) took another 0.5 uV off the input noise at typical. At 3 um the
   DC gain at 0.35 V fell to 54 dB at fast_hot.
+
+After this attempt
+------------------
+
+The matching reads at the hot corners later needed a boost on the mirror-side cascode (M6) as
+well, and S_r at 1.25 um (see the design failures, "Matching reads shifted between the hot
+corners"). That is not a noise attempt, and it costs noise. From ``signoff sim
+signoff/datpipe.toml noise --corner typical,slow_cold,slow_hot,fast_hot -j 4`` on the changed
+design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Reset term (uV)
+     - 155.1
+     - 136.6
+     - 155.1
+     - 172.2
+   * - Read-loop term (uV)
+     - 111.8
+     - 101.4
+     - 120.3
+     - 140.0
+   * - Input noise (uV)
+     - 211.7
+     - 189.5
+     - 220.0
+     - 243.2
+
+With the new boost's mirror at 1 x 2.4 um in place of 1 x 1.2 um the input noise was within
+0.3 uV of these figures, so the boost's own noise is not the cost. The regulated FOLDP passes
+the sink's noise current on to the mirror, as it passes the signal, and C_READ is about 2%
+higher with the wider S_r.

@@ -37,8 +37,12 @@ The charge amplifier is a PMOS-input folded cascode with a 127 uA tail (typical)
 output capacitor, so the load is 15 to 18 pF with the ADC and the read loop has a time constant
 of 29 ns at slow_hot. Its fold sinks carry half the tail plus a fixed fold current, taken from a
 replica of the tail at the tail's own V_SD, so each fold branch keeps 21 to 26 uA at every
-corner. The sinks and the PMOS mirror add 0.58 to 0.62 of the pair's gm. A boost loop on the
-output cascode crosses at 88 to 144 MHz, at least ten times above the read loop. The reset is
+corner. The sinks and the PMOS mirror add 0.58 to 0.62 of the pair's gm. Both cascodes are
+boosted, so the two fold nodes follow one reference at every corner and the sinks, which run
+near triode at the hot corners, carry equal currents: the input offset is -0.09 to -0.39 mV
+at the four corners. The boost loop on the output cascode crosses at 80 to 124 MHz and the one
+on the mirror side at 49 to 88 MHz, at least 6.6 times above the read loop (stability bench,
+which drives each loop through a 0 V source at its sensing gate). The reset is
 made in two steps. A wide gate on ARSTW clears the previous read in crossing 0, and a 32 to
 44 kΩ switch on ARST opens last, at the end of crossing 1, slowly enough that the amplifier
 follows its noise.
@@ -79,10 +83,10 @@ Every row that is missed or not measured stands in `signoff/pending` with its re
 run ends SIGNOFF OPEN. In short:
 
 - Noise is missed after five recorded attempts (`doc/attempts/`). The read-loop term is set by
-  the input pair, and the reset term lies 9 to 21% above its kT/Cf floor at 85 C.
+  the input pair, and the reset term lies 10 to 22% above its kT/Cf floor at 85 C.
 - The real-number model and the controller benches and flow are not built yet.
-- The crossing runs (`doc/crossings.rst`) meet every block row but noise. One of the eight
-  matching samples at fast_hot reads 0.9 V 3.10 mV from 0.65 V, past the bench's 3 mV check.
+- The crossing runs (`doc/crossings.rst`) meet every block row but noise, and all sixteen
+  matching samples at slow_hot and fast_hot pass the bench's 3 mV check.
 
 `signoff run signoff/dp_array.toml` on the same clone ended SIGNOFF PASS: DRC clean, LVS
 matched, 39,915 um², the write time constant 0.58 to 1.70 ns over the corners, and the planted
