@@ -35,7 +35,7 @@ which maps the input range 0.3 to 0.9 V onto 0.35 to 0.65 V.
 
 The charge amplifier is a PMOS-input folded cascode with a 127 uA tail (typical) and a 14.5 pF
 output capacitor, so the load is 15 to 18 pF with the ADC and the read loop has a time constant
-of 29 ns at slow_hot. Its fold sinks carry half the tail plus a fixed fold current, taken from a
+of 26 ns at slow_hot. Its fold sinks carry half the tail plus a fixed fold current, taken from a
 replica of the tail at the tail's own V_SD, so each fold branch keeps 21 to 26 uA at every
 corner. The sinks and the PMOS mirror add 0.58 to 0.62 of the pair's gm. Both cascodes are
 boosted, so the two fold nodes follow one reference at every corner and the sinks, which run
@@ -49,7 +49,7 @@ follows its noise.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit c809899
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 604c41f
 (`signoff run signoff/datpipe.toml`, each bench at each corner, the matching rows over 8
 fixed-seed mismatch samples at typical, the droop row at 85 C). The array is its extracted
 layout (capacitance only) in every bench, and the amplifier, the reset switch and the kit
@@ -60,18 +60,18 @@ worst value at that corner. Noise is an estimate from .noise and kT/Cs.
 
 | Row | Bench figure | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | channel.read_error_mv | ≤ 3 mV | 0.1177 |  |  |  | schematic | met |
-| function | channel.read_error_mv | ≤ 3 mV | 0.1177 | 0.08043 | 0.1707 | 0.5506 | schematic | met |
-| settling | settle.settle_ns | ≤ 300 ns | 174.4 | 201.2 | 260.9 | 177.2 | schematic | met |
-| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3208 |  |  |  | schematic | met |
-| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.05338 |  |  |  | schematic | met |
-| linearity | linearity.inl_pct | ≤ 0.25 % | 0.005682 | 0.02667 | 0.02065 | 0.08133 | schematic | met |
-| noise | noise.input_noise_uv | ≤ 200 uV | 208.6 | 187.8 | 217.4 | 237.5 | schematic | missed |
-| write_tau | write.tau_ns | ≤ 4 ns | 0.7497 | 1.696 | 1.477 | 0.5848 | configured | met |
-| power | channel.power_uw | ≤ 300 uW | 283.5 |  |  |  | schematic | met |
-| droop | droop.droop_mv | ≤ 0.2 mV | 0.03316 | 0.02858 | 0.02858 | 0.0299 | schematic | stretch, met |
-| skew | write.skew_ns | ≤ 0.5 ns | 0.001725 | 0.002704 | 0.002535 | 0.00346 | configured | stretch, met |
-| stability | stability.phase_margin_deg | ≥ 60 deg | 78.28 | 80.73 | 80.19 | 74.9 | schematic | met |
+| function_typical | channel.read_error_mv | ≤ 3 mV | 0.1145 |  |  |  | schematic | met |
+| function | channel.read_error_mv | ≤ 3 mV | 0.1145 | 0.08185 | 0.2268 | 0.5066 | schematic | met |
+| settling | settle.settle_ns | ≤ 300 ns | 160.8 | 186.6 | 223.8 | 148.5 | schematic | met |
+| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3125 |  |  |  | schematic | met |
+| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.04595 |  |  |  | schematic | met |
+| linearity | linearity.inl_pct | ≤ 0.25 % | 0.005959 | 0.0253 | 0.009765 | 0.07985 | schematic | met |
+| noise | noise.input_noise_uv | ≤ 200 uV | 211.7 | 189.5 | 220 | 243.2 | schematic | missed |
+| write_tau | write.tau_ns | ≤ 4 ns | 0.7498 | 1.696 | 1.477 | 0.5849 | configured | met |
+| power | channel.power_uw | ≤ 300 uW | 292.7 |  |  |  | schematic | met |
+| droop | droop.droop_mv | ≤ 0.2 mV | 0.03307 | 0.02855 | 0.02855 | 0.02938 | schematic | stretch, met |
+| skew | write.skew_ns | ≤ 0.5 ns | 0.001725 | 0.002703 | 0.002534 | 0.001914 | configured | stretch, met |
+| stability | stability.phase_margin_deg | ≥ 60 deg | 77.62 | 78.65 | 77.06 | 73.35 | schematic | met |
 | model_agreement | model.max_error_mv | ≤ 1 mV |  |  |  |  |  | not measured |
 | logic_bench | logic.failures | ≤ 0 |  |  |  |  |  | not measured |
 | logic_reset | logic.unknown_outputs | ≤ 0 |  |  |  |  |  | not measured |
@@ -96,15 +96,19 @@ Figures from the same runs that no row holds:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Note |
 |---|---|---|---|---|---|
-| adc_error_mv (settle) | 0.019 | 0.039 | 0.032 | 0.064 | output at the ADC instant against the reference, swept 0 to 3 ns after the edge, with a 0.3 to 0.9 V write in the ADC crossing |
-| following_error_mv (settle) | 0.037 | 0.009 | 0.044 | 0.127 | the read after the opposite extreme, at its end, against the reference |
-| dr1_disturb_mv (write) | 0.017 | 0.016 | 0.022 | 0.125 | previously written cell with WSEL up to 2 ns late |
-| write, reset and read-loop noise terms (uV) | 91, 154, 108 | 84, 135, 100 | 99, 154, 117 | 99, 171, 132 | input-referred |
-| fold_current_ua (stability) | 23.4 | 21.0 | 22.0 | 26.6 | least fold-branch current at the operating point |
-| epsilon (stability) | 0.61 | 0.62 | 0.58 | 0.58 | gm of the fold sink and mirror over the pair's, worse side |
+| adc_error_mv (settle) | 0.019 | 0.039 | 0.039 | 0.079 | output at the ADC instant against the reference, swept 0 to 3 ns after the edge, with a 0.3 to 0.9 V write in the ADC crossing |
+| following_error_mv (settle) | 0.036 | 0.008 | 0.005 | 0.132 | the read after the opposite extreme, at its end, against the reference |
+| dr1_disturb_mv (write) | 0.017 | 0.016 | 0.022 | 0.109 | previously written cell with WSEL up to 2 ns late |
+| write, reset and read-loop noise terms (uV) | 91, 155, 112 | 84, 137, 101 | 99, 155, 120 | 99, 172, 140 | input-referred |
+| fold_current_ua (stability) | 23.5 | 21.2 | 22.4 | 26.5 | least fold-branch current at the operating point |
+| epsilon (stability) | 0.61 | 0.62 | 0.59 | 0.58 | gm of the fold sink and mirror over the pair's, worse side |
 | c_load_pf (stability) | 16.5 | 18.0 | 18.0 | 15.1 | output capacitor and ADC load |
-| ugf_read (stability, MHz) | 7.33 | 7.81 | 5.45 | 6.67 | read loop crossing, 29 ns at slow_hot |
-| power_uw (channel) | 283 | 228 | 239 | 343 | the row holds typical only |
+| ugf_read (stability, MHz) | 7.81 | 8.07 | 6.03 | 7.46 | read loop crossing, 26 ns at slow_hot |
+| ugf_boost_n, ugf_boost_p (stability, MHz) | 112, 77 | 124, 88 | 86, 49 | 80, 49 | boost loops of the output and mirror-side cascodes |
+| pm_boost_n_deg, pm_boost_p_deg (stability) | 61, 67 | 61, 64 | 64, 78 | 68, 78 | their phase margins |
+| boost_over_read (stability) | 9.9 | 10.8 | 8.2 | 6.6 | slower boost loop crossing over the read loop's |
+| dc_gain_db (stability) | 73.6 | 75.6 | 69.0 | 65.9 | read loop, at the reset level |
+| power_uw (channel) | 293 | 236 | 247 | 354 | the row holds typical only |
 | buffer_power_uw (channel) | 1.0 | 0.8 | 0.8 | 1.5 | the kit buffers on the controller outputs, not in power_uw |
 
 ## Use
@@ -127,13 +131,19 @@ whole on each configuration in `signoff/`:
     make check
 
 `.ci/run` installs the Python packages, checks the tools, calls `make check` and prints the
-wall time and the summed simulation time. On 8 cores it took 1451 s, and the 46 ngspice runs
-summed to 10,077 s, under the 3-hour budget set for a 2-core machine. The eight 23.6 us
-mismatch samples of the matching bench took 4,722 s of it. Run times were taken with eight
-runs at once, which slows each one against a run alone. The matching, settle, linearity and
-droop benches let ngspice step up to 5 ns between edges. Against a run at reltol=1e-4 the
-matching reads moved by up to 0.08 mV with 5 ns steps and 0.10 mV with 1 ns steps. The
-channel bench keeps 1 ns steps, because one of its reads moved by 0.28 mV at 5 ns.
+wall time and the summed simulation time. On 8 cores it took 1558 s, and the 46 ngspice runs
+summed to 10,861 s. That is 61 s (0.6%) over the 3-hour budget set for a 2-core machine. On
+two cores the runs alone would take about 91 minutes, inside the 120-minute limit. The eight
+23.6 us mismatch samples of the matching bench took 5,055 s of it, 595 to 667 s each. Run
+times were taken with eight runs at once, which slows each one against a run alone: one
+matching sample alone took 582 s. The previous design took 10,077 s, with 4,722 s for the
+matching samples. A larger maximum step does not buy the time back: 10 ns in place of 5 ns
+left a matching sample at 577 s, 2 ns in place of 1 ns saved 5 to 9% on the channel bench, and
+0.5 ns in place of 0.2 ns in the write bench moved the write time constant by 4 to 17%. The
+matching, settle, linearity and droop benches let ngspice step up to 5 ns between edges.
+Against a run at reltol=1e-4 the matching reads moved by up to 0.08 mV with 5 ns steps and
+0.10 mV with 1 ns steps. The channel bench keeps 1 ns steps, because one of its reads moved
+by 0.28 mV at 5 ns.
 
 `make crossings` runs the shortest bench of each block at the corners that the specification's
 ranges allow beyond the four locked ones (ff at 1.08 V and 85 C, ff at 1.32 V and −20 C, sf and
