@@ -26,7 +26,7 @@ C {lab_pin.sym} 1120 90 0 0 {name=p11 lab=TAIL}
 C {lab_pin.sym} 1080 120 0 1 {name=p12 lab=INN}
 C {lab_pin.sym} 1120 150 0 0 {name=p13 lab=FOLDN}
 C {lab_pin.sym} 1120 120 0 0 {name=p14 lab=TAIL}
-T {pair, 60 uA a side, gm 1.25 mS at slow_hot (read loop crossing 5.4 MHz, tau 29 ns); 160 x 0.2 um has 7% more gate than 120 x 0.25 um and 10% more gm per current. Fingers are kept at 13.3 um, because wider ones raise |Vth| (60 mV at 20 um), which the tail cannot spare at slow_cold. Bulk on TAIL for headroom} 1150 100 0 0 0.2 0.2 {}
+T {pair, 60 uA a side, gm 1.23 mS at slow_hot (read loop crossing 6.0 MHz, tau 26 ns, stability bench); 160 x 0.2 um has 7% more gate than 120 x 0.25 um and 10% more gm per current. Fingers are kept at 13.3 um, because wider ones raise |Vth| (60 mV at 20 um), which the tail cannot spare at slow_cold. Bulk on TAIL for headroom} 1150 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 120 0 0 {name=M2 l=0.2u w=160u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 90 0 0 {name=p15 lab=TAIL}
 C {lab_pin.sym} 1980 120 0 1 {name=p16 lab=INP}
