@@ -88,3 +88,27 @@ def level_source(levels, name="vin_source", node="vin_src", lead=5e-9, edge=1e-9
             points.append(f"{start * 1e9:.4f}n {levels[crossing - 1]:.4f}")
         points.append(f"{(start + edge) * 1e9:.4f}n {volts:.4f}")
     return f"{name} {node} 0 pwl(" + " ".join(points) + ")\n"
+
+
+def events(schedule, levels, samples, lead=5e-9, edge=1e-9):
+    """The same stimulus for the model's testbench: time in s, line, value, at each edge's midpoint.
+
+    SCLK rises at the start of every crossing from time zero, and the input takes each level at
+    the midpoint of its step; a sample event asks for VOUT at its instant.
+    """
+    found = []
+    for name, intervals in schedule.items():
+        for begin, end in intervals:
+            found += [(begin + EDGE / 2, name, 1), (end + EDGE / 2, name, 0)]
+    for crossing, level in enumerate(levels):
+        found.append((START + crossing * CROSSING + lead + edge / 2, "vin", level))
+    total = START + len(levels) * CROSSING
+    for index in range(int(round(total / CROSSING)) + 1):
+        found += [(index * CROSSING + EDGE / 2, "sclk", 1), (index * CROSSING + CROSSING / 2 + EDGE / 2, "sclk", 0)]
+    found += [(instant, "sample", 0) for instant in samples]
+    found.append((total, "end", 0))
+    return sorted(found, key=lambda event: event[0])
+
+
+def event_text(found):
+    return "".join(f"{time * 1e9:.4f} {name} {value:g}\n" for time, name, value in found)

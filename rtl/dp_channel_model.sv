@@ -26,6 +26,7 @@ module dp_channel_model (
     real gain [CELLS];              // Cs/Cf of each cell
     real pedestal [CELLS];          // V at the output, each cell against the mean
     real reset_level = 0.45;        // V, VOUT while ARST is high
+    real release_step = 0.0;        // V, VOUT step when ARST opens
     real reset_tau = 10.0;          // ns
     real slew = 0.01;               // V/ns
     real read_tau = 20.0;           // ns, closed read loop
@@ -88,22 +89,36 @@ module dp_channel_model (
                 gain[index] = value;
             else if ($sscanf(name, "pedestal%d", index) == 1 && index >= 0 && index < CELLS)
                 pedestal[index] = value;
-            else case (name)
-                "vdd":         vdd = value;
-                "vb":          vb = value;
-                "write_delay": write_delay = value;
-                "write_tau":   write_tau = value;
-                "droop":       droop = value;
-                "offset":      offset = value;
-                "reset_level": reset_level = value;
-                "reset_tau":   reset_tau = value;
-                "slew":        slew = value;
-                "read_tau":    read_tau = value;
-                "write_noise": write_noise = value;
-                "reset_noise": reset_noise = value;
-                "loop_noise":  loop_noise = value;
-                default: $fatal(1, "dp_channel_model: unknown parameter %s in %s", name, path);
-            endcase
+            else if (name == "vdd")
+                vdd = value;
+            else if (name == "vb")
+                vb = value;
+            else if (name == "write_delay")
+                write_delay = value;
+            else if (name == "write_tau")
+                write_tau = value;
+            else if (name == "droop")
+                droop = value;
+            else if (name == "offset")
+                offset = value;
+            else if (name == "reset_level")
+                reset_level = value;
+            else if (name == "release_step")
+                release_step = value;
+            else if (name == "reset_tau")
+                reset_tau = value;
+            else if (name == "slew")
+                slew = value;
+            else if (name == "read_tau")
+                read_tau = value;
+            else if (name == "write_noise")
+                write_noise = value;
+            else if (name == "reset_noise")
+                reset_noise = value;
+            else if (name == "loop_noise")
+                loop_noise = value;
+            else
+                $fatal(1, "dp_channel_model: unknown parameter %s in %s", name, path);
         end
         $fclose(file);
     endtask
@@ -231,7 +246,7 @@ module dp_channel_model (
         end else begin
             if (reset_now) begin
                 frozen_offset = normal(reset_noise);
-                move(reset_level + frozen_offset, reset_tau);
+                move(reset_level + release_step + frozen_offset, reset_tau);
             end
             if (RTOP && k >= 0 && reading != k) begin
                 reading = k;
