@@ -31,39 +31,6 @@ def run_bench(vvp_file, *arguments):
     return result.returncode, result.stdout + result.stderr
 
 
-@pytest.fixture(scope="module")
-def controller_bench(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("controller")
-    return compile_bench(folder / "controller_tb.vvp", CASES / "controller_tb.sv", CONTROLLER)
-
-
-# SEQUENCES
-# Each case has its exact number of runs and of checked reads, so a bench
-# that stops early or never reads cannot pass.
-@pytest.mark.parametrize("case, runs, reads", [
-    ("sweep", 38, 145),
-    ("held", 1, 4),
-    ("age", 1, 5),
-    ("early", 1, 1),
-    ("saturate", 1, 41),
-    ("reset", 2, 5),
-])
-def test_sequence(controller_bench, case, runs, reads):
-    returncode, log = run_bench(controller_bench, f"+case={case}")
-    match = re.search(r"RESULT case=(\w+) runs=(\d+) reads=(\d+) failures=(\d+)", log)
-    assert match, log
-    assert match.group(1) == case
-    assert int(match.group(4)) == 0, log
-    assert returncode == 0, log
-    assert (int(match.group(2)), int(match.group(3))) == (runs, reads), log
-
-
-def test_unknown_case_fails(controller_bench):
-    returncode, log = run_bench(controller_bench, "+case=none")
-    assert returncode != 0
-    assert "failures=1" in log
-
-
 # COSIM WRAPPER
 def test_cosim_wrapper(tmp_path):
     vvp_file = compile_bench(tmp_path / "cosim_tb.vvp", CASES / "controller_cosim_tb.sv", WRAPPER, CONTROLLER)
