@@ -51,8 +51,10 @@ netlists, benches, measurement code and waveforms of a whole run, found R3 to R9
        before a registered hold could act.
      - The skip logic takes TRIGGER ahead of its register, so the edge that ends the trigger's
        crossing holds the cell and moves the pointer past it.
-     - controller test (triggers in 20, 21, 22 and a fourth swept from 23 to 60, each read
-       checked against its crossing); channel bench with triggers in 20, 21, 22 and 31.
+     - logic bench, sweep case (triggers in 20, 21, 22 and a fourth swept from 23 to 60, each
+       read checked through the model against the sample of its crossing) in Icarus and
+       Verilator; channel bench with triggers in 20, 21, 22 and 31; the planted fault that
+       registers the hold one crossing late, caught by the logic bench.
    * - DR5
      - medium
      - VREF and VREF_AMP shared a feed, so each track start put about 2 mV on VOUT, still
@@ -80,8 +82,8 @@ netlists, benches, measurement code and waveforms of a whole run, found R3 to R9
        would read crossing 51's sample in place of crossing 39's.
      - The controller rejects, and counts, a trigger whose cell appears among the cells
        written in its own crossing and the eleven before. Three cells may still be held.
-     - controller test, sequence 20, 24, 25, 31, 41, 51 with the sample age of every accepted
-       trigger checked.
+     - logic bench, age case (20, 24, 25, 31, 41, 51) with every accepted read checked through
+       the model against its own crossing, and the random case of 20,000 crossings.
    * - R2
      - medium
      - The specification holds settling, gain spread, pedestal spread and the write time
