@@ -347,3 +347,39 @@ Matching reads shifted between the hot corners, split and mended
    In ``make crossings`` all sixteen matching samples then passed the 3 mV check. At 0.9 V they
    read 648.60 to 652.25 mV at slow_hot and 647.76 to 651.87 mV at fast_hot (cell values in
    each run's post.log).
+
+Write time constant of the model read from the bottom plate
+   The first model bench took the write time constant from the 10% and 90% points of a bottom
+   plate's drop from VDD to VIN and found 0.12 ns at typical, against 0.75 ns from the write
+   bench. The bottom plate falls in two stages: S_hold opens with a 0.1 V kick up, the sample
+   switch then pulls the plate most of the way in 0.3 ns, and the voltage across Cs settles
+   more slowly while the top plate follows S_w. The time constant is now taken from the
+   voltage across Cs, from the instants at which its error falls under 50% and 5%, starting
+   where the bottom plate is halfway down. It gives 0.65 ns at typical
+   (``signoff sim signoff/datpipe.toml model --corner typical``).
+
+Reset of the model bench is not one exponential
+   The exponential fit that checks the read's tail stopped the model bench on the reset after
+   the first read, which missed an exponential by a factor of 1.5. The wide gate clears Cf in
+   crossing 0 and the narrow switch in crossing 1, so the reset has two time constants. The
+   reset enters no read value, so its time constant is now taken from the 50% and 5% instants.
+   The read's own tail fits one exponential of 20.1 ns within 1% over 20% to 1% of the step.
+
+Model noise spread above its estimate
+   The first noise record gave 131 uV rms at the output against an estimate of 106 uV. The
+   reads cycled through the sixteen cells, so the per-cell pedestals (74 uV rms) added to the
+   spread. Each read is now taken against the mean of its own cell, which gives 107.3 uV.
+
+Icarus and Verilator on the model
+   Icarus 13 compiled string case statements in the model's parameter reader and its replay
+   testbench but failed on them at run time ("Net arg not a signal"), so both use if and else
+   chains. Verilator 5 has no $abs for reals, so the model takes the size of a step by hand.
+   $random(seed) gives different sequences in the two simulators, so the model's noise and the
+   logic bench's triggers come from their own xorshift32 generators.
+
+Planted fold-current fault not caught by the stability row
+   A fold-current source typed at a tenth of its width leaves 2.9 uA in each fold branch, but
+   the phase margin stayed at 69.6 deg at typical and 67.9 deg at slow_hot, because the boosted
+   cascodes keep the fold poles high. The channel bench at typical catches it: a rising read is
+   still moving at 20 mV/us at the ADC instant and the worst read lands 4.07 mV from its ideal
+   value. The fault is therefore aimed at the function_typical row.
