@@ -364,7 +364,12 @@ def main():
 
     # NOISE
     # The noise bench's own deck and terms, referred to the output for the reset and the loop.
-    (folder / "noise.sp").write_text(deck_text("noise.sp", header, netlist, folder / "channel.spice"))
+    # Its power-up transient only checks the operating point, so it is left out here.
+    deck = deck_text("noise.sp", header, netlist, folder / "channel.spice")
+    begin, end = deck.find("* TRANSIENT CHECK OF THE OPERATING POINT"), deck.find(".endc")
+    if not 0 <= begin < end:
+        raise MeasureError("the noise deck has no transient check before its .endc")
+    (folder / "noise.sp").write_text(deck[:begin] + deck[end:])
     run(["ngspice", "-b", "noise.sp"], folder, "noise.log")
     _, reset, loop = noise.terms(folder, temperature)
     parameters["reset_noise"] = reset * noise.GAIN
