@@ -7,7 +7,7 @@ LEAVES := dp_sample_switch dp_cell dp_feedback_cap dp_clock_buffer dp_amp dp_res
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists controller layout test check channel signoff crossings simulation-time clean
+.PHONY: all netlists controller flow layout test check channel signoff crossings records record-triggers simulation-time datasheet-plots datasheet clean
 
 all: netlists controller layout
 
@@ -28,6 +28,10 @@ controller: build/controller/dp_controller_cosim.vvp
 build/controller/dp_controller_cosim.vvp: rtl/dp_controller.sv rtl/dp_controller_cosim.sv
 	@mkdir -p build/controller
 	iverilog -g2012 -o $@ rtl/dp_controller_cosim.sv rtl/dp_controller.sv
+
+# The controller through the stock ORFS flow, timed at the slow and fast corners.
+flow:
+	$(PYTHON) flow/run.py
 
 # ARRAY LAYOUT
 # Magic goes on after a Tcl error in batch mode, so the GDS is removed first and checked after.
@@ -50,6 +54,20 @@ build/schematic/dp_array.spice: spice/dp_array.spice $(ARRAY_LEAVES:%=build/xsch
 
 doc/dp_array_layout.png: build/layout/dp_array.gds layout/dp_array_png.py
 	$(PYTHON) layout/dp_array_png.py $< $@
+
+# DATASHEET PLOTS
+# Drawn from the bench runs of the last sign-off, so make signoff must have run first.
+RUNS ?= build/signoff/datpipe
+
+datasheet-plots:
+	$(PYTHON) -m datpipe.plots $(RUNS) doc/plots
+
+# DATASHEET
+# Written from the last sign-off of both configurations and named by the commit it ran on.
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+datasheet: datasheet-plots records
+	$(PYTHON) -m datpipe.datasheet build/signoff $(COMMIT) doc/datasheet.md
 
 # CHECKS
 test: all
@@ -75,11 +93,26 @@ crossings: all
 	-signoff sim crossings/datpipe.toml matching --corner slow_hot,fast_hot --samples 8 -j $(JOBS) --out build/crossings/matching | tee build/crossings.matching.log
 	$(PYTHON) -m datpipe.crossings build doc/crossings.rst
 
-# Sum of the ngspice run times of the last sign-off, from the start and end of each run's log.
+# MODEL RECORDS
+# Full-range linearity and the noise spread on the real-number model, with the parameters that
+# the model bench of the last sign-off characterised. Outside CI; the record is doc/records/model.rst.
+MODEL_RUN ?= build/signoff/datpipe/spec/model/typical
+
+records:
+	@mkdir -p doc/records
+	$(PYTHON) -m datpipe.records $(MODEL_RUN)/parameters.txt doc/records/model.rst
+
+# Sum of the run times of the last sign-off, from the start and end of each deck's or command bench's log.
 simulation-time:
-	@$(PYTHON) -c 'import pathlib; logs = list(pathlib.Path("build/signoff").rglob("run.log")); \
+	@$(PYTHON) -c 'import pathlib; logs = [log for name in ("run.log", "command.log") for log in pathlib.Path("build/signoff").rglob(name)]; \
 	total = sum(log.stat().st_mtime - log.with_suffix(".log.cmd").stat().st_mtime for log in logs); \
 	print("summed simulation time: %.0f s in %d runs" % (total, len(logs)))'
+
+# TRIGGER RECORD
+# 100,000 crossings of random triggers through the controller and the model in Verilator, every
+# read checked. Outside CI; the record is doc/records/triggers.rst.
+record-triggers:
+	$(PYTHON) -m datpipe.logic --record doc/records/triggers.rst
 
 clean:
 	rm -rf build

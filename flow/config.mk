@@ -1,0 +1,42 @@
+export PLATFORM = ihp-sg13g2
+export DESIGN_NAME = dp_controller
+export DESIGN_NICKNAME = dp_controller
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)..)
+
+# SOURCES
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/dp_controller.sv
+export SDC_FILE = $(FLOW_DIR)dp_controller.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# yosys-abc writes its scratch files under TMPDIR.
+export TMPDIR = /tmp
+
+# CORNERS
+# The flow repairs the slow and the fast corner together. Hold is repaired 0.1 ns past zero, so
+# that the fast corner stays met under the 5% derate of the final timing.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+# The power ring needs 20 um around the core, and 160 um square puts the core near 55% utilisation.
+export DIE_AREA = 0 0 200 200
+export CORE_AREA = 20 20 180 180
+export PLACE_DENSITY = 0.6
+
+export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
+
+# CLOCK TREE
+# The kit's fanout limit of 8 binds the clock tree too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# ROUTE AND FINISH
+# Decap cells break rule M1.b of the kit's DRC deck, so the gaps get fill cells alone.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export OR_SEED = 42
+export NUM_CORES := $(shell nproc)

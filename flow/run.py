@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from datpipe import flow  # noqa: E402
+from datpipe.waves import MeasureError, say  # noqa: E402
+
+CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "dp_controller.sdc"
+DESIGN_PATH = "ihp-sg13g2/dp_controller/base"
+CORNERS = ("slow", "fast")
+
+# The power figures are the flow's report_power at the slow corner and a report of the routed
+# design at the typical corner. Both use OpenSTA's default activity: 0.1 transitions per SCLK
+# period on TRIGGER and RST_N, propagated through the logic, with SCLK toggling every period.
+POWER_CORNER = "slow"
+
+POWER = """\
+read_liberty {liberty}
+read_db {results}/6_final.odb
+read_sdc {sdc}
+set_propagated_clock [all_clocks]
+read_spef {results}/6_final.spef
+report_power -digits 6
+"""
+
+# Each corner is timed in a session of its own, on the flow's extracted SPEF, so that no clock
+# latency of one corner mixes into the other.
+TIMING = """\
+read_liberty {liberty}
+read_db {results}/6_final.odb
+read_sdc {sdc}
+set_propagated_clock [all_clocks]
+read_spef {results}/6_final.spef
+
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -late -net_delay 1.05
+
+check_setup -verbose
+report_checks -path_delay max -format full_clock_expanded -digits 4
+report_checks -path_delay min -format full_clock_expanded -digits 4
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+"""
+
+
+def work_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder).resolve() if folder else ROOT / "build" / "flow"
+
+
+def make(work, targets, log):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise MeasureError("FLOW_HOME is not set")
+    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", *targets]
+    with open(log, "w") as output:
+        done = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise MeasureError(f"make {' '.join(targets)} stopped with exit {done.returncode}, see {log}")
+    return Path(log).read_text()
+
+
+def liberty(work, corner):
+    variable = f"{corner.upper()}_LIB_FILES"
+    printed = make(work, [f"print-{variable}"], work / f"{corner}.libs.log")
+    for line in printed.split("\n"):
+        if line.startswith(f"{variable}:"):
+            files = line.split(":", 1)[1].split()
+            if len(files) == 1 and Path(files[0]).is_file():
+                return files[0]
+    raise MeasureError(f"the flow gives no single Liberty file for corner {corner}")
+
+
+def time_corner(work, corner):
+    script = work / f"timing_{corner}.tcl"
+    log = work / f"timing_{corner}.log"
+    script.write_text(TIMING.format(liberty=liberty(work, corner), results=work / "results" / DESIGN_PATH, sdc=SDC))
+    with open(log, "w") as output:
+        done = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
+                              cwd=work, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise MeasureError(f"timing at corner {corner} stopped with exit {done.returncode}, see {log}")
+    report = log.read_text()
+    return (flow.worst_slack(report, "max", str(log)), flow.worst_slack(report, "min", str(log)))
+
+
+def typical_power(work):
+    script = work / "power_typical.tcl"
+    log = work / "power_typical.log"
+    script.write_text(POWER.format(liberty=liberty(work, "typ"), results=work / "results" / DESIGN_PATH, sdc=SDC))
+    with open(log, "w") as output:
+        done = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
+                              cwd=work, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise MeasureError(f"the typical power report stopped with exit {done.returncode}, see {log}")
+    return flow.total_power(log.read_text(), str(log))
+
+
+def main():
+    work = work_folder()
+    work.mkdir(parents=True, exist_ok=True)
+
+    # Old results would pass for new ones, so every run starts from an empty tree.
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / folder, ignore_errors=True)
+
+    start = time.monotonic()
+    make(work, ["finish"], work / "flow.log")
+    print(f"flow: ran in {time.monotonic() - start:.0f} s in {work}", file=sys.stderr)
+
+    logs = work / "logs" / DESIGN_PATH
+    reports = work / "reports" / DESIGN_PATH
+    route_file = logs / "5_2_route.json"
+    route = flow.metrics(flow.read(route_file), str(route_file))
+    final_file = logs / "6_report.json"
+    final = flow.metrics(flow.read(final_file), str(final_file))
+    power = flow.corner_power(flow.read(reports / "6_finish.rpt"), POWER_CORNER, str(reports / "6_finish.rpt"))
+
+    setup, hold = {}, {}
+    for corner in CORNERS:
+        setup[corner], hold[corner] = time_corner(work, corner)
+        print(f"flow: {corner} corner, setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns",
+              file=sys.stderr)
+
+    antennas = flow.antenna_violations(route, str(route_file))
+    say("route_violations", flow.route_violations(route, str(route_file)))
+    say("antenna_violations", antennas)
+    say("setup_slack_ns", flow.worst(setup)[0])
+    say("hold_slack_ns", flow.worst(hold)[0])
+    say("cell_count", flow.count(final, "finish__design__instance__count__stdcell", str(final_file)))
+    say("core_area_um2", flow.metric(final, "finish__design__core__area", str(final_file)))
+    say("power_slow_uw", power)
+    say("power_typical_uw", typical_power(work))
+    if antennas:
+        raise MeasureError(f"the final route breaks the antenna rule on {antennas} nets or pins")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"flow: {error}")
