@@ -383,3 +383,14 @@ Planted fold-current fault not caught by the stability row
    cascodes keep the fold poles high. The channel bench at typical catches it: a rising read is
    still moving at 20 mV/us at the ADC instant and the worst read lands 4.07 mV from its ideal
    value. The fault is therefore aimed at the function_typical row.
+
+Controller power over its budget
+   The routed controller draws 220 uW at typical in a report_power of the final design with the
+   typical Liberty, and 175 uW at slow in the flow's own report, both with OpenSTA's default
+   activity. The channel's power budget gives the controller 20 uA, 24 uW. Its 136 flops clock
+   in every crossing: 98 uW goes into the flops, 56 uW into the clock tree and 65 uW into the
+   logic. Most flops hold the 13-entry history, which shifts every crossing, and the one-hot
+   selects. No fix is made yet. It needs clock gating of the registers that change only on a
+   trigger or a read (held cells, queue, read sequencer, REJECTS) and a history that does not
+   shift, and even then the write pointer and WSEL clock every crossing. The power row holds the
+   analog channel alone, 292.7 uW at typical, and is met. The item stands in signoff/pending.

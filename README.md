@@ -153,8 +153,8 @@ samples at slow_hot and fast_hot, outside CI. `doc/crossings.rst` is written fro
 ## Tools
 
 The project needs, on PATH: xschem, ngspice 45 with its XSPICE code models and the Icarus
-bridge (ivlng), Icarus Verilog, Magic, Netgen, KLayout, GNU make, Python 3 with numpy, pytest
-and matplotlib, the klayout Python module (in `$PYTHON_EXE`, or installed by `.ci/run`), the
+bridge (ivlng), Icarus Verilog, Verilator 5, Yosys, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, Magic, Netgen, KLayout, GNU make, Python 3 with numpy, pytest and matplotlib, the klayout Python module (in `$PYTHON_EXE`, or installed by `.ci/run`), the
 IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off. While any row of `signoff/pending` stands, the run
 ends SIGNOFF OPEN.
@@ -199,6 +199,52 @@ start of crossing 10. Both reset lines stay high while no read runs. In the chan
 controller runs in Icarus through ngspice's d_cosim, and every WSEL, RSEL, RTOP, ARST, ARSTW
 and ADC_SAMPLE line is driven by a kit sg13g2 buffer.
 
+The logic bench (`python3 -m datpipe.logic`) runs the controller against the real-number model
+in Icarus and in Verilator and checks every trigger decision against the three rules, the write
+pointer, every control line of every read, and every read's output against the sample of its
+crossing within 1 mV. Its cases are the sweep of a fourth trigger from 23 to 60 after triggers
+in 20, 21 and 22, the sequence 20, 24, 25, 31, 41, 51 (the trigger in 51 is refused), triggers
+in the first 12 crossings, a reset in the middle of a read, and a random run of 20,000
+crossings. A reset test in Icarus counts every output bit that is unknown after reset. The
+controller also goes through the stock OpenROAD-flow-scripts flow for sg13g2 (`flow/`, `make
+flow`) on a 200 um die, and the routed design is timed at the slow and fast Liberty corners, one
+at a time, with a 5% derate. Every output must arrive within 1.8 ns of the rising SCLK edge,
+because WSEL must settle before SCLK_D closes the sample switches. A run of `make flow` on this
+machine gave 849 cells, no route or antenna violation, 0.67 ns of setup slack (slow) and
+0.12 ns of hold slack (fast), in 150 s on 8 cores.
+
+The flow's power report gives the controller 220 uW at typical and 175 uW at slow with OpenSTA's
+default activity, far over the 20 uA of the channel's power budget, because its 136 flops clock
+in every crossing. The power row holds the analog channel alone. The miss stands in
+`signoff/pending` until the controller gates its clock.
+
+## Real-number model
+
+`rtl/dp_channel_model.sv` has real-valued VIN and VOUT and follows WSEL, RSEL, RTOP, ARST and
+ARSTW as the transistors do, so a read that finds a rewritten cell returns the new sample. A
+cell tracks VIN with the write time constant while WSEL, SCLK and the delayed clock are high and
+keeps the value it has when SCLK falls. A read moves VOUT toward
+
+    offset + gain_k (sample − VB) + pedestal_k
+
+by slewing and then with the read loop's time constant, and a held sample droops at a fixed
+rate. The write, reset and loop noise terms are a seeded Gaussian, off unless `+noise=1`. The
+parameters come from a file (`+model=FILE`), with nominal values otherwise.
+
+The model bench (`python3 -m datpipe.model`) characterises that file from a 4.1 us transistor
+run of the channel through the sign-off's own models and netlists. Each cell's gain follows its
+drawn Cs in the extracted array, each cell's pedestal follows the charge it holds after a write
+at 0.6 V, and the write time constant, the slew rate, the settling and the droop come from the
+waveforms. The common gain and offset come from two reads at 0.9 V and 0.3 V. The noise terms
+come from the noise bench's deck, run by the model bench. The model then runs in Icarus on the
+same schedule with its noise off, and max_error_mv is the worst difference at the ADC instants
+of three other reads, each of another cell.
+
+`make records` runs the full-range linearity on 256 levels and the spread of 2000 noisy reads
+on the model with the parameters of the last sign-off, and `make record-triggers` runs 100,000
+crossings of random triggers through the controller and the model. Their results are in
+`doc/records/`.
+
 ## Benches
 
 | Bench | Holds | Figures |
@@ -211,6 +257,9 @@ and ADC_SAMPLE line is driven by a kit sg13g2 buffer.
 | write | dp_array alone, 1 ns steps swept against the switch opening, a ramp through the falling edge for every cell, WSEL up to 2 ns late; it probes only ports and the TOP and BOT nets | tau_ns, skew_ns, dr1_disturb_mv |
 | droop | dp_channel, a 0.9 V sample held 3.5 us | droop_mv |
 | stability | dp_channel around the amplifier, read loop and reset loop with each reset state, from a DC operating point | phase_margin_deg, fold_current_ua |
+| model | command: dp_channel for 4.1 us with writes running and five reads, the noise bench's deck, then the model in Icarus on the same schedule | max_error_mv and the model's parameters |
+| logic | command: the controller and the model in Icarus and Verilator, and the reset test in Icarus | failures, unknown_outputs |
+| flow | command: the controller through the stock sg13g2 flow, timed at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 
 A read in the settle, matching and linearity benches follows the controller: two crossings of
 reset, RSEL a crossing before RTOP, and the sample on the falling edge 3.5 crossings after RTOP
@@ -246,11 +295,12 @@ holds it.
 |---|---|
 | `xschem/` | leaf schematics: dp_sample_switch, dp_cell, dp_feedback_cap, dp_clock_buffer, dp_amp, dp_reset_switch |
 | `spice/` | dp_array and dp_channel, and dp_pointer (controller, bridges and kit buffers) |
-| `rtl/` | dp_controller and its cosimulation wrapper |
-| `benches/` | ngspice decks, one per bench, with their generated stimulus files |
+| `rtl/` | dp_controller, its cosimulation wrapper, and the real-number model dp_channel_model |
+| `benches/` | ngspice decks, one per bench, with their generated stimulus files; the model's replay testbench; the controller benches in `benches/logic/` |
+| `flow/` | configuration, constraints and script of the controller's trip through the sg13g2 flow |
 | `datpipe/` | measurements and stimulus generators (Python, numpy) |
 | `tests/` | pytest suite, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | Magic script of dp_array, the GDS fix-up and the layout plot |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | configuration of the crossing corners, run by `make crossings` outside CI |
-| `doc/` | design review, design failures, attempt records, crossing runs, plots |
+| `doc/` | datasheet, design review, design failures, attempt records, crossing runs, model records, plots |
