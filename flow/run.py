@@ -17,29 +17,17 @@ SDC = ROOT / "flow" / "dp_controller.sdc"
 DESIGN_PATH = "ihp-sg13g2/dp_controller/base"
 CORNERS = ("slow", "fast")
 
-# The power figures are the flow's report_power at the slow corner and a report of the routed
-# design at the typical corner. Both use OpenSTA's default activity: 0.1 transitions per SCLK
-# period on TRIGGER and RST_N, propagated through the logic, with SCLK toggling every period.
-POWER_CORNER = "slow"
-
-POWER = """\
-read_liberty {liberty}
-read_db {results}/6_final.odb
-read_sdc {sdc}
-set_propagated_clock [all_clocks]
-read_spef {results}/6_final.spef
-report_power -digits 6
-"""
-
 # Each corner is timed in a session of its own, on the flow's extracted SPEF, so that no clock
 # latency of one corner mixes into the other.
-TIMING = """\
+SESSION = """\
 read_liberty {liberty}
 read_db {results}/6_final.odb
 read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {results}/6_final.spef
+"""
 
+TIMING = """\
 set_timing_derate -early -cell_delay 0.95
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -cell_delay 1.05
@@ -51,6 +39,12 @@ report_checks -path_delay min -format full_clock_expanded -digits 4
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 """
+
+# The power figures are the flow's report_power at the slow corner and a report of the routed
+# design at the typical corner. Both use OpenSTA's default activity: 0.1 transitions per SCLK
+# period on TRIGGER and RST_N, propagated through the logic, with SCLK toggling every period.
+POWER_CORNER = "slow"
+POWER = "report_power -digits 6\n"
 
 
 def work_folder():
@@ -81,29 +75,27 @@ def liberty(work, corner):
     raise MeasureError(f"the flow gives no single Liberty file for corner {corner}")
 
 
-def time_corner(work, corner):
-    script = work / f"timing_{corner}.tcl"
-    log = work / f"timing_{corner}.log"
-    script.write_text(TIMING.format(liberty=liberty(work, corner), results=work / "results" / DESIGN_PATH, sdc=SDC))
+def session(work, name, corner, commands):
+    """The log of an openroad session on the routed design with one corner's Liberty."""
+    script = work / f"{name}.tcl"
+    log = work / f"{name}.log"
+    setup = SESSION.format(liberty=liberty(work, corner), results=work / "results" / DESIGN_PATH, sdc=SDC)
+    script.write_text(setup + "\n" + commands)
     with open(log, "w") as output:
         done = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
                               cwd=work, stdout=output, stderr=subprocess.STDOUT)
     if done.returncode:
-        raise MeasureError(f"timing at corner {corner} stopped with exit {done.returncode}, see {log}")
-    report = log.read_text()
-    return (flow.worst_slack(report, "max", str(log)), flow.worst_slack(report, "min", str(log)))
+        raise MeasureError(f"{name} stopped with exit {done.returncode}, see {log}")
+    return log.read_text(), str(log)
+
+
+def time_corner(work, corner):
+    report, log = session(work, f"timing_{corner}", corner, TIMING)
+    return flow.worst_slack(report, "max", log), flow.worst_slack(report, "min", log)
 
 
 def typical_power(work):
-    script = work / "power_typical.tcl"
-    log = work / "power_typical.log"
-    script.write_text(POWER.format(liberty=liberty(work, "typ"), results=work / "results" / DESIGN_PATH, sdc=SDC))
-    with open(log, "w") as output:
-        done = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
-                              cwd=work, stdout=output, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise MeasureError(f"the typical power report stopped with exit {done.returncode}, see {log}")
-    return flow.total_power(log.read_text(), str(log))
+    return flow.total_power(*session(work, "power_typical", "typ", POWER))
 
 
 def main():
