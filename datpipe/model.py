@@ -6,9 +6,11 @@ array: each cell's Cs from its drawn capacitor, each cell's pedestal from the ch
 after a write at 0.6 V (the voltage across its capacitor just before the next crossing), the
 write time constant and delay from the bottom plates' tracking steps, the reset level, slew rate
 and settling time constants from the output, and the droop from the longest hold. The common
-gain and offset come from the first two reads, at 0.9 V and 0.3 V. The model then runs in Icarus
-on the same schedule with its noise off, and max_error_mv is the worst difference between model
-and transistors over the other three reads, each of a different cell, at their ADC instants.
+gain and offset come from the first two reads, at 0.9 V and 0.3 V, and the reset and loop noise
+from the noise bench's deck on the same netlists, with kT/Cs for the write. The model then runs
+in Icarus on the same schedule with its noise off, and max_error_mv is the worst difference
+between model and transistors over the other three reads, each of a different cell, at their ADC
+instants.
 """
 
 import os
