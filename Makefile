@@ -103,8 +103,10 @@ records:
 	$(PYTHON) -m datpipe.records $(MODEL_RUN)/parameters.txt doc/records/model.rst
 
 # Sum of the run times of the last sign-off, from the start and end of each deck's or command bench's log.
+# A planted fault's own run.log spans the bench runs inside it, so it is left out.
 simulation-time:
-	@$(PYTHON) -c 'import pathlib; logs = [log for name in ("run.log", "command.log") for log in pathlib.Path("build/signoff").rglob(name)]; \
+	@$(PYTHON) -c 'import pathlib; logs = [log for name in ("run.log", "command.log") for log in pathlib.Path("build/signoff").rglob(name) \
+	if log.parent.parent.name != "faults"]; \
 	total = sum(log.stat().st_mtime - log.with_suffix(".log.cmd").stat().st_mtime for log in logs); \
 	print("summed simulation time: %.0f s in %d runs" % (total, len(logs)))'
 

@@ -15,6 +15,7 @@ ARRAY_LIMITS = ROOT / "signoff" / "dp_array.limits.toml"
 SOURCES = {
     "schematic": "extracted array, schematic amplifier and reset switch",
     "configured": "extracted layout",
+    "layout": "extracted layout",
 }
 ROW_SOURCES = {
     "model_agreement": "model against the extracted array and schematic amplifier",
@@ -110,10 +111,16 @@ slow_hot (ss, 1.08 V, 85 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs pa
 
 ## Figures
 
-Every figure below comes from {run}. A cell holds the worst value at that corner; mismatch rows
-hold the worst of 8 fixed-seed samples at typical. Noise is an estimate from .noise and sampled
-kT/C. The noise row is out of reach at fast_hot within 300 uW, 300 ns and a single-sample read,
-and stays printed as unmet.
+Every figure below comes from one sign-off run:
+{run}.
+
+A cell holds the worst value at that corner, and the mismatch rows hold the worst of 8
+fixed-seed samples at typical. Noise is an estimate from .noise and sampled kT/C. The noise row
+is out of reach at fast_hot within 300 uW, 300 ns and a single-sample read, and stays printed as
+unmet. The logic and flow rows run once, under typical. The flow's slacks are the worst of the
+slow and fast Liberty corners, each timed alone with a 5% derate, and the routed controller draws
+{controller_power:.0f} uW at typical in the flow's power report, over the 20 uA of the channel's power
+budget. The power row holds the analog channel alone.
 
 {figures}
 
@@ -128,7 +135,7 @@ rate and settling of a read, the reset, droop, and the write, reset and loop noi
 Gaussian (`+noise=1`, `+seed=N`). It reads its parameters from a file (`+model=FILE`). The model
 bench characterises them from its own transistor run of the channel (extracted array, schematic
 amplifier) and compares the model with it on three reads that did not set the gain and offset.
-The parameters at typical, from {model_run}:
+The parameters at typical, from the model bench of the same run:
 
 {parameters}
 
@@ -139,7 +146,7 @@ recorded in doc/records/triggers.rst.
 
 ## Curves
 
-From {run}, with the extracted array and the schematic amplifier:
+From the same run, with the extracted array and the schematic amplifier:
 
 ![Transfer and deviation from the best-fit line](plots/transfer.png)
 
@@ -187,6 +194,21 @@ def parameter_table(path):
     return "\n".join(lines)
 
 
+def printed(log, name):
+    """A figure that a command bench printed as 'name = value'."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log} does not exist")
+    for line in log.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            try:
+                return float(words[2])
+            except ValueError:
+                raise MeasureError(f"{log}: unreadable line {line!r}") from None
+    raise MeasureError(f"{log} prints no {name}")
+
+
 def write(runs, commit, target):
     runs = Path(runs)
     run = f"`signoff run signoff/datpipe.toml` in one run of `.ci/run` on a clean clone of commit {commit}"
@@ -195,10 +217,10 @@ def write(runs, commit, target):
     text = TEXT.format(
         run=run,
         array_run=array_run,
-        model_run=f"{run} (its model bench at typical)",
         figures=figure_table(runs / "datpipe" / "spec" / "values.csv", LIMITS),
         array_figures=figure_table(runs / "dp_array" / "spec" / "values.csv", ARRAY_LIMITS),
         parameters=parameter_table(model_folder / "parameters.txt"),
+        controller_power=printed(runs / "datpipe" / "spec" / "flow" / "typical" / "command.log", "power_typical_uw"),
     )
     Path(target).write_text(text)
     print(f"wrote {target}")

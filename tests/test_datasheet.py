@@ -55,3 +55,14 @@ def test_missing_values_fail(tmp_path):
     (tmp_path / "limits.toml").write_text(LIMITS)
     with pytest.raises(MeasureError):
         datasheet.figure_table(tmp_path / "values.csv", tmp_path / "limits.toml")
+
+
+def test_printed_figure_of_a_command_bench(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("flow: ran in 233 s\npower_slow_uw = 175\npower_typical_uw = 219.914\n")
+    assert datasheet.printed(log, "power_typical_uw") == pytest.approx(219.914)
+    with pytest.raises(MeasureError):
+        datasheet.printed(log, "power_fast_uw")
+    log.write_text("power_typical_uw = lots\n")
+    with pytest.raises(MeasureError):
+        datasheet.printed(log, "power_typical_uw")

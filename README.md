@@ -49,14 +49,16 @@ follows its noise.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 604c41f
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 24a5bb9
 (`signoff run signoff/datpipe.toml`, each bench at each corner, the matching rows over 8
 fixed-seed mismatch samples at typical, the droop row at 85 C). The array is its extracted
 layout (capacitance only) in every bench, and the amplifier, the reset switch and the kit
 buffers are schematics. The signoff values name a row's source "schematic" where any schematic
-block took part and "configured" where the extracted array stood alone. The table was
-generated from that run's `spec/values.csv` by `python3 -m datpipe.results`. A cell holds the
-worst value at that corner. Noise is an estimate from .noise and kT/Cs.
+block took part and "configured" where the extracted array, the RTL or the routed controller
+stood alone. The table was generated from that run's `spec/values.csv` by
+`python3 -m datpipe.results`. A cell holds the worst value at that corner. The model, logic and
+flow rows run once, under typical. Noise is an estimate from .noise and kT/Cs. The datasheet,
+`doc/datasheet.md`, gives the same figures with their sources, and the model's parameters.
 
 | Row | Bench figure | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -72,25 +74,26 @@ worst value at that corner. Noise is an estimate from .noise and kT/Cs.
 | droop | droop.droop_mv | ≤ 0.2 mV | 0.03307 | 0.02855 | 0.02855 | 0.02938 | schematic | stretch, met |
 | skew | write.skew_ns | ≤ 0.5 ns | 0.001725 | 0.002703 | 0.002534 | 0.001914 | configured | stretch, met |
 | stability | stability.phase_margin_deg | ≥ 60 deg | 77.62 | 78.65 | 77.06 | 73.35 | schematic | met |
-| model_agreement | model.max_error_mv | ≤ 1 mV |  |  |  |  |  | not measured |
-| logic_bench | logic.failures | ≤ 0 |  |  |  |  |  | not measured |
-| logic_reset | logic.unknown_outputs | ≤ 0 |  |  |  |  |  | not measured |
-| flow_route | flow.route_violations | ≤ 0 |  |  |  |  |  | not measured |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns |  |  |  |  |  | not measured |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns |  |  |  |  |  | not measured |
+| model_agreement | model.max_error_mv | ≤ 1 mV | 0.144 |  |  |  | schematic | met |
+| logic_bench | logic.failures | ≤ 0 | 0 |  |  |  | configured | met |
+| logic_reset | logic.unknown_outputs | ≤ 0 | 0 |  |  |  | configured | met |
+| flow_route | flow.route_violations | ≤ 0 | 0 |  |  |  | configured | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.6715 |  |  |  | configured | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.1195 |  |  |  | configured | met |
 
-Every row that is missed or not measured stands in `signoff/pending` with its reason, so the
-run ends SIGNOFF OPEN. In short:
+The run ends SIGNOFF OPEN, because two items stand in `signoff/pending`:
 
-- Noise is missed after five recorded attempts (`doc/attempts/`). The read-loop term is set by
-  the input pair, and the reset term lies 10 to 22% above its kT/Cf floor at 85 C.
-- The real-number model and the controller benches and flow are not built yet.
-- The crossing runs (`doc/crossings.rst`) meet every block row but noise, and all sixteen
-  matching samples at slow_hot and fast_hot pass the bench's 3 mV check.
+- Noise is out of reach at fast_hot, and the lock marks it so after three recorded attempts
+  (`doc/attempts/`). It is missed at typical, slow_hot and fast_hot and stays printed as unmet
+  with its best figure at every corner.
+- The routed controller draws 220 uW at typical, far over its 20 uA budget (see Pointer
+  controller).
 
-`signoff run signoff/dp_array.toml` on the same clone ended SIGNOFF PASS: DRC clean, LVS
-matched, 39,915 um², the write time constant 0.58 to 1.70 ns over the corners, and the planted
-layout fault caught by LVS.
+All four planted faults were caught in the same run: the output capacitor typed at a tenth of
+its sides (stability), the fold-current source typed at a tenth of its width (function at
+typical, 4.07 mV), the hold registered one crossing late (logic bench) and the RTOP track drawn
+into the dummy columns (LVS of dp_array). `signoff run signoff/dp_array.toml` ended SIGNOFF PASS:
+DRC clean, LVS matched, 39,915 um², and the write time constant 0.58 to 1.70 ns over the corners.
 
 Figures from the same runs that no row holds:
 
@@ -110,6 +113,12 @@ Figures from the same runs that no row holds:
 | dc_gain_db (stability) | 73.6 | 75.6 | 69.0 | 65.9 | read loop, at the reset level |
 | power_uw (channel) | 293 | 236 | 247 | 354 | the row holds typical only |
 | buffer_power_uw (channel) | 1.0 | 0.8 | 0.8 | 1.5 | the kit buffers on the controller outputs, not in power_uw |
+| model against transistors (model, mV) | +0.112, +0.050, +0.144 |  |  |  | the three compared reads, of cells 2, 3 and 4 at 0.6, 0.75 and 0.45 V |
+| read_tau (model, ns), slew (V/us) | 20.1, 3.2 |  |  |  | characterised read settling |
+| write_tau, write_delay (model, ns) | 0.65, 6.4 |  |  |  | from the voltage across Cs at every track start |
+| reads_checked, rejects_checked (logic) | 4088, 2882 |  |  |  | Icarus and Verilator agree on every case |
+| cell_count, core_area_um2 (flow) | 849, 24,772 |  |  |  | routed controller, fill cells not counted |
+| power_typical_uw, power_slow_uw (flow) | 220, 175 |  |  |  | routed controller, OpenSTA's default activity |
 
 ## Use
 
@@ -131,13 +140,17 @@ whole on each configuration in `signoff/`:
     make check
 
 `.ci/run` installs the Python packages, checks the tools, calls `make check` and prints the
-wall time and the summed simulation time. On 8 cores it took 1558 s, and the 46 ngspice runs
-summed to 10,861 s. That is 61 s (0.6%) over the 3-hour budget set for a 2-core machine. On
-two cores the runs alone would take about 91 minutes, inside the 120-minute limit. The eight
-23.6 us mismatch samples of the matching bench took 5,055 s of it, 595 to 667 s each. Run
-times were taken with eight runs at once, which slows each one against a run alone: one
-matching sample alone took 582 s. The previous design took 10,077 s, with 4,722 s for the
-matching samples. A larger maximum step does not buy the time back: 10 ns in place of 5 ns
+wall time and the summed simulation time. On 8 cores the run of 24a5bb9 took 2521 s, and its
+bench runs summed to 15,309 s in 49 runs (the script printed 15,799 s in 53, because it then
+also counted each planted fault's own log, which spans the runs inside it). That is 42% over
+the 3-hour budget set for a 2-core machine. The eight matching samples took 6,759 s of it, 845 s
+each, against 582 s for one sample run alone in the previous sign-off, so the runs were slowed
+by running eight at once. The benches added with the model, the controller and the flow took
+198 s (model), 60 s (logic) and 236 s (flow), and the two new planted faults 303 s and 58 s.
+A 2-core machine was not tried. Scaling every run by the 582 to 845 s ratio of a matching
+sample gives about 10,500 s, or about 88 minutes on two cores inside the 120-minute limit, an
+estimate and not a measurement. The previous sign-off, without these benches, summed to
+10,861 s with the matching samples at 595 to 667 s each. A larger maximum step does not buy the time back: 10 ns in place of 5 ns
 left a matching sample at 577 s, 2 ns in place of 1 ns saved 5 to 9% on the channel bench, and
 0.5 ns in place of 0.2 ns in the write bench moved the write time constant by 4 to 17%. The
 matching, settle, linearity and droop benches let ngspice step up to 5 ns between edges.
@@ -149,6 +162,11 @@ by 0.28 mV at 5 ns.
 ranges allow beyond the four locked ones (ff at 1.08 V and 85 C, ff at 1.32 V and −20 C, sf and
 fs at 1.2 V and 27 C, typical transistors with wcs and with bcs passives) and the matching
 samples at slow_hot and fast_hot, outside CI. `doc/crossings.rst` is written from its runs.
+
+`make datasheet` writes `doc/datasheet.md`, its plots in `doc/plots/` and the model records in
+`doc/records/model.rst` from the runs that the last sign-off of both configurations left in
+`build/signoff/`, and names them by `COMMIT` (the checked-out commit unless given). The committed
+datasheet and plots were made so from the CI run of 24a5bb9, copied into `build/signoff/`.
 
 ## Tools
 
