@@ -30,15 +30,20 @@ def generate():
     return stimulus.lines(schedule(), "python3 -m datpipe.linearity --stimulus") + stimulus.level_source(levels())
 
 
-def nonlinearity(inputs, outputs, span=0.6):
-    """Largest deviation from the least-squares line, as a share of the line's output over span, in percent."""
+def deviations(inputs, outputs, span=0.6):
+    """Slope, offset and each point's deviation from the least-squares line, as a share of the line's output over span, in percent."""
     inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
     if inputs.shape != outputs.shape or inputs.size < 3:
         raise MeasureError(f"{outputs.size} outputs for {inputs.size} inputs; three or more pairs are needed")
     slope, offset = np.polyfit(inputs, outputs, 1)
     if abs(slope) < 1e-3:
         raise MeasureError(f"the output does not follow the input (slope {slope:.3g})")
-    return float(np.max(np.abs(outputs - (slope * inputs + offset))) / abs(slope * span) * 100)
+    return float(slope), float(offset), (outputs - (slope * inputs + offset)) / abs(slope * span) * 100
+
+
+def nonlinearity(inputs, outputs, span=0.6):
+    """Largest deviation from the least-squares line, as a share of the line's output over span, in percent."""
+    return float(np.max(np.abs(deviations(inputs, outputs, span)[2])))
 
 
 def main():

@@ -48,16 +48,20 @@ def generate():
     return stimulus.lines(schedule(), "python3 -m datpipe.matching --stimulus") + stimulus.level_source(levels())
 
 
-def spread(low, high):
-    """Gain spread in percent peak to peak and pedestal spread in volts rms, from reads at LOW and HIGH."""
+def cell_figures(low, high):
+    """Gain and pedestal of each cell, from its reads at LOW and HIGH; the pedestal is the output at 0.6 V, halfway along its line."""
     low, high = np.asarray(low, float), np.asarray(high, float)
     if low.shape != (CELLS,) or high.shape != (CELLS,):
         raise MeasureError(f"{low.size} and {high.size} reads where {CELLS} of each were expected")
     gain = (high - low) / (HIGH - LOW)
     if np.any(np.abs(gain / GAIN - 1) > 0.2):
         raise MeasureError(f"a cell's gain is {gain.min():.3g} to {gain.max():.3g}, far from {GAIN}; a read failed")
-    # the pedestal at 0.6 V, halfway along each cell's line
-    pedestal = (low + high) / 2
+    return gain, (low + high) / 2
+
+
+def spread(low, high):
+    """Gain spread in percent peak to peak and pedestal spread in volts rms, from reads at LOW and HIGH."""
+    gain, pedestal = cell_figures(low, high)
     return float((gain.max() - gain.min()) / gain.mean() * 100), float(np.std(pedestal))
 
 

@@ -78,13 +78,11 @@ def new_figure():
 def transfer(runs, target):
     folders = bench_folders(runs, "linearity")
     levels = linearity.LEVELS
-    span = np.ptp(levels)
     figure, (line_axes, error_axes) = new_figure()
     for folder in folders:
         outputs = reads(folder, "linearity.txt", linearity.sample_times())
         inl = linearity.nonlinearity(levels, outputs)
-        slope, offset = np.polyfit(levels, outputs, 1)
-        deviation = (outputs - slope * levels - offset) / abs(slope * span) * 100
+        slope, _, deviation = linearity.deviations(levels, outputs)
         line_axes.plot(levels, outputs, "o-", ms=3, lw=0.8, label=f"{label(folder)}, slope {slope:.4f}")
         error_axes.plot(levels, deviation, "o-", ms=3, lw=0.8, label=f"{label(folder)}, INL {inl:.4f} %")
     line_axes.set(xlabel="VIN (V)", ylabel="VOUT at the ADC instant (V)")
@@ -135,8 +133,7 @@ def cells(runs, target):
         values = reads(folder, "matching.txt", matching.sample_times())
         low, high = values[:matching.CELLS], values[matching.CELLS:]
         gain_pct, pedestal_rms = matching.spread(low, high)
-        gain = (high - low) / (matching.HIGH - matching.LOW)
-        pedestal = (low + high) / 2
+        gain, pedestal = matching.cell_figures(low, high)
         text = f"{label(folder)}: {gain_pct:.3f} % p-p, {pedestal_rms * 1e3:.3f} mV rms"
         gain_axes.plot(index, (gain / gain.mean() - 1) * 100, "o-", ms=3, lw=0.7, label=text)
         pedestal_axes.plot(index, (pedestal - pedestal.mean()) * 1e3, "o-", ms=3, lw=0.7)

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import stimulus
+from . import linearity, stimulus
 from .model import model_reads
 from .stimulus import CROSSING, START
 from .waves import MeasureError
@@ -90,14 +90,8 @@ def parameter_file(path):
 # MEASURES
 def inl(inputs, outputs):
     """Largest deviation from the best-fit line in % of the output full scale, with the line's gain and offset."""
-    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
-    if inputs.shape != outputs.shape or inputs.size < 3:
-        raise MeasureError("the transfer needs at least three points, one output for each input")
-    gain, offset = np.polyfit(inputs, outputs, 1)
-    span = abs(gain) * (inputs.max() - inputs.min())
-    if span < 1e-6:
-        raise MeasureError("the output does not move with the input")
-    return float(np.max(np.abs(outputs - (gain * inputs + offset))) / span * 100), float(gain), float(offset)
+    gain, offset, deviation = linearity.deviations(inputs, outputs, span=HIGH - LOW)
+    return float(np.max(np.abs(deviation))), gain, offset
 
 
 def per_cell_deviations(reads):
