@@ -394,3 +394,12 @@ Controller power over its budget
    trigger or a read (held cells, queue, read sequencer, REJECTS) and a history that does not
    shift, and even then the write pointer and WSEL clock every crossing. The power row holds the
    analog channel alone, 292.7 uW at typical, and is met. The item stands in signoff/pending.
+
+Controller outputs timed against the wrong edge
+   The first constraints of the flow timed every controller output 10 ns ahead of the falling
+   SCLK edge, where the cells take their samples, and the routed design showed 37 ns of setup
+   slack. WSEL must however settle before SCLK_D closes the sample switches, 3.5 ns after the
+   rising edge at fast_hot, and the write bench only shows the previous cell untouched with
+   WSEL up to 2 ns late. Every output is now required within 1.8 ns of the rising edge, which
+   leaves 0.2 ns for the channel's kit buffer. The routed controller meets it with 0.67 ns of
+   setup slack at the slow corner (``make flow``).
