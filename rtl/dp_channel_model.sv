@@ -49,7 +49,6 @@ module dp_channel_model (
     real start;
     real target;
     real since;
-    real rate;                      // V/ns at the start of the move
     real tau;
     int  reading = -1;              // cell whose top plate is on READ
     real frozen_offset = 0.0;       // reset noise of the present read
@@ -130,8 +129,6 @@ module dp_channel_model (
         for (int k = 0; k < CELLS; k++) begin
             gain[k] = 0.5;
             pedestal[k] = 0.0;
-            bottom[k] = vdd;
-            stored[k] = vdd;
             written_at[k] = 0.0;
         end
         if ($value$plusargs("model=%s", path))
@@ -148,7 +145,6 @@ module dp_channel_model (
         start = reset_level;
         target = reset_level;
         since = 0.0;
-        rate = slew;
         tau = reset_tau;
         VOUT = reset_level;
     end
@@ -207,18 +203,17 @@ module dp_channel_model (
 
         step = target - start;
         size = (step < 0.0) ? -step : step;
-        slewing = (size > rate * tau) ? (size - rate * tau) / rate : 0.0;
+        slewing = (size > slew * tau) ? (size - slew * tau) / slew : 0.0;
         if (now - since < slewing)
-            return start + (step > 0.0 ? 1.0 : -1.0) * rate * (now - since);
+            return start + (step > 0.0 ? 1.0 : -1.0) * slew * (now - since);
         time_left = now - since - slewing;
-        return target - (step - (step > 0.0 ? 1.0 : -1.0) * rate * slewing) * $exp(-time_left / tau);
+        return target - (step - (step > 0.0 ? 1.0 : -1.0) * slew * slewing) * $exp(-time_left / tau);
     endfunction
 
     task automatic move(input real new_target, input real new_tau);
         start = level($realtime);
         target = new_target;
         since = $realtime;
-        rate = slew;
         tau = new_tau;
     endtask
 
