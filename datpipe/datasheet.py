@@ -212,7 +212,7 @@ def printed(log, name):
 def write(runs, commit, target):
     runs = Path(runs)
     run = f"`signoff run signoff/datpipe.toml` in one run of `.ci/run` on a clean clone of commit {commit}"
-    array_run = f"`signoff run signoff/dp_array.toml` in the same run"
+    array_run = "`signoff run signoff/dp_array.toml` in the same run"
     model_folder = runs / "datpipe" / "spec" / "model" / "typical"
     text = TEXT.format(
         run=run,

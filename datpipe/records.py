@@ -18,7 +18,7 @@ import numpy as np
 
 from . import linearity, stimulus
 from .model import model_reads
-from .stimulus import CROSSING, START
+from .stimulus import START
 from .waves import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
