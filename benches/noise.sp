@@ -81,19 +81,26 @@ rhold vout xdut.read 100meg noisy=0
 * float between two off switches and, at slow_cold, leak only femtoamperes, so without help
 * ngspice's gmin and source stepping fail there and it falls back to a transient. rshunt puts 1
 * Tohm from every node to ground as their DC path: 10^4 above rhold, a conductance of 1 pS, and
-* noiseless. The key nodes are printed from each operating point and once from a power-up
-* transient, for comparison.
+* noiseless. The key nodes are printed from each operating point; the start-up bench shows the
+* same reset level reached from power-up.
 .option rshunt=1e12
 .nodeset v(xdut.read)=0.45 v(vout)=0.45
 
-* FROZEN CHARGE ON READ
-* nfrozen = (1 + C_READ/Cf) V(READ) - V(VOUT), the charge left on READ when S_rst opens, over Cf.
-* The gain of efrozen_read is set once C_READ/Cf is known.
-efrozen_read frozen_read 0 xdut.read 0 1
-efrozen nfrozen frozen_read vout 0 -1
+* CHARGE THROUGH THE RESET SWITCH
+* The charge left on READ when S_rst opens is the charge that has passed the switch: its current,
+* from the 0 V source in series with it in dp_channel, integrated on 1 F. V(charge) is that charge
+* in coulombs, and its .noise output over Cs is the reset term at the input.
+fcharge 0 charge v.xdut.vrst_sense 1
+ccharge charge 0 1
+
+* CAPACITANCE PROBE
+* An AC current into READ, off except in the Cf measurement below.
+icf_probe 0 xdut.read dc 0 ac 0
 
 .control
 save all
+set wr_singlescale
+set wr_vecnames
 
 * C_READ OVER CF
 * READ bus as left by the reset, no cell selected and S_rst open. READ follows VREF_AMP and VOUT
@@ -102,19 +109,47 @@ ac lin 1 100k 100k
 let ratio = v(vout) / v(xdut.read) - 1
 let omega = 2 * pi * frequency
 let c_read_ratio = real(ratio * (1 - j(1) / (omega * 100e6 * 1e-12)))
-print c_read_ratio
-let frozen_gain = 1 + c_read_ratio
-alter efrozen_read gain = frozen_gain
+set c_read_value = "$&c_read_ratio"
 
-set wr_singlescale
-set wr_vecnames
+* CF
+* The same state with 1 A AC into READ: it flows through Cf and rhold, and through C_READ by the
+* little that READ moves. The admittance 1 / (V(READ) - V(VOUT) + C_READ/Cf V(READ)) is
+* 1/rhold + j omega Cf.
+alter @vamp_source[acmag] = 0
+alter @icf_probe[acmag] = 1
+ac lin 1 100k 100k
+let omega = 2 * pi * frequency
+let c_read_ratio = $c_read_value
+let cf = imag(1 / (v(xdut.read) - v(vout) + c_read_ratio * v(xdut.read))) / omega
+set cf_value = "$&cf"
+alter @icf_probe[acmag] = 0
+
+* CS
+* Cell 0 selected for read with S_rst open, and 1 V AC on VB: the charge that Cs passes into READ
+* goes to Cf, rhold and C_READ, and Cs is that current over j omega (V(VB) - V(READ)).
+alter eselect gain = 1
+alter @vb_source[acmag] = 1
+ac lin 1 100k 100k
+let omega = 2 * pi * frequency
+let c_read_ratio = $c_read_value
+let cf = $cf_value
+let into_read = (v(xdut.read) - v(vout)) * (j(1) * omega * cf + 1 / 100e6) + j(1) * omega * cf * c_read_ratio * v(xdut.read)
+let cs = real(into_read / (j(1) * omega * (v(vb) - v(xdut.read))))
+alter @vb_source[acmag] = 0
+alter eselect gain = 0
+print c_read_ratio cf cs > capacitances.txt
+print c_read_ratio cf cs
+alter @vamp_source[acmag] = 1
 
 * RESET CONFIGURATION
-* The narrow switch alone (ARST high, ARSTW low), the state in which the reset charge freezes.
+* The narrow switch alone (ARST high, ARSTW low), the state in which the reset charge freezes. The
+* output is the charge through the switch. The last argument makes ngspice integrate every noise
+* generator over the band, into the plot that is current after the analysis.
 alter earst gain = 1
 op
 print v(vout) v(xdut.read) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xdut.xamp.foldp)
-noise v(nfrozen) vamp_source dec 20 10k 10g
+noise v(charge) vamp_source dec 100 10k 10g 1
+print all > noise_reset_generators.txt
 setplot previous
 wrdata noise_reset.txt onoise_spectrum
 
@@ -123,20 +158,10 @@ alter earst gain = 0
 alter eselect gain = 1
 op
 print v(vout) v(xdut.read) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xdut.xamp.foldp)
-noise v(vout) vamp_source dec 20 10k 10g
+noise v(vout) vamp_source dec 100 10k 10g 1
+print all > noise_read_generators.txt
 setplot previous
 wrdata noise_read.txt onoise_spectrum
 
-* TRANSIENT CHECK OF THE OPERATING POINT
-* Power-up from zero in the reset configuration; its end values sit beside the reset operating
-* point above.
-alter eselect gain = 0
-alter earst gain = 1
-tran 5n 3u uic
-let tran_vout = v(vout)[length(v(vout)) - 1]
-let tran_read = v(xdut.read)[length(v(xdut.read)) - 1]
-let tran_tail = v(xdut.xamp.tail)[length(v(xdut.xamp.tail)) - 1]
-let tran_foldn = v(xdut.xamp.foldn)[length(v(xdut.xamp.foldn)) - 1]
-print tran_vout tran_read tran_tail tran_foldn
 .endc
 .end

@@ -7,10 +7,10 @@ after a write at 0.6 V (the voltage across its capacitor just before the next cr
 write time constant and delay from the bottom plates' tracking steps, the reset level, slew rate
 and settling time constants from the output, and the droop from the longest hold. The common
 gain and offset come from the first two reads, at 0.9 V and 0.3 V, and the reset and loop noise
-from the noise bench's deck on the same netlists, with kT/Cs for the write. The model then runs
-in Icarus on the same schedule with its noise off, and max_error_mv is the worst difference
-between model and transistors over the other three reads, each of a different cell, at their ADC
-instants.
+from the noise bench's deck on the same netlists, with kT/Cs at the Cs that it measures for the
+write. The model then runs in Icarus on the same schedule with its noise off, and max_error_mv is
+the worst difference between model and transistors over the other three reads, each of a
+different cell, at their ADC instants.
 """
 
 import os
@@ -34,7 +34,6 @@ SLOT = 7  # crossings of a read, as in the matching bench
 READS = ((2, 0, 0, 0.9), (9, 1, 1, 0.3), (16, 2, 2, 0.6), (23, 3, 18, 0.75), (30, 4, 19, 0.45))
 FIT_READS = 2
 CROSSINGS = READS[-1][0] + SLOT
-CAPACITOR_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}  # the kit's MIM corners
 TIMEOUT = 1800  # s, for one simulation
 TAIL_FIT = 0.3  # largest log error of an exponential tail, a factor of 1.35
 LEAD = 1.5e-9  # s, input step after the rising edge, ahead of SCLK_D at every corner
@@ -215,7 +214,7 @@ def read_times(first):
     return rtop_begin + EDGE / 2, stimulus.sample_time(first), rtop_end
 
 
-def characterise(table, areas, vdd, temperature, capacitor_scale):
+def characterise(table, areas, vdd):
     """Model parameters from the transistor run, as a dictionary of name and value."""
     time = column(table, "time")
     vout = column(table, "v(vout)")
@@ -270,9 +269,6 @@ def characterise(table, areas, vdd, temperature, capacitor_scale):
     for cell in range(CELLS):
         parameters[f"gain{cell}"] = float(gain * ratio[cell])
         parameters[f"pedestal{cell}"] = float(gain * ratio[cell] * pedestal[cell])
-
-    # NOISE
-    parameters["write_noise"] = noise.sampled(noise.CS * capacitor_scale, temperature)
     return parameters
 
 
@@ -349,9 +345,6 @@ def main():
     folder = run_folder()
     header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
     temperature = float(environment("SIGNOFF_TEMP"))
-    capacitor_scale = CAPACITOR_SCALE.get(os.environ.get("SIGNOFF_CAP", "typ"))
-    if capacitor_scale is None:
-        raise MeasureError(f"unknown capacitor corner {os.environ['SIGNOFF_CAP']}")
     for tool in ("ngspice", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} is not on PATH")
@@ -362,20 +355,17 @@ def main():
     run(["ngspice", "-b", "model.sp"], folder, "ngspice.log")
     table = read(folder / "model.txt")
     areas = storage_areas(netlist.read_text())
-    parameters = characterise(table, areas, supply(), temperature, capacitor_scale)
+    parameters = characterise(table, areas, supply())
 
     # NOISE
-    # The noise bench's own deck and terms, referred to the output for the reset and the loop.
-    # Its power-up transient only checks the operating point, so it is left out here.
-    deck = deck_text("noise.sp", header, netlist, folder / "channel.spice")
-    begin, end = deck.find("* TRANSIENT CHECK OF THE OPERATING POINT"), deck.find(".endc")
-    if not 0 <= begin < end:
-        raise MeasureError("the noise deck has no transient check before its .endc")
-    (folder / "noise.sp").write_text(deck[:begin] + deck[end:])
+    # The noise bench's own deck and terms: kT/Cs at the run's Cs for the write, and the reset and
+    # loop terms referred to the output through the run's Cs/Cf.
+    (folder / "noise.sp").write_text(deck_text("noise.sp", header, netlist, folder / "channel.spice"))
     run(["ngspice", "-b", "noise.sp"], folder, "noise.log")
-    _, reset, loop = noise.terms(folder, temperature)
-    parameters["reset_noise"] = reset * noise.GAIN
-    parameters["loop_noise"] = loop * noise.GAIN
+    terms = noise.terms(folder, temperature)
+    parameters["write_noise"] = terms["write"]
+    parameters["reset_noise"] = terms["reset"] * terms["gain"]
+    parameters["loop_noise"] = terms["read"] * terms["gain"]
     (folder / "parameters.txt").write_text(parameter_text(parameters))
     transistors = transistor_reads(table)
 

@@ -149,15 +149,20 @@ def cells(runs, target):
 
 
 def noise_density(runs, target):
+    """Output noise density of the two configurations; the reset charge is shown over Cf."""
     folders = bench_folders(runs, "noise")
     figure, panels = new_figure()
     for axes, (name, file) in zip(panels, (("reset", "noise_reset.txt"), ("read", "noise_read.txt"))):
         for folder in folders:
+            _, feedback, _ = noise.capacitances(folder)
             table = read(folder / file)
             frequency, density = column(table, "frequency"), column(table, "onoise_spectrum")
+            if name == "reset":
+                density = density / feedback
             rms = noise.integrated(frequency, density)
             axes.loglog(frequency, density * 1e9, lw=0.8, label=f"{label(folder)}, {rms * 1e6:.0f} uV rms out")
-        axes.set(xlabel="frequency (Hz)", ylabel="output noise (nV/rtHz)", title=f"{name} configuration")
+        title = "charge through the reset switch over Cf" if name == "reset" else "read configuration"
+        axes.set(xlabel="frequency (Hz)", ylabel="output noise (nV/rtHz)", title=title)
         axes.legend()
     save(figure, target, "noise", runs, folders)
 

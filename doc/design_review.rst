@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had only the requirement
 Each finding below was worked through as a concrete case, the plan was changed, and the table
 names the bench or test in this project that shows the fault is gone. A second reading of the
 plan found two more cases (R1 and R2), and a reading of the first cut on transistors, with the
-netlists, benches, measurement code and waveforms of a whole run, found R3 to R9.
+netlists, benches, measurement code and waveforms of a whole run, found R3 to R9. A third
+reading, of the amplifier at budget over the corners with the array drawn, broke the noise bench
+down by generator and found R10 to R13.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +153,48 @@ netlists, benches, measurement code and waveforms of a whole run, found R3 to R9
        and the write bench probes only ports and those nets. The skew is the spread of the
        sampling instants that a ramp through the falling edge gives each cell.
      - write bench on the schematic and on the extracted array.
+   * - R10
+     - high
+     - The noise bench took kT/Cs at 0.5 pF at every corner, but the kit's MIM is 10% smaller at
+       bcs and 10% larger at wcs. With each corner's capacitors, the write term and the reset
+       switch's own charge noise leave 118, 142, 108 and 69 uV of room under 200 uV at typical,
+       slow_cold, slow_hot and fast_hot, and the input pair alone takes about 80 uV at fast_hot.
+     - The bench measures Cs and Cf at 100 kHz, as it measures C_READ/Cf, and takes the write
+       term from its own Cs. It prints each corner's floor (write term and the reset switch's
+       group in the reset configuration) and the room left under 200 uV. The row is marked out
+       of reach at fast_hot in the lock and stays printed as unmet.
+     - noise bench figures ``cs_pf``, ``cf_pf``, ``floor_uv`` and ``room_uv`` at every corner;
+       sixth noise attempt.
+   * - R11
+     - high
+     - The read-loop term was twice the pair's thermal noise: flicker, induced gate noise, fold
+       sinks and mirror through ε, boost amplifiers (20% of the term at fast_hot), bias devices,
+       array switches and the bench's reference feed.
+     - The bench prints the noise of ten groups of generators in both configurations, from
+       ngspice's integrated summary, and fails when their quadrature sum is more than 2% from
+       its own integral of the spectrum. The amplifier was changed group by group (sixth noise
+       attempt).
+     - noise bench groups at every corner; ``tests/test_noise.py`` on a summary with known
+       answers, a missing group and a garbled line.
+   * - R12
+     - high
+     - The reset term was taken as (1 + C_READ/Cf)·V(READ) − V(VOUT), which is the charge on
+       READ only while the far plates of C_READ stay still; it counted 37 to 41 uV of amplifier
+       noise at the output where the charge that passes the reset switch carries 14 to 22 uV.
+     - The reset term is the charge through the reset switch over Cs: a 0 V source in series
+       with the switch in dp_channel, its current integrated on 1 F by a current-controlled
+       source, as the .noise output. The gate-leakage shot noise of the pair, which this charge
+       counts although the loop returns it, is 7 to 34 uV at the input (reset group "pair
+       gate"), 0.2 to 3.5 uV of the reset term in quadrature.
+     - noise bench reset term at every corner; ``tests/test_noise.py`` runs the same method on
+       a resistor across 0.5 pF, whose answer is kT/C.
+   * - R13
+     - medium
+     - The sign-off's simulation time summed to 10,861 s, over the 3-hour budget, before the
+       model, controller and flow benches were added. The matching bench was 47% of it.
+     - The sum is printed by CI and is held under 10,800 s with every bench of the
+       specification in it.
+     - ``make simulation-time`` in CI.
 
 Changes since the review
 ------------------------

@@ -13,7 +13,9 @@ xarray VIN READ VOUT VREF VB CLK
 
 * AMPLIFIER AND RESET
 xamp READ VREF_AMP VOUT IBIAS VDD VSS dp_amp
-xreset READ VOUT ARST ARSTW VDD VSS dp_reset_switch
+xreset RSTA VOUT ARST ARSTW VDD VSS dp_reset_switch
+* 0 V in series with the reset switch: the noise bench integrates the charge that passes it
+vrst_sense READ RSTA 0
 
 * REFERENCE DECOUPLING
 * 58 x 58 um MIM, 5 pF on each reference pin

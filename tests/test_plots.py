@@ -49,6 +49,7 @@ def runs(tmp_path):
         frequency = np.logspace(4, 10, 61)
         for name in ("noise_reset.txt", "noise_read.txt"):
             write_table(spec / "noise" / corner / name, {"frequency": frequency, "onoise_spectrum": 30e-9 / np.sqrt(1 + (frequency / 1e7) ** 2)})
+        (spec / "noise" / corner / "capacitances.txt").write_text("c_read_ratio = 0.23\ncf = 1e-12\ncs = 0.5e-12\n")
     for sample in (1, 2):
         cells = matching.CELLS
         low = 0.35 + rng.normal(0, 50e-6, cells)

@@ -1,0 +1,82 @@
+datpipe startup: power-up of the channel in idle, and the time its reset level takes to settle
+.include $ROOT/spice/dp_channel.spice
+
+* The supply ramps from 0 to VDD in 100 ns and every node starts at 0 V. The controller holds the
+* channel in idle, as after its own reset, so VOUT is the reset level: VREF_AMP plus the
+* amplifier's offset, which settles only when every bias line has. The post script reads the
+* time after which VOUT and the filtered bias VBP stay within their bands of their final values.
+
+* SUPPLIES
+vsupply vdd 0 pwl(0 0 100n {vdd})
+ibias_source vdd ibias 5u
+
+* REFERENCES
+vamp_source vamp_src 0 dc 0.45 ac 1
+ramp vamp_src vref_amp 100
+vref_source vref_src 0 0.45
+rref vref_src vref 100
+vb_source vb_src 0 0.5
+rb vb_src vb 100
+
+* CONTROLS AS THE CONTROLLER LEAVES THEM IN IDLE
+* Both reset switches closed and no cell selected, so VOUT sits at the reset level.
+vclock clk_src 0 0
+rclock clk_src clk 50
+rin vin vin_src 50
+vin_source vin_src 0 0.6
+earst arst_src 0 vdd 0 1
+rarst arst_src arst 200
+earstw arstw_src 0 vdd 0 1
+rarstw arstw_src arstw 200
+eselect select_src 0 vdd 0 0
+rrsel0 select_src rsel0 200
+rrtop select_src rtop 200
+rwsel0 0 wsel0 200
+rwsel1 0 wsel1 200
+rwsel2 0 wsel2 200
+rwsel3 0 wsel3 200
+rwsel4 0 wsel4 200
+rwsel5 0 wsel5 200
+rwsel6 0 wsel6 200
+rwsel7 0 wsel7 200
+rwsel8 0 wsel8 200
+rwsel9 0 wsel9 200
+rwsel10 0 wsel10 200
+rwsel11 0 wsel11 200
+rwsel12 0 wsel12 200
+rwsel13 0 wsel13 200
+rwsel14 0 wsel14 200
+rwsel15 0 wsel15 200
+rrsel1 0 rsel1 200
+rrsel2 0 rsel2 200
+rrsel3 0 rsel3 200
+rrsel4 0 rsel4 200
+rrsel5 0 rsel5 200
+rrsel6 0 rsel6 200
+rrsel7 0 rsel7 200
+rrsel8 0 rsel8 200
+rrsel9 0 rsel9 200
+rrsel10 0 rsel10 200
+rrsel11 0 rsel11 200
+rrsel12 0 rsel12 200
+rrsel13 0 rsel13 200
+rrsel14 0 rsel14 200
+rrsel15 0 rsel15 200
+
+* CHANNEL AND ADC LOAD
+xdut vdd 0 vin vref vref_amp vb ibias clk
++ wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9 wsel10 wsel11 wsel12 wsel13 wsel14 wsel15
++ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
++ rtop arst arstw vout dp_channel
+cadc vout 0 2p
+
+.tran 5n 8u uic
+
+.control
+save v(vout) v(xdut.xamp.vbp) v(xdut.xamp.rn) v(xdut.xamp.rnf) v(xdut.xamp.stt) v(xdut.xamp.sg) v(vdd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vout) v(xdut.xamp.vbp) v(xdut.xamp.rn) v(xdut.xamp.rnf) v(xdut.xamp.stt) v(xdut.xamp.sg) v(vdd)
+.endc
+.end
