@@ -104,11 +104,13 @@ records:
 
 # Sum of the run times of the last sign-off, from the start and end of each deck's or command bench's log.
 # A planted fault's own run.log spans the bench runs inside it, so it is left out.
+# The sum of the sign-off's run times against three hours, which keeps CI near 90 minutes on a
+# 2-core machine (design review, third round, R13). It is printed, and does not fail the build.
 simulation-time:
-	@$(PYTHON) -c 'import pathlib; logs = [log for name in ("run.log", "command.log") for log in pathlib.Path("build/signoff").rglob(name) \
+	@$(PYTHON) -c 'import pathlib; BUDGET = 10800; logs = [log for name in ("run.log", "command.log") for log in pathlib.Path("build/signoff").rglob(name) \
 	if log.parent.parent.name != "faults"]; \
 	total = sum(log.stat().st_mtime - log.with_suffix(".log.cmd").stat().st_mtime for log in logs); \
-	print("summed simulation time: %.0f s in %d runs" % (total, len(logs)))'
+	print("summed simulation time: %.0f s in %d runs, %s the budget of %d s" % (total, len(logs), "within" if total <= BUDGET else "OVER", BUDGET))'
 
 # TRIGGER RECORD
 # 100,000 crossings of random triggers through the controller and the model in Verilator, every

@@ -403,3 +403,49 @@ Controller outputs timed against the wrong edge
    WSEL up to 2 ns late. Every output is now required within 1.8 ns of the rising edge, which
    leaves 0.2 ns for the channel's kit buffer. The routed controller meets it with 0.67 ns of
    setup slack at the slow corner (``make flow``).
+
+Bias filter that added its own noise
+   A 50 kΩ resistor between the MBP diode and VBP, with 2 pF to VDD, let VBP carry as much noise
+   as before: the resistor's own thermal noise, 4kT/R through the filter, matched the diode's at
+   1 MHz, and at fast_hot it took 14.6 uV at the input of the reset term (noise bench, groups
+   by device). A filter only helps when its resistance is large enough that its own noise falls
+   below the source it filters, which for VBP meant 500 kΩ and a microsecond time constant.
+
+Start-up bypass left off by the body effect
+   The first start-up path shorted the 500 kΩ VBP filter with a PMOS whose well sat on VDD. With
+   its source at VBPD, 0.56 V at slow_hot, the body effect raised |Vth| until the switch barely
+   conducted with its gate at 0 V, and VBP lagged VBPD by 40 mV when it opened. VBP then crept
+   to its value with a 3 us time constant, and the reset level moved by 3 mV over 8 us in the
+   start-up bench. With the well on VBPD the switch still dropped 40 mV while the diode charged
+   6.5 pF. The filter went to the boost reference instead (below), where an NMOS at 0.23 V has
+   0.5 V of overdrive at every corner. The sensitivity that decided it: from the gate of MB2,
+   VOUT moves by 0.19 V/V up to 1 MHz, through RN and both boosts; from the tail's gate, by 0.03
+   to 0.1 V/V.
+
+Start-up timer shorter than the bias
+   With a 1 pF timer capacitor, the switch that shorts the boost-reference filter opened 0.6 us
+   after power-up at fast_hot, while RN was still falling from 0.69 V (VBP starts at 0 V and MB2
+   overdrives RN at first). RNF then crept after RN with the filter's 2 us time constant, the
+   reset level drifted by 0.25 mV over 8 us, and the settle bench's reads at fast_hot never
+   entered their band. With 2 pF the switch opens 1.3 us (fast_hot) to 2.6 us (slow_hot) after
+   power-up, after RN has settled, and RNF steps by at most 1.4 mV when it does.
+
+Capacitors on the boost outputs raised the boost noise
+   0.2 pF on VG5 and 0.1 pF on VG6 were meant to narrow the band over which the boost
+   amplifiers' noise reaches OUT through the fold-node capacitance. The boost group rose
+   instead, from 29.7 to 33.7 uV at slow_hot in the read configuration, as the slower boost
+   suppressed less of its own noise inside the read loop's band. They were taken out.
+
+Larger boost devices cost the boost loop its margin
+   MA1 and MA2 at 16 x 1 um and MA3 and MA4 at 2 x 2.4 um, four times the gate each, halved the
+   boost amplifiers' flicker and took the boost group from 32.6 to 27.8 uV at slow_hot. With a
+   20 uA boost tail, the FOLDN boost loop then kept only 44 to 50 deg at slow_hot and fast_hot
+   (stability bench), and the fast_hot settle read took 295 ns. The boost devices went back to
+   their earlier sizes and the boost tail to 15 uA; the loop keeps 61 to 67 deg.
+
+Reset switch charge noise grows with the load
+   The reset switch's charge noise sits above kT/Cf because the amplifier follows the switch's
+   noise only as far as gm·R of the reset loop allows against C_L/Cf. Raising C_L from 18.0 to
+   23.0 pF (slow_hot) and lengthening the pair to 0.25 um took it from 138.2 to 139.9 uV at
+   slow_hot, 1640 uV² above kT/Cf, about as much as the read-loop term lost. C_L was not raised
+   further.

@@ -38,7 +38,7 @@ C {lab_pin.sym} 2920 90 0 0 {name=p19 lab=FOLDN}
 C {lab_pin.sym} 2880 120 0 1 {name=p20 lab=SG}
 C {lab_pin.sym} 2920 150 0 0 {name=p21 lab=VSS}
 C {lab_pin.sym} 2920 120 0 0 {name=p22 lab=VSS}
-T {fold sink, 13 units of MSR: half tail plus a fold current of 18 to 26 uA; L 4 um at W/L 16, so V_DS of 0.24 V at slow_hot keeps it out of triode (vdss 0.23 V) and the boost amplifiers' noise at FOLD moves its current less. At W/L 12 it sat in triode at both hot corners} 2950 100 0 0 0.2 0.2 {}
+T {fold sink, 13 units of MSR: half tail plus a fold current of 18 to 26 uA; L 4 um at W/L 16, so V_DS of 0.24 V at slow_hot keeps it out of triode (vdss 0.23 V) and the boost amplifiers' noise at FOLD moves its current less. At W/L 12 it sat in triode at both hot corners; at fast_hot, with 0.22 V on FOLD, it still sits 11 mV inside} 2950 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=M4 l=4u w=64.09u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=p23 lab=FOLDP}
 C {lab_pin.sym} 180 380 0 1 {name=p24 lab=SG}

@@ -33,19 +33,22 @@ which maps the input range 0.3 to 0.9 V onto 0.35 to 0.65 V.
    dp_controller (SystemVerilog) ── kit buffers ── WSEL[15:0] RSEL[15:0] RTOP ARST ARSTW
 ```
 
-The charge amplifier is a PMOS-input folded cascode with a 127 uA tail (typical) and a 14.5 pF
-output capacitor, so the load is 15 to 18 pF with the ADC and the read loop has a time constant
-of 26 ns at slow_hot. Its fold sinks carry half the tail plus a fixed fold current, taken from a
-replica of the tail at the tail's own V_SD, so each fold branch keeps 21 to 26 uA at every
-corner. The sinks and the PMOS mirror add 0.58 to 0.62 of the pair's gm. Both cascodes are
-boosted, so the two fold nodes follow one reference at every corner and the sinks, which run
-near triode at the hot corners, carry equal currents: the input offset is -0.09 to -0.39 mV
-at the four corners. The boost loop on the output cascode crosses at 80 to 124 MHz and the one
-on the mirror side at 49 to 88 MHz, at least 6.6 times above the read loop (stability bench,
-which drives each loop through a 0 V source at its sensing gate). The reset is
-made in two steps. A wide gate on ARSTW clears the previous read in crossing 0, and a 32 to
-44 kΩ switch on ARST opens last, at the end of crossing 1, slowly enough that the amplifier
-follows its noise.
+The charge amplifier is a PMOS-input folded cascode with a 138 uA tail (typical, 129 uA at
+slow_hot) and a 19.1 pF output capacitor, so the load is 19 to 23 pF with the ADC and the read
+loop crosses at 5.2 MHz at slow_hot. The pair is 240 x 0.25 um, sized against C_READ (C_READ/Cf
+0.24 to 0.29). Its fold sinks carry half the tail plus a fixed fold current, taken from a
+replica of the tail at the tail's own V_SD, so each fold branch keeps 18 to 26 uA at every
+corner. The sinks and the PMOS mirror add 0.60 to 0.62 of the pair's gm. Both cascodes are
+boosted, so the two fold nodes follow one reference at every corner. That reference (RN) is
+filtered at about 80 kHz before it reaches the boosts, because the bias noise reached the output
+mostly through it, and a timer shorts the filter for the first 1.3 to 2.6 us after power-up so
+that the bias comes up at once; the start-up bench shows the reset level within 0.1 mV 0.6 to
+0.8 us after the supply rises. The boost loop on the output cascode crosses at 85 to 121 MHz and
+the one on the mirror side at 61 to 95 MHz, at least 9.5 times above the read loop (stability
+bench, which drives each loop through a 0 V source at its sensing gate). The reset is made in
+two steps. A wide gate on ARSTW clears the previous read in crossing 0, and a 32 to 44 kΩ
+switch on ARST opens last, at the end of crossing 1, slowly enough that the amplifier follows
+most of its noise.
 
 ## Results
 
@@ -271,7 +274,8 @@ crossings of random triggers through the controller and the model. Their results
 | settle | dp_channel with writes running: cell 0 read after a long reset with a 2 us transfer, then read again right after a read of the opposite extreme, both against the first read's value 2 us into its transfer | settle_ns (the worse), adc_error_mv |
 | matching | dp_channel, every cell written and read at 0.3 V and 0.9 V at the controller's timing, 8 mismatch samples | gain_spread_pct, pedestal_rms_mv |
 | linearity | dp_channel, cell 0 at nine levels at the controller's timing | inl_pct |
-| noise | dp_channel in the reset (narrow switch alone) and read configurations, .noise, an estimate | input_noise_uv and its three terms |
+| noise | dp_channel in the reset (narrow switch alone) and read configurations, .noise, an estimate. The reset term is the charge through the reset switch (a 0 V source in series, its current integrated on 1 F) over Cs, the write term kT/Cs with Cs measured in the bench, and each configuration is split into ten groups of generators from ngspice's integrated summary, which must add up to the integrated spectrum within 2% | input_noise_uv and its three terms; Cs, Cf, C_READ/Cf; the groups; floor_uv (write term and the reset switch's own charge noise) and room_uv under 200 uV |
+| startup | dp_channel powered up in idle (supply ramped in 100 ns, every node from 0 V) for 8 us | startup_ns (reset level within 0.1 mV of its final value), vbp_settle_ns; no locked row yet |
 | write | dp_array alone, 1 ns steps swept against the switch opening, a ramp through the falling edge for every cell, WSEL up to 2 ns late; it probes only ports and the TOP and BOT nets | tau_ns, skew_ns, dr1_disturb_mv |
 | droop | dp_channel, a 0.9 V sample held 3.5 us | droop_mv |
 | stability | dp_channel around the amplifier, read loop and reset loop with each reset state, from a DC operating point | phase_margin_deg, fold_current_ua |
@@ -281,7 +285,7 @@ crossings of random triggers through the controller and the model. Their results
 
 A read in the settle, matching and linearity benches follows the controller: two crossings of
 reset, RSEL a crossing before RTOP, and the sample on the falling edge 3.5 crossings after RTOP
-rises. The matching bench fails when a read at 0.9 V lies more than 3 mV from 0.65 V, which
+rises. Their first crossing starts 0.58 us after power-up. The matching bench fails when a read at 0.9 V lies more than 3 mV from 0.65 V, which
 would mean it samples before the read has settled. The skew is the spread of the instants at
 which the cells sample a 50 mV/ns ramp. The noise, stability and write benches reach a true DC
 operating point with a 1 TΩ shunt on every node (`.option rshunt`), since the held top plates
