@@ -103,9 +103,9 @@ records:
 	$(PYTHON) -m datpipe.records $(MODEL_RUN)/parameters.txt doc/records/model.rst
 
 # Sum of the run times of the last sign-off, from the start and end of each deck's or command bench's log.
-# A planted fault's own run.log spans the bench runs inside it, so it is left out.
-# The sum of the sign-off's run times against three hours, which keeps CI near 90 minutes on a
-# 2-core machine (design review, third round, R13). It is printed, and does not fail the build.
+# A planted fault's own run.log spans the bench runs inside it, so it is left out. The sum is set
+# against three hours, which keeps CI near 90 minutes on a 2-core machine (design review, third
+# round, R13); it is printed, and does not fail the build.
 simulation-time:
 	@$(PYTHON) -c 'import pathlib; BUDGET = 10800; logs = [log for name in ("run.log", "command.log") for log in pathlib.Path("build/signoff").rglob(name) \
 	if log.parent.parent.name != "faults"]; \

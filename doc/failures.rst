@@ -449,3 +449,14 @@ Reset switch charge noise grows with the load
    23.0 pF (slow_hot) and lengthening the pair to 0.25 um took it from 138.2 to 139.9 uV at
    slow_hot, 1640 uV² above kT/Cf, about as much as the read-loop term lost. C_L was not raised
    further.
+
+VBP capacitor that delayed the first read
+   6 pF from VBP to VSS took the input noise at slow_hot from 200.4 to 199.8 uV, but in the
+   sign-off run of 1603b4c the first linearity read, 1.2 us after power-up, landed 1.9 mV high at
+   slow_hot and the linearity row failed there (0.40% against 0.25%). During the 100 ns supply
+   ramp VBP overshoots to about 0.69 V, before MB1 conducts, and MB1 then pulls 8.5 pF back at
+   only 4.5 uA; VBP came within 0.5 mV of its value only after 0.97 us. Without the capacitor the
+   INL at slow_hot was 0.055%. A start-up branch of four more units of MBP and MB1, switched off
+   by the timer, settled VBP by 0.4 us, but switching it off stepped VBP by 13 mV and RN by
+   17 mV, and the linearity reads then missed at slow_cold and fast_hot (0.41% and 0.50%). The
+   capacitor is 2 pF: the INL is 0.014 to 0.075% and the input noise at slow_hot 200.4 uV.

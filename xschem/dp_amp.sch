@@ -21,25 +21,25 @@ C {lab_pin.sym} 180 120 0 1 {name=p8 lab=VBP}
 C {lab_pin.sym} 220 150 0 0 {name=p9 lab=TAIL}
 C {lab_pin.sym} 220 120 0 0 {name=p10 lab=VDD}
 T {tail, 28 units of MBP: 129 uA at slow_hot, 148 uA at fast_hot; wide and 1 um so it keeps its current with 0.17 V across it at slow_cold. Two units more than before, paid for by the halved boost reference branch: more gm lets C_L grow at the same settling} 250 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 120 0 0 {name=M1 l=0.25u w=240u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 120 0 0 {name=M1 l=0.22u w=240u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 90 0 0 {name=p11 lab=TAIL}
 C {lab_pin.sym} 1080 120 0 1 {name=p12 lab=INN}
 C {lab_pin.sym} 1120 150 0 0 {name=p13 lab=FOLDN}
 C {lab_pin.sym} 1120 120 0 0 {name=p14 lab=TAIL}
-T {pair, 65 uA a side at slow_hot, gm 1.37 mS (read loop crossing 5.2 MHz, stability bench); 240 x 0.25 um in 18 fingers of 13.3 um, 1.9 times the gate of 160 x 0.2 um, for less flicker. C_READ/Cf is 0.24 to 0.29 (noise bench), inside 0.35 pF. Wider fingers raise |Vth|, which the tail cannot spare at slow_cold. Bulk on TAIL for headroom} 1150 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 120 0 0 {name=M2 l=0.25u w=240u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pair, 65 uA a side at slow_hot, gm about 1.4 mS (stability bench); 240 x 0.22 um in 18 fingers of 13.3 um, 1.65 times the gate of 160 x 0.2 um, for less flicker; at 0.25 um the lower gm cost more than the flicker gained. C_READ/Cf is 0.24 to 0.29 (noise bench), inside 0.35 pF. Wider fingers raise |Vth|, which the tail cannot spare at slow_cold. Bulk on TAIL for headroom} 1150 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 120 0 0 {name=M2 l=0.22u w=240u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 90 0 0 {name=p15 lab=TAIL}
 C {lab_pin.sym} 1980 120 0 1 {name=p16 lab=INP}
 C {lab_pin.sym} 2020 150 0 0 {name=p17 lab=FOLDP}
 C {lab_pin.sym} 2020 120 0 0 {name=p18 lab=TAIL}
 T {matches M1} 2050 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 120 0 0 {name=M3 l=4u w=64.09u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 120 0 0 {name=M3 l=4u w=71.63u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 90 0 0 {name=p19 lab=FOLDN}
 C {lab_pin.sym} 2880 120 0 1 {name=p20 lab=SG}
 C {lab_pin.sym} 2920 150 0 0 {name=p21 lab=VSS}
 C {lab_pin.sym} 2920 120 0 0 {name=p22 lab=VSS}
-T {fold sink, 13 units of MSR: half tail plus a fold current of 18 to 26 uA; L 4 um at W/L 16, so V_DS of 0.24 V at slow_hot keeps it out of triode (vdss 0.23 V) and the boost amplifiers' noise at FOLD moves its current less. At W/L 12 it sat in triode at both hot corners; at fast_hot, with 0.22 V on FOLD, it still sits 11 mV inside} 2950 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=M4 l=4u w=64.09u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold sink, 13 units of MSR: half tail plus the fold current (18.5 uA at slow_hot); L 4 um at W/L 18 (19 fingers), so with 0.24 V on FOLD at slow_hot it is out of triode and the boost amplifiers' noise at FOLD moves its current less. At W/L 12 it sat in triode at both hot corners; at fast_hot, with 0.22 V on FOLD, it sits at the edge} 2950 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=M4 l=4u w=71.63u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=p23 lab=FOLDP}
 C {lab_pin.sym} 180 380 0 1 {name=p24 lab=SG}
 C {lab_pin.sym} 220 410 0 0 {name=p25 lab=VSS}
@@ -81,10 +81,10 @@ C {lab_pin.sym} 1980 640 0 1 {name=p48 lab=VBPC}
 C {lab_pin.sym} 2020 670 0 0 {name=p49 lab=OUT}
 C {lab_pin.sym} 2020 640 0 0 {name=p50 lab=VDD}
 T {matches M9; OUT reaches 0.65 V at 1.08 V} 2050 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 640 0 0 {name=COUT model=cap_cmim w=112.7e-6 l=112.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2900 640 0 0 {name=COUT model=cap_cmim w=114.5e-6 l=114.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 610 0 0 {name=p51 lab=OUT}
 C {lab_pin.sym} 2900 670 0 0 {name=p52 lab=VSS}
-T {19.1 pF, with the 2 pF ADC load C_L is 21.1 pF, 23.0 pF at wcs and 19.2 pF at bcs: sets the read-loop noise. Larger reads settle later than 262 ns at slow_hot, and the reset switch's charge noise rises with C_L} 2950 620 0 0 0.2 0.2 {}
+T {19.7 pF, with the 2 pF ADC load C_L is about 21.7 pF at typical, 23.7 pF at wcs and 19.8 pF at bcs: sets the read-loop noise. The slow_hot read settles in 268 ns, against 270 ns; larger, the input noise falls but settling passes 270 ns, and the reset switch's charge noise rises with C_L} 2950 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CT model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=p53 lab=TAIL}
 C {lab_pin.sym} 200 930 0 0 {name=p54 lab=VDD}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 1080 900 0 1 {name=p56 lab=VBP}
 C {lab_pin.sym} 1120 930 0 0 {name=p57 lab=TR}
 C {lab_pin.sym} 1120 900 0 0 {name=p58 lab=VDD}
 T {replica of one twenty-sixth of the tail, 28/26 of a unit} 1150 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MPR l=0.25u w=18.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MPR l=0.22u w=18.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 0 {name=p59 lab=TR}
 C {lab_pin.sym} 1980 900 0 1 {name=p60 lab=INP}
 C {lab_pin.sym} 2020 930 0 0 {name=p61 lab=SG}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 180 1160 0 1 {name=p68 lab=VBNC}
 C {lab_pin.sym} 220 1190 0 0 {name=p69 lab=SD}
 C {lab_pin.sym} 220 1160 0 0 {name=p70 lab=VSS}
 T {replica of M6 at about its current density, holds SD at the fold-node voltage so MSR sees the sinks' V_DS} 250 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1160 0 0 {name=MSR l=4u w=4.93u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1160 0 0 {name=MSR l=4u w=5.51u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1130 0 0 {name=p71 lab=SD}
 C {lab_pin.sym} 1080 1160 0 1 {name=p72 lab=SG}
 C {lab_pin.sym} 1120 1190 0 0 {name=p73 lab=VSS}
@@ -240,11 +240,11 @@ T {0 V, the same for the FOLDP boost} 2050 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 2720 0 0 {name=RF w=0.5e-6 l=170e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 2690 0 0 {name=p151 lab=RN}
 C {lab_pin.sym} 200 2750 0 0 {name=p152 lab=RNF}
-T {500 kohm of rhigh: with CF, a low-pass at about 80 kHz between RN and the boost inputs. VBP noise reached OUT mostly through MB2, RN and both boosts (0.19 V/V from the gate of MB2 up to 1 MHz, against 0.03 to 0.1 through the tail), so this is the bias line filtered first. It carries no current, and its own noise falls above the corner} 250 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 2720 0 0 {name=CF model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+T {500 kohm of rhigh: with CF, a low-pass at about 40 kHz} 250 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 2720 0 0 {name=CF model=cap_cmim w=73.4e-6 l=73.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 2690 0 0 {name=p153 lab=RNF}
 C {lab_pin.sym} 1100 2750 0 0 {name=p154 lab=VSS}
-T {4 pF}} 1150 2700 0 0 0.2 0.2 {}
+T {8 pF: the corner is about 40 kHz, and the noise of RF itself, kT/CF at RNF, is halved against 4 pF}}} 1150 2700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2720 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2690 0 0 {name=p155 lab=RN}
 C {lab_pin.sym} 1980 2720 0 1 {name=p156 lab=STB}
@@ -273,7 +273,7 @@ C {lab_pin.sym} 1980 2980 0 1 {name=p170 lab=STT}
 C {lab_pin.sym} 2020 3010 0 0 {name=p171 lab=VSS}
 C {lab_pin.sym} 2020 2980 0 0 {name=p172 lab=VSS}
 T {matches MI1P} 2050 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 3240 0 0 {name=CBP model=cap_cmim w=63.5e-6 l=63.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 3240 0 0 {name=CBP model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 3210 0 0 {name=p173 lab=VBP}
 C {lab_pin.sym} 1100 3270 0 0 {name=p174 lab=VSS}
-T {6 pF on VBP, to VSS: with the diode MBP, a low-pass at about 1 MHz for the noise of MBP, MB1 and MB0 that reaches READ through the tail. To VSS, because VBP then starts at 0 V and MBP charges it fast at power-up; from VDD, MB1 alone would pull it down at 4.5 uA}} 1150 3220 0 0 0.2 0.2 {}
+T {2 pF on VBP, to VSS: with the diode MBP and the gates on VBP, a low-pass at about 2 MHz for the noise of MBP, MB1 and MB0 that reaches READ through the tail. To VSS, because VBP then starts at 0 V and MBP charges it at power-up. 6 pF took 0.4 uV more off the input noise at slow_hot, but VBP then overshot at power-up and MB1 pulled it back at only 4.5 uA: the first linearity read, 1.2 us after power-up, landed 1.9 mV high}} 1150 3220 0 0 0.2 0.2 {}

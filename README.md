@@ -34,13 +34,13 @@ which maps the input range 0.3 to 0.9 V onto 0.35 to 0.65 V.
 ```
 
 The charge amplifier is a PMOS-input folded cascode with a 138 uA tail (typical, 129 uA at
-slow_hot) and a 19.1 pF output capacitor, so the load is 19 to 23 pF with the ADC and the read
-loop crosses at 5.2 MHz at slow_hot. The pair is 240 x 0.25 um, sized against C_READ (C_READ/Cf
+slow_hot) and a 19.7 pF output capacitor, so the load is 20 to 24 pF with the ADC and the read
+loop crosses at 5.2 MHz at slow_hot. The pair is 240 x 0.22 um, sized against C_READ (C_READ/Cf
 0.24 to 0.29). Its fold sinks carry half the tail plus a fixed fold current, taken from a
 replica of the tail at the tail's own V_SD, so each fold branch keeps 18 to 26 uA at every
 corner. The sinks and the PMOS mirror add 0.60 to 0.62 of the pair's gm. Both cascodes are
 boosted, so the two fold nodes follow one reference at every corner. That reference (RN) is
-filtered at about 80 kHz before it reaches the boosts, because the bias noise reached the output
+filtered at about 40 kHz before it reaches the boosts, because the bias noise reached the output
 mostly through it, and a timer shorts the filter for the first 1.3 to 2.6 us after power-up so
 that the bias comes up at once; the start-up bench shows the reset level within 0.1 mV 0.6 to
 0.8 us after the supply rises. The boost loop on the output cascode crosses at 85 to 121 MHz and
