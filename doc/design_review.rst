@@ -184,16 +184,17 @@ down by generator and found R10 to R13.
      - The reset term is the charge through the reset switch over Cs: a 0 V source in series
        with the switch in dp_channel, its current integrated on 1 F by a current-controlled
        source, as the .noise output. The gate-leakage shot noise of the pair, which this charge
-       counts although the loop returns it, is 7 to 34 uV at the input (reset group "pair
-       gate"), 0.2 to 3.5 uV of the reset term in quadrature.
+       counts although the loop returns it, is 7 to 35 uV at the input (reset group "pair
+       gate"), 0.2 to 3.6 uV of the reset term in quadrature.
      - noise bench reset term at every corner; ``tests/test_noise.py`` runs the same method on
        a resistor across 0.5 pF, whose answer is kT/C.
    * - R13
      - medium
      - The sign-off's simulation time summed to 10,861 s, over the 3-hour budget, before the
        model, controller and flow benches were added. The matching bench was 47% of it.
-     - The sum is printed by CI and is held under 10,800 s with every bench of the
-       specification in it.
+     - The sum is printed by CI against 10,800 s, with every bench of the specification in it.
+       It is not met yet: 18,119 s in the run of 1603b4c, with the matching samples at about
+       1,100 s each, and the item stands in signoff/pending.
      - ``make simulation-time`` in CI.
 
 Changes since the review
@@ -226,3 +227,9 @@ Changes since the review
 - The drawn array first coupled the clocks and the input onto READ, the top plates and VB,
   which showed as kicks at every crossing in the settle bench on the extracted array. The
   layout now shields those nets (see the design failures).
+- The noise bench now takes the reset term as the charge through the reset switch, the write
+  term at the run's own Cs, and splits both configurations into groups of generators with a
+  2% check against the integrated spectrum (R10 to R12). The amplifier was changed group by
+  group (sixth noise attempt): W/L 18 sinks, a filtered boost reference with a timed start-up
+  path, 2 pF on VBP, a 28-unit tail, a 240 x 0.22 um pair, a longer mirror and a 19.7 pF output
+  capacitor. The figures stand in the sixth noise attempt and in signoff/pending.

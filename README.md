@@ -42,8 +42,8 @@ corner. The sinks and the PMOS mirror add 0.60 to 0.62 of the pair's gm. Both ca
 boosted, so the two fold nodes follow one reference at every corner. That reference (RN) is
 filtered at about 40 kHz before it reaches the boosts, because the bias noise reached the output
 mostly through it, and a timer shorts the filter for the first 1.3 to 2.6 us after power-up so
-that the bias comes up at once; the start-up bench shows the reset level within 0.1 mV 0.6 to
-0.8 us after the supply rises. The boost loop on the output cascode crosses at 85 to 121 MHz and
+that the bias comes up at once; the start-up bench shows the reset level within 0.1 mV 0.42 to
+0.58 us after the supply starts to rise. The boost loop on the output cascode crosses at 85 to 121 MHz and
 the one on the mirror side at 61 to 95 MHz, at least 9.5 times above the read loop (stability
 bench, which drives each loop through a 0 V source at its sensing gate). The reset is made in
 two steps. A wide gate on ARSTW clears the previous read in crossing 0, and a 32 to 44 kΩ
@@ -52,7 +52,7 @@ most of its noise.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 24a5bb9
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ea1c731
 (`signoff run signoff/datpipe.toml`, each bench at each corner, the matching rows over 8
 fixed-seed mismatch samples at typical, the droop row at 85 C). The array is its extracted
 layout (capacitance only) in every bench, and the amplifier, the reset switch and the kit
@@ -65,19 +65,19 @@ flow rows run once, under typical. Noise is an estimate from .noise and kT/Cs. T
 
 | Row | Bench figure | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | channel.read_error_mv | ≤ 3 mV | 0.1145 |  |  |  | schematic | met |
-| function | channel.read_error_mv | ≤ 3 mV | 0.1145 | 0.08185 | 0.2268 | 0.5066 | schematic | met |
-| settling | settle.settle_ns | ≤ 300 ns | 160.8 | 186.6 | 223.8 | 148.5 | schematic | met |
-| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3125 |  |  |  | schematic | met |
-| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.04595 |  |  |  | schematic | met |
-| linearity | linearity.inl_pct | ≤ 0.25 % | 0.005959 | 0.0253 | 0.009765 | 0.07985 | schematic | met |
-| noise | noise.input_noise_uv | ≤ 200 uV | 211.7 | 189.5 | 220 | 243.2 | schematic | missed |
+| function_typical | channel.read_error_mv | ≤ 3 mV | 0.1505 |  |  |  | schematic | met |
+| function | channel.read_error_mv | ≤ 3 mV | 0.1505 | 0.2872 | 0.2294 | 0.4752 | schematic | met |
+| settling | settle.settle_ns | ≤ 300 ns | 195.9 | 237.7 | 267.5 | 175.2 | schematic | met |
+| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3127 |  |  |  | schematic | met |
+| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.04686 |  |  |  | schematic | met |
+| linearity | linearity.inl_pct | ≤ 0.25 % | 0.02365 | 0.1147 | 0.08361 | 0.07016 | schematic | met |
+| noise | noise.input_noise_uv | ≤ 200 uV | 191.3 | 167.5 | 199.3 | 229.4 | schematic | missed |
 | write_tau | write.tau_ns | ≤ 4 ns | 0.7498 | 1.696 | 1.477 | 0.5849 | configured | met |
-| power | channel.power_uw | ≤ 300 uW | 292.7 |  |  |  | schematic | met |
+| power | channel.power_uw | ≤ 300 uW | 286.3 |  |  |  | schematic | met |
 | droop | droop.droop_mv | ≤ 0.2 mV | 0.03307 | 0.02855 | 0.02855 | 0.02938 | schematic | stretch, met |
 | skew | write.skew_ns | ≤ 0.5 ns | 0.001725 | 0.002703 | 0.002534 | 0.001914 | configured | stretch, met |
-| stability | stability.phase_margin_deg | ≥ 60 deg | 77.62 | 78.65 | 77.06 | 73.35 | schematic | met |
-| model_agreement | model.max_error_mv | ≤ 1 mV | 0.144 |  |  |  | schematic | met |
+| stability | stability.phase_margin_deg | ≥ 60 deg | 73.79 | 73.31 | 73.77 | 69.86 | schematic | met |
+| model_agreement | model.max_error_mv | ≤ 1 mV | 0.1928 |  |  |  | schematic | met |
 | logic_bench | logic.failures | ≤ 0 | 0 |  |  |  | configured | met |
 | logic_reset | logic.unknown_outputs | ≤ 0 | 0 |  |  |  | configured | met |
 | flow_route | flow.route_violations | ≤ 0 | 0 |  |  |  | configured | met |
@@ -86,38 +86,45 @@ flow rows run once, under typical. Noise is an estimate from .noise and kT/Cs. T
 
 The run ends SIGNOFF OPEN, because two items stand in `signoff/pending`:
 
-- Noise is out of reach at fast_hot, and the lock marks it so after three recorded attempts
-  (`doc/attempts/`). It is missed at typical, slow_hot and fast_hot and stays printed as unmet
-  with its best figure at every corner.
+- Noise is met at typical, slow_cold and slow_hot and missed at fast_hot, where the lock marks
+  it out of reach after recorded attempts (`doc/attempts/`, the sixth in
+  `doc/attempts/noise-6.rst`). It stays printed as unmet with its best figure.
 - The routed controller draws 220 uW at typical, far over its 20 uA budget (see Pointer
   controller).
 
+The start-up bench stands in `signoff/pending` as well: no locked row holds it, so the sign-off
+does not run it (`signoff sim signoff/datpipe.toml startup`).
+
 All four planted faults were caught in the same run: the output capacitor typed at a tenth of
 its sides (stability), the fold-current source typed at a tenth of its width (function at
-typical, 4.07 mV), the hold registered one crossing late (logic bench) and the RTOP track drawn
-into the dummy columns (LVS of dp_array). `signoff run signoff/dp_array.toml` ended SIGNOFF PASS:
-DRC clean, LVS matched, 39,915 um², and the write time constant 0.58 to 1.70 ns over the corners.
+typical), the hold registered one crossing late (logic bench) and the RTOP track drawn into the
+dummy columns (LVS of dp_array). `signoff run signoff/dp_array.toml` ended SIGNOFF PASS: DRC
+clean, LVS matched, 39,915 um². `.ci/run` exited 0 after 3688 s on 8 cores, and printed a
+summed simulation time of 23,333 s in 49 runs, over the 10,800 s budget (signoff/pending); the
+crossing runs of `make crossings` shared the machine for part of that run, so the sum is high.
 
 Figures from the same runs that no row holds:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Note |
 |---|---|---|---|---|---|
-| adc_error_mv (settle) | 0.019 | 0.039 | 0.039 | 0.079 | output at the ADC instant against the reference, swept 0 to 3 ns after the edge, with a 0.3 to 0.9 V write in the ADC crossing |
-| following_error_mv (settle) | 0.036 | 0.008 | 0.005 | 0.132 | the read after the opposite extreme, at its end, against the reference |
+| adc_error_mv (settle) | 0.014 | 0.024 | 0.053 | 0.089 | output at the ADC instant against the reference, swept 0 to 3 ns after the edge, with a 0.3 to 0.9 V write in the ADC crossing |
+| following_error_mv (settle) | 0.063 | 0.025 | 0.002 | 0.136 | the read after the opposite extreme, at its end, against the reference |
 | dr1_disturb_mv (write) | 0.017 | 0.016 | 0.022 | 0.109 | previously written cell with WSEL up to 2 ns late |
-| write, reset and read-loop noise terms (uV) | 91, 155, 112 | 84, 137, 101 | 99, 155, 120 | 99, 172, 140 | input-referred |
-| fold_current_ua (stability) | 23.5 | 21.2 | 22.4 | 26.5 | least fold-branch current at the operating point |
-| epsilon (stability) | 0.61 | 0.62 | 0.59 | 0.58 | gm of the fold sink and mirror over the pair's, worse side |
-| c_load_pf (stability) | 16.5 | 18.0 | 18.0 | 15.1 | output capacitor and ADC load |
-| ugf_read (stability, MHz) | 7.81 | 8.07 | 6.03 | 7.46 | read loop crossing, 26 ns at slow_hot |
-| ugf_boost_n, ugf_boost_p (stability, MHz) | 112, 77 | 124, 88 | 86, 49 | 80, 49 | boost loops of the output and mirror-side cascodes |
-| pm_boost_n_deg, pm_boost_p_deg (stability) | 61, 67 | 61, 64 | 64, 78 | 68, 78 | their phase margins |
-| boost_over_read (stability) | 9.9 | 10.8 | 8.2 | 6.6 | slower boost loop crossing over the read loop's |
-| dc_gain_db (stability) | 73.6 | 75.6 | 69.0 | 65.9 | read loop, at the reset level |
-| power_uw (channel) | 293 | 236 | 247 | 354 | the row holds typical only |
+| write, reset and read-loop noise terms (uV) | 91, 139, 95 | 80, 119, 87 | 95, 143, 102 | 105, 166, 118 | input-referred; the reset term is the charge through the reset switch over Cs |
+| floor and room under 200 uV (noise, uV) | 162, 117 | 141, 142 | 169, 107 | 189, 65 | write term and the reset switch's own charge noise, and what it leaves for the amplifier |
+| C_READ/Cf (noise) | 0.26 | 0.24 | 0.24 | 0.29 | inside the 0.35 pF of the budget |
+| fold_current_ua (stability) | 19.2 | 15.0 | 18.5 | 23.7 | least fold-branch current at the operating point |
+| epsilon (stability) | 0.62 | 0.60 | 0.61 | 0.62 | gm of the fold sink and mirror over the pair's, worse side |
+| c_load_pf (stability) | 21.7 | 23.6 | 23.7 | 19.7 | output capacitor and ADC load |
+| ugf_read (stability, MHz) | 6.61 | 6.79 | 5.10 | 6.34 | read loop crossing, 31 ns at slow_hot |
+| ugf_boost_n, ugf_boost_p (stability, MHz) | 110, 86 | 116, 92 | 88, 64 | 88, 65 | boost loops of the output and mirror-side cascodes |
+| pm_boost_n_deg, pm_boost_p_deg (stability) | 61, 64 | 61, 62 | 63, 70 | 66, 73 | their phase margins |
+| boost_over_read (stability) | 13.1 | 13.6 | 12.6 | 10.3 | slower boost loop crossing over the read loop's |
+| dc_gain_db (stability) | 78.1 | 80.8 | 74.5 | 71.1 | read loop, at the reset level |
+| power_uw (channel) | 286 | 226 | 243 | 351 | the row holds typical only |
 | buffer_power_uw (channel) | 1.0 | 0.8 | 0.8 | 1.5 | the kit buffers on the controller outputs, not in power_uw |
-| model against transistors (model, mV) | +0.112, +0.050, +0.144 |  |  |  | the three compared reads, of cells 2, 3 and 4 at 0.6, 0.75 and 0.45 V |
-| read_tau (model, ns), slew (V/us) | 20.1, 3.2 |  |  |  | characterised read settling |
+| model against transistors (model, mV) | +0.186, +0.137, +0.193 |  |  |  | the three compared reads, of cells 2, 3 and 4 at 0.6, 0.75 and 0.45 V |
+| read_tau (model, ns), slew (V/us) | 22.9, 2.4 |  |  |  | characterised read settling |
 | write_tau, write_delay (model, ns) | 0.65, 6.4 |  |  |  | from the voltage across Cs at every track start |
 | reads_checked, rejects_checked (logic) | 4088, 2882 |  |  |  | Icarus and Verilator agree on every case |
 | cell_count, core_area_um2 (flow) | 849, 24,772 |  |  |  | routed controller, fill cells not counted |
@@ -143,23 +150,11 @@ whole on each configuration in `signoff/`:
     make check
 
 `.ci/run` installs the Python packages, checks the tools, calls `make check` and prints the
-wall time and the summed simulation time. On 8 cores the run of 24a5bb9 took 2521 s, and its
-bench runs summed to 15,309 s in 49 runs (the script printed 15,799 s in 53, because it then
-also counted each planted fault's own log, which spans the runs inside it). That is 42% over
-the 3-hour budget set for a 2-core machine. The eight matching samples took 6,759 s of it, 845 s
-each, against 582 s for one sample run alone in the previous sign-off, so the runs were slowed
-by running eight at once. The benches added with the model, the controller and the flow took
-198 s (model), 60 s (logic) and 236 s (flow), and the two new planted faults 303 s and 58 s.
-A 2-core machine was not tried. Scaling every run by the 582 to 845 s ratio of a matching
-sample gives about 10,500 s, or about 88 minutes on two cores inside the 120-minute limit, an
-estimate and not a measurement. The previous sign-off, without these benches, summed to
-10,861 s with the matching samples at 595 to 667 s each. A larger maximum step does not buy the time back: 10 ns in place of 5 ns
-left a matching sample at 577 s, 2 ns in place of 1 ns saved 5 to 9% on the channel bench, and
-0.5 ns in place of 0.2 ns in the write bench moved the write time constant by 4 to 17%. The
-matching, settle, linearity and droop benches let ngspice step up to 5 ns between edges.
-Against a run at reltol=1e-4 the matching reads moved by up to 0.08 mV with 5 ns steps and
-0.10 mV with 1 ns steps. The channel bench keeps 1 ns steps, because one of its reads moved
-by 0.28 mV at 5 ns.
+wall time and the summed simulation time against its 10,800 s budget. On 8 cores the run of
+ea1c731 took 3688 s, and its bench runs summed to 23,333 s in 49 runs, with the crossing runs
+sharing the machine for part of it; the run of 1603b4c, alone, summed to 18,119 s in 45 runs.
+The eight matching samples take about 1,100 s each. The budget is not met, and the item stands
+in `signoff/pending`.
 
 `make crossings` runs the shortest bench of each block at the corners that the specification's
 ranges allow beyond the four locked ones (ff at 1.08 V and 85 C, ff at 1.32 V and −20 C, sf and
@@ -169,7 +164,7 @@ samples at slow_hot and fast_hot, outside CI. `doc/crossings.rst` is written fro
 `make datasheet` writes `doc/datasheet.md`, its plots in `doc/plots/` and the model records in
 `doc/records/model.rst` from the runs that the last sign-off of both configurations left in
 `build/signoff/`, and names them by `COMMIT` (the checked-out commit unless given). The committed
-datasheet and plots were made so from the CI run of 24a5bb9, copied into `build/signoff/`.
+datasheet and plots were made so from the CI run of ea1c731, copied into `build/signoff/`.
 
 ## Tools
 

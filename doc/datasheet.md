@@ -67,7 +67,7 @@ slow_hot (ss, 1.08 V, 85 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs pa
 ## Figures
 
 Every figure below comes from one sign-off run:
-`signoff run signoff/datpipe.toml` in one run of `.ci/run` on a clean clone of commit 24a5bb9.
+`signoff run signoff/datpipe.toml` in one run of `.ci/run` on a clean clone of commit ea1c731.
 
 A cell holds the worst value at that corner, and the mismatch rows hold the worst of 8
 fixed-seed samples at typical. Noise is an estimate from .noise and sampled kT/C. The noise row
@@ -79,19 +79,19 @@ budget. The power row holds the analog channel alone.
 
 | Row | Figure | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | channel.read_error_mv | ≤ 3 mV | 0.1145 |  |  |  | extracted array, schematic amplifier and reset switch | met |
-| function | channel.read_error_mv | ≤ 3 mV | 0.1145 | 0.08185 | 0.2268 | 0.5066 | extracted array, schematic amplifier and reset switch | met |
-| settling | settle.settle_ns | ≤ 300 ns | 160.8 | 186.6 | 223.8 | 148.5 | extracted array, schematic amplifier and reset switch | met |
-| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3125 |  |  |  | extracted array, schematic amplifier and reset switch | met |
-| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.04595 |  |  |  | extracted array, schematic amplifier and reset switch | met |
-| linearity | linearity.inl_pct | ≤ 0.25 % | 0.005959 | 0.0253 | 0.009765 | 0.07985 | extracted array, schematic amplifier and reset switch | met |
-| noise | noise.input_noise_uv | ≤ 200 uV | 211.7 | 189.5 | 220 | 243.2 | extracted array, schematic amplifier and reset switch | missed |
+| function_typical | channel.read_error_mv | ≤ 3 mV | 0.1505 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| function | channel.read_error_mv | ≤ 3 mV | 0.1505 | 0.2872 | 0.2294 | 0.4752 | extracted array, schematic amplifier and reset switch | met |
+| settling | settle.settle_ns | ≤ 300 ns | 195.9 | 237.7 | 267.5 | 175.2 | extracted array, schematic amplifier and reset switch | met |
+| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3127 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.04686 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| linearity | linearity.inl_pct | ≤ 0.25 % | 0.02365 | 0.1147 | 0.08361 | 0.07016 | extracted array, schematic amplifier and reset switch | met |
+| noise | noise.input_noise_uv | ≤ 200 uV | 191.3 | 167.5 | 199.3 | 229.4 | extracted array, schematic amplifier and reset switch | missed |
 | write_tau | write.tau_ns | ≤ 4 ns | 0.7498 | 1.696 | 1.477 | 0.5849 | extracted layout | met |
-| power | channel.power_uw | ≤ 300 uW | 292.7 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| power | channel.power_uw | ≤ 300 uW | 286.3 |  |  |  | extracted array, schematic amplifier and reset switch | met |
 | droop | droop.droop_mv | ≤ 0.2 mV | 0.03307 | 0.02855 | 0.02855 | 0.02938 | extracted array, schematic amplifier and reset switch | stretch, met |
 | skew | write.skew_ns | ≤ 0.5 ns | 0.001725 | 0.002703 | 0.002534 | 0.001914 | extracted layout | stretch, met |
-| stability | stability.phase_margin_deg | ≥ 60 deg | 77.62 | 78.65 | 77.06 | 73.35 | extracted array, schematic amplifier and reset switch | met |
-| model_agreement | model.max_error_mv | ≤ 1 mV | 0.144 |  |  |  | model against the extracted array and schematic amplifier | met |
+| stability | stability.phase_margin_deg | ≥ 60 deg | 73.79 | 73.31 | 73.77 | 69.86 | extracted array, schematic amplifier and reset switch | met |
+| model_agreement | model.max_error_mv | ≤ 1 mV | 0.1928 |  |  |  | model against the extracted array and schematic amplifier | met |
 | logic_bench | logic.failures | ≤ 0 | 0 |  |  |  | controller RTL and model | met |
 | logic_reset | logic.unknown_outputs | ≤ 0 | 0 |  |  |  | controller RTL | met |
 | flow_route | flow.route_violations | ≤ 0 | 0 |  |  |  | routed controller, sg13g2 flow | met |
@@ -115,21 +115,21 @@ The parameters at typical, from the model bench of the same run:
 
 | Parameter | Value | Unit | Meaning |
 |---|---|---|---|
-| offset | 451 | mV | output for a sample at VB, common to all cells |
-| gain0 | 0.4994 |  | Cs/Cf of cell 0 with the loop's static error |
+| offset | 451.1 | mV | output for a sample at VB, common to all cells |
+| gain0 | 0.4995 |  | Cs/Cf of cell 0 with the loop's static error |
 | reset_level | 450.2 | mV | VOUT while ARST is high |
-| release_step | 0.5467 | mV | VOUT step when ARST opens |
-| slew | 3.2 | V/us | slew rate of a read |
-| read_tau | 20.14 | ns | settling time constant of a read |
-| reset_tau | 14.65 | ns | settling time constant of the reset |
-| write_tau | 0.6512 | ns | time constant of the voltage across Cs while tracking |
-| write_delay | 6.407 | ns | SCLK to the start of tracking |
-| droop | -15.16 | uV/us | change of a held sample, at the cell |
-| write_noise | 91.04 | uV | kT/Cs, at the cell |
-| reset_noise | 77.54 | uV | reset term, at the output |
-| loop_noise | 55.9 | uV | read-loop term, at the output |
-| gain0 to gain15 | 0.49943 to 0.49943 | | per cell |
-| pedestal0 to pedestal15 | -0.138 to 0.081 | mV | per cell, at the output |
+| release_step | 0.496 | mV | VOUT step when ARST opens |
+| slew | 2.361 | V/us | slew rate of a read |
+| read_tau | 22.91 | ns | settling time constant of a read |
+| reset_tau | 20.18 | ns | settling time constant of the reset |
+| write_tau | 0.6547 | ns | time constant of the voltage across Cs while tracking |
+| write_delay | 6.412 | ns | SCLK to the start of tracking |
+| droop | -14.79 | uV/us | change of a held sample, at the cell |
+| write_noise | 90.87 | uV | kT/Cs, at the cell |
+| reset_noise | 69.49 | uV | reset term, at the output |
+| loop_noise | 47.58 | uV | read-loop term, at the output |
+| gain0 to gain15 | 0.49953 to 0.49953 | | per cell |
+| pedestal0 to pedestal15 | -0.137 to 0.094 | mV | per cell, at the output |
 
 Each cell's gain follows its drawn Cs, and each cell's pedestal follows the charge it holds after
 a write at 0.6 V. `make records` runs the full-range linearity on 256 levels and the noise spread
