@@ -193,7 +193,8 @@ down by generator and found R10 to R13.
      - The sign-off's simulation time summed to 10,861 s, over the 3-hour budget, before the
        model, controller and flow benches were added. The matching bench was 47% of it.
      - The sum is printed by CI against 10,800 s, with every bench of the specification in it.
-       It is not met yet: 18,119 s in the run of 1603b4c, with the matching samples at about
+       It is not met yet: 18,119 s in the run of 1603b4c and 23,333 s in that of ea1c731, both
+       with other simulations sharing the machine for part of the run, and the matching samples at about
        1,100 s each, and the item stands in signoff/pending.
      - ``make simulation-time`` in CI.
 

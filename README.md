@@ -152,7 +152,8 @@ whole on each configuration in `signoff/`:
 `.ci/run` installs the Python packages, checks the tools, calls `make check` and prints the
 wall time and the summed simulation time against its 10,800 s budget. On 8 cores the run of
 ea1c731 took 3688 s, and its bench runs summed to 23,333 s in 49 runs, with the crossing runs
-sharing the machine for part of it; the run of 1603b4c, alone, summed to 18,119 s in 45 runs.
+sharing the machine for part of it; the run of 1603b4c, which also shared the machine with
+exploratory simulations for part of it, summed to 18,119 s in 45 runs.
 The eight matching samples take about 1,100 s each. The budget is not met, and the item stands
 in `signoff/pending`.
 
