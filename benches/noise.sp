@@ -30,37 +30,7 @@ rarstw 0 arstw 200
 eselect select_src 0 vdd 0 0
 rrsel0 select_src rsel0 200
 rrtop select_src rtop 200
-rwsel0 0 wsel0 200
-rwsel1 0 wsel1 200
-rwsel2 0 wsel2 200
-rwsel3 0 wsel3 200
-rwsel4 0 wsel4 200
-rwsel5 0 wsel5 200
-rwsel6 0 wsel6 200
-rwsel7 0 wsel7 200
-rwsel8 0 wsel8 200
-rwsel9 0 wsel9 200
-rwsel10 0 wsel10 200
-rwsel11 0 wsel11 200
-rwsel12 0 wsel12 200
-rwsel13 0 wsel13 200
-rwsel14 0 wsel14 200
-rwsel15 0 wsel15 200
-rrsel1 0 rsel1 200
-rrsel2 0 rsel2 200
-rrsel3 0 rsel3 200
-rrsel4 0 rsel4 200
-rrsel5 0 rsel5 200
-rrsel6 0 rsel6 200
-rrsel7 0 rsel7 200
-rrsel8 0 rsel8 200
-rrsel9 0 rsel9 200
-rrsel10 0 rsel10 200
-rrsel11 0 rsel11 200
-rrsel12 0 rsel12 200
-rrsel13 0 rsel13 200
-rrsel14 0 rsel14 200
-rrsel15 0 rsel15 200
+.include $ROOT/benches/idle_selects.spice
 
 * CHANNEL AND ADC LOAD
 xdut vdd 0 vin vref vref_amp vb ibias clk
@@ -138,7 +108,6 @@ let cs = real(into_read / (j(1) * omega * (v(vb) - v(xdut.read))))
 alter @vb_source[acmag] = 0
 alter eselect gain = 0
 print c_read_ratio cf cs > capacitances.txt
-print c_read_ratio cf cs
 alter @vamp_source[acmag] = 1
 
 * RESET CONFIGURATION
