@@ -460,3 +460,28 @@ VBP capacitor that delayed the first read
    by the timer, settled VBP by 0.4 us, but switching it off stepped VBP by 13 mV and RN by
    17 mV, and the linearity reads then missed at slow_cold and fast_hot (0.41% and 0.50%). The
    capacitor is 2 pF: the INL is 0.014 to 0.075% and the input noise at slow_hot 200.4 uV.
+
+Settling time doubled by integration error at ff_high_cold
+   The crossing record of ea1c731 gave 295.6 ns of settling at ff, 1.32 V and −20 C, against
+   192.5 to 237.7 ns at every other corner. The settled output there moves by ±0.05 mV with the
+   writes and sits near the edge of the 0.2 mV band, and at ngspice's truncation tolerance of 7
+   the read after the opposite extreme landed 0.200 mV from the reference. A run at
+   reltol=1e-4 with 1 ns steps lands it 0.116 mV away and settles in 152.0 ns. The settle,
+   matching, linearity and droop decks now run at a tolerance of 20, which gives 150.7 ns there
+   and comes closer to the reference at typical as well (first simulation-time attempt).
+
+Reset level that remembers the last read at slow_hot
+   The crossing runs of 083a59f (matching, eight samples at slow_hot and eight at fast_hot) give
+   a gain spread of 0.230 to 0.405% at slow_hot, one sample over the 0.4% limit, where the
+   amplifier of c0bb722 gave 0.145 to 0.321%. In every slow_hot sample the first read of the
+   0.9 V pass, cell 0, lands 0.74 to 0.87 mV above the median of that pass (0.67 mV above it on
+   the mean of the eight samples), and no other read stands out; typical and fast_hot show no
+   such read. That read is the only one whose reset follows a read at 0.35 V; every later one
+   follows a read at 0.65 V. Its reset level already sits 0.9 mV higher before RTOP rises and
+   still falls by about 0.3 mV over the last 120 ns of the reset, so a slow node of the
+   amplifier carries the previous output level through the reset. Moving the input step to
+   0.9 V one crossing earlier changes no read by 1 uV. ngspice's truncation tolerance at 7 or 20
+   and a run at reltol=1e-4 with 1 ns steps give that sample 0.408, 0.405 and 0.406%. The filtered bias lines of the sixth noise
+   attempt (2 pF on VBP, 500 kΩ and 8 pF on the boost reference) are candidates for the slow
+   node; no inner node has been probed yet, the amplifier has not been changed for it, and the
+   item stands in signoff/pending.
