@@ -193,9 +193,11 @@ down by generator and found R10 to R13.
      - The sign-off's simulation time summed to 10,861 s, over the 3-hour budget, before the
        model, controller and flow benches were added. The matching bench was 47% of it.
      - The sum is printed by CI against 10,800 s, with every bench of the specification in it.
-       It is not met yet: 18,119 s in the run of 1603b4c and 23,333 s in that of ea1c731, both
-       with other simulations sharing the machine for part of the run, and the matching samples at about
-       1,100 s each, and the item stands in signoff/pending.
+       The matching, settle, linearity and droop decks run at a truncation tolerance of 20 with
+       the KLU solver, each compared in its comment with a run at reltol=1e-4 and 1 ns steps
+       (first simulation-time attempt). The run of 8db6806 summed to 8,991 s in 49 runs, with
+       nothing else on the machine; those of 1603b4c and ea1c731 had summed to 18,119 and
+       23,333 s with other simulations sharing it.
      - ``make simulation-time`` in CI.
 
 Changes since the review
@@ -234,3 +236,10 @@ Changes since the review
   group (sixth noise attempt): W/L 18 sinks, a filtered boost reference with a timed start-up
   path, 2 pF on VBP, a 28-unit tail, a 240 x 0.22 um pair, a longer mirror and a 19.7 pF output
   capacitor. The figures stand in the sixth noise attempt and in signoff/pending.
+- The matching, settle, linearity and droop decks run at a truncation tolerance of 20 with the
+  KLU solver, which brings the summed simulation time under its budget (R13). At the crossing
+  corner ff_high_cold it also removed an integration error that had doubled the settling time
+  to 295.6 ns; a reference run gives 152.0 ns. The crossing runs then found that at slow_hot a
+  read at 0.65 V disturbs the bias lines through the reset that follows it, so that the next
+  reset level sits 0.87 mV low and the gain spread there reaches 0.405% in one of eight samples
+  (signoff/pending).

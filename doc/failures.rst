@@ -476,12 +476,20 @@ Reset level that remembers the last read at slow_hot
    amplifier of c0bb722 gave 0.145 to 0.321%. In every slow_hot sample the first read of the
    0.9 V pass, cell 0, lands 0.74 to 0.87 mV above the median of that pass (0.67 mV above it on
    the mean of the eight samples), and no other read stands out; typical and fast_hot show no
-   such read. That read is the only one whose reset follows a read at 0.35 V; every later one
-   follows a read at 0.65 V. Its reset level already sits 0.9 mV higher before RTOP rises and
-   still falls by about 0.3 mV over the last 120 ns of the reset, so a slow node of the
-   amplifier carries the previous output level through the reset. Moving the input step to
-   0.9 V one crossing earlier changes no read by 1 uV. ngspice's truncation tolerance at 7 or 20
-   and a run at reltol=1e-4 with 1 ns steps give that sample 0.408, 0.405 and 0.406%. The filtered bias lines of the sixth noise
-   attempt (2 pF on VBP, 500 kΩ and 8 pF on the boost reference) are candidates for the slow
-   node; no inner node has been probed yet, the amplifier has not been changed for it, and the
-   item stands in signoff/pending.
+   such read. ngspice's truncation tolerance at 7 or 20 and a run at reltol=1e-4 with 1 ns
+   steps give that sample 0.408, 0.405 and 0.406%, and moving the input step to 0.9 V one
+   crossing earlier changes no read by 1 uV.
+
+   A run of sample 8 that saved the amplifier's inner nodes (first 14.6 us) shows the cause. The
+   reset level just before RTOP rises is the same within 0.04 mV after the power-up reset and
+   after every read at 0.35 V, and 0.87 mV lower after a read at 0.65 V, while READ moves by only
+   0.016 mV. When the output falls from 0.65 to 0.45 V in the reset, node X rises by about 370 mV
+   and MIRN falls by about 200 mV, and VBNC, RN and SD dip by 4 to 5.5 mV and VBP rises by 1.5
+   mV; when RTOP rises about 290 ns later, VBNC, RN and SD are still 0.18 to 0.24 mV, VBP 0.06 mV
+   and X 0.3 mV from where a read at 0.35 V leaves them. After a read at 0.35 V the same lines
+   move by 1 to 1.5 mV, and at RTOP they lie within 0.02 mV (X within 0.12 mV) of where the
+   power-up reset leaves them. Every read of the 0.9 V pass but the first follows a read at 0.65
+   V, so the first reads 0.87 mV high against the rest. The settle bench does not show it because
+   its reference and its read after the opposite extreme both follow a reset that no 0.65 V read
+   precedes. The amplifier has not been changed for it yet, and the item stands in
+   signoff/pending.

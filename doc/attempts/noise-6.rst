@@ -443,8 +443,42 @@ Commands, from the project root:
 Crossing runs
 -------------
 
-``make crossings`` was run for the block benches only (doc/crossings.rst, run on ea1c731 while
-the sign-off run of ``.ci/run`` shared the machine). Every row holds at the six crossing
-corners except noise, and settling at ff_high_cold is 295.6 ns: inside the 300 ns limit, but
-over the 270 ns that this attempt aimed at. The eight matching samples at slow_hot and fast_hot
-were not rerun for this amplifier (16 runs of about 1,100 s each), and the record says so.
+``make crossings`` was first run for the block benches only, on ea1c731, while the sign-off run
+of ``.ci/run`` shared the machine; settling at ff_high_cold came out at 295.6 ns. After the
+settle, matching, linearity and droop decks moved to a truncation tolerance of 20 (first
+simulation-time attempt), the whole of ``make crossings`` was run again on 083a59f, block benches
+and the sixteen matching samples, and doc/crossings.rst was regenerated from it. The amplifier
+is the same in both.
+
+- Settling is 150.7 to 213.8 ns at the six crossing corners. At ff_high_cold a run at
+  reltol=1e-4 with 1 ns steps gives 152.0 ns: the 295.6 ns was integration error at a tolerance
+  of 7 (design failures, 'Settling time doubled by integration error at ff_high_cold').
+- Noise is missed at ff_low_hot (230.6 uV) and tt_bcs (204.1 uV), both with bcs passives,
+  where the floors are 189.3 and 172.4 uV, and met at the other four (181.0 to 192.3 uV).
+- write_tau, skew and stability hold at all six (phase margin 69.95 to 75.21 deg).
+- Matching at slow_hot: gain spread 0.230 to 0.405%, one of eight samples over the 0.4% limit,
+  and pedestal 0.071 to 0.124 mV rms. At fast_hot: 0.126 to 0.313% and 0.027 to 0.105 mV. The
+  amplifier of c0bb722 gave 0.145 to 0.321% and 0.026 to 0.042 mV at slow_hot. In every slow_hot
+  sample the first read of the 0.9 V pass lands 0.74 to 0.87 mV above the others: its reset
+  follows a read at 0.35 V, and a read at 0.65 V leaves the next reset level 0.87 mV low
+  through the bias lines (design failures, 'Reset level that
+  remembers the last read at slow_hot'). A reference run at reltol=1e-4 with 1 ns steps gives
+  the worst sample 0.406%. At typical, where the locked row runs, the first read of the 0.9 V
+  pass shows no such offset (0.10 mV below the others on the mean of the eight samples of the
+  sign-off run of ea1c731); the item stands in signoff/pending.
+
+Waveforms
+---------
+
+Plotted from the runs of ea1c731 and of the crossing runs of 083a59f, not committed:
+
+- Settle bench, all four corners: the rising read from 0.45 to 0.65 V ramps linearly (slope
+  within 80% of its peak) for 97 ns at slow_hot at 1.69 V/us, 68 ns at slow_cold, 56 ns at
+  typical and 51 ns at fast_hot (2.78 V/us), and then settles exponentially; the slewing is
+  part of the 267.5 ns at slow_hot.
+- Settle bench at ff_high_cold: the settled output moves by ±0.05 mV with the writes of every
+  crossing and drifts down by about 0.15 mV over the 2 us reference read.
+- Matching bench, sample 1 at typical, at the whole run's scale: 16 reads at 0.35 V and 16 at
+  0.65 V, each from a 0.45 V reset, with no read out of line. At slow_hot (samples 2 and 8) the reads still creep up by about 0.1 mV in the
+  last 50 ns before the ADC instant, and the first read of the 0.9 V pass starts from a reset
+  level 0.9 mV above the others.

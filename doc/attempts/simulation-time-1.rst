@@ -221,5 +221,60 @@ reference. The linearity and settling figures come closer to the reference than 
 Result
 ------
 
-See the sign-off run named in the README's results; the sum it printed stands in the pending
-row ``simulation_time`` and in the Design review row R13 of doc/design_review.rst.
+``.ci/run`` on a clean clone of 8db6806, on 8 cores with nothing else running, exited 0 after
+1629 s and printed a summed simulation time of 8,991 s in 49 runs, within the 10,800 s budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - Sum (s)
+   * - matching
+     - 8
+     - 3238
+   * - write, dp_array configuration
+     - 4
+     - 1106
+   * - write, datpipe configuration
+     - 4
+     - 1058
+   * - channel
+     - 4
+     - 1023
+   * - settle
+     - 4
+     - 519
+   * - linearity
+     - 4
+     - 441
+   * - droop
+     - 4
+     - 280
+   * - fold_current_width fault (channel at typical)
+     - 1
+     - 263
+   * - model
+     - 1
+     - 222
+   * - output_cap_width fault (stability)
+     - 4
+     - 213
+   * - flow
+     - 1
+     - 200
+   * - stability
+     - 4
+     - 189
+   * - noise
+     - 4
+     - 140
+   * - hold_one_crossing_late fault (logic)
+     - 1
+     - 52
+   * - logic
+     - 1
+     - 47
+
+The ``simulation_time`` item left signoff/pending. On a 2-core machine, with two runs at a time,
+the same sum would be about 75 minutes of simulation; no 2-core run was made.

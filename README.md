@@ -52,7 +52,7 @@ most of its noise.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ea1c731
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8db6806
 (`signoff run signoff/datpipe.toml`, each bench at each corner, the matching rows over 8
 fixed-seed mismatch samples at typical, the droop row at 85 C). The array is its extracted
 layout (capacitance only) in every bench, and the amplifier, the reset switch and the kit
@@ -67,14 +67,14 @@ flow rows run once, under typical. Noise is an estimate from .noise and kT/Cs. T
 |---|---|---|---|---|---|---|---|---|
 | function_typical | channel.read_error_mv | ≤ 3 mV | 0.1505 |  |  |  | schematic | met |
 | function | channel.read_error_mv | ≤ 3 mV | 0.1505 | 0.2872 | 0.2294 | 0.4752 | schematic | met |
-| settling | settle.settle_ns | ≤ 300 ns | 195.9 | 237.7 | 267.5 | 175.2 | schematic | met |
-| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3127 |  |  |  | schematic | met |
-| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.04686 |  |  |  | schematic | met |
-| linearity | linearity.inl_pct | ≤ 0.25 % | 0.02365 | 0.1147 | 0.08361 | 0.07016 | schematic | met |
+| settling | settle.settle_ns | ≤ 300 ns | 195.4 | 237.4 | 267.6 | 175.1 | schematic | met |
+| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3118 |  |  |  | schematic | met |
+| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.05143 |  |  |  | schematic | met |
+| linearity | linearity.inl_pct | ≤ 0.25 % | 0.01049 | 0.1142 | 0.08146 | 0.07297 | schematic | met |
 | noise | noise.input_noise_uv | ≤ 200 uV | 191.3 | 167.5 | 199.3 | 229.4 | schematic | missed |
 | write_tau | write.tau_ns | ≤ 4 ns | 0.7498 | 1.696 | 1.477 | 0.5849 | configured | met |
 | power | channel.power_uw | ≤ 300 uW | 286.3 |  |  |  | schematic | met |
-| droop | droop.droop_mv | ≤ 0.2 mV | 0.03307 | 0.02855 | 0.02855 | 0.02938 | schematic | stretch, met |
+| droop | droop.droop_mv | ≤ 0.2 mV | 0.03307 | 0.02855 | 0.02855 | 0.02939 | schematic | stretch, met |
 | skew | write.skew_ns | ≤ 0.5 ns | 0.001725 | 0.002703 | 0.002534 | 0.001914 | configured | stretch, met |
 | stability | stability.phase_margin_deg | ≥ 60 deg | 73.79 | 73.31 | 73.77 | 69.86 | schematic | met |
 | model_agreement | model.max_error_mv | ≤ 1 mV | 0.1928 |  |  |  | schematic | met |
@@ -93,22 +93,25 @@ The run ends SIGNOFF OPEN, because two items stand in `signoff/pending`:
   controller).
 
 The start-up bench stands in `signoff/pending` as well: no locked row holds it, so the sign-off
-does not run it (`signoff sim signoff/datpipe.toml startup`).
+does not run it (`signoff sim signoff/datpipe.toml startup`). So does a finding of the crossing
+runs: at slow_hot a read at 0.65 V disturbs the bias lines through the reset that follows it,
+and the next reset level sits 0.87 mV low. The first 0.9 V read after the 0.3 V pass is the only
+one spared, so it lands 0.74 to 0.87 mV above the others and the gain spread there reaches
+0.405% in one of eight samples (`doc/crossings.rst`, and the design failures).
 
 All four planted faults were caught in the same run: the output capacitor typed at a tenth of
 its sides (stability), the fold-current source typed at a tenth of its width (function at
 typical), the hold registered one crossing late (logic bench) and the RTOP track drawn into the
 dummy columns (LVS of dp_array). `signoff run signoff/dp_array.toml` ended SIGNOFF PASS: DRC
-clean, LVS matched, 39,915 um². `.ci/run` exited 0 after 3688 s on 8 cores, and printed a
-summed simulation time of 23,333 s in 49 runs, over the 10,800 s budget (signoff/pending); the
-crossing runs of `make crossings` shared the machine for part of that run, so the sum is high.
+clean, LVS matched, 39,915 um². `.ci/run` exited 0 after 1629 s on 8 cores, and printed a
+summed simulation time of 8,991 s in 49 runs, within the 10,800 s budget.
 
 Figures from the same runs that no row holds:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Note |
 |---|---|---|---|---|---|
-| adc_error_mv (settle) | 0.014 | 0.024 | 0.053 | 0.089 | output at the ADC instant against the reference, swept 0 to 3 ns after the edge, with a 0.3 to 0.9 V write in the ADC crossing |
-| following_error_mv (settle) | 0.063 | 0.025 | 0.002 | 0.136 | the read after the opposite extreme, at its end, against the reference |
+| adc_error_mv (settle) | 0.019 | 0.023 | 0.055 | 0.089 | output at the ADC instant against the reference, swept 0 to 3 ns after the edge, with a 0.3 to 0.9 V write in the ADC crossing |
+| following_error_mv (settle) | 0.067 | 0.026 | 0.001 | 0.137 | the read after the opposite extreme, at its end, against the reference |
 | dr1_disturb_mv (write) | 0.017 | 0.016 | 0.022 | 0.109 | previously written cell with WSEL up to 2 ns late |
 | write, reset and read-loop noise terms (uV) | 91, 139, 95 | 80, 119, 87 | 95, 143, 102 | 105, 166, 118 | input-referred; the reset term is the charge through the reset switch over Cs |
 | floor and room under 200 uV (noise, uV) | 162, 117 | 141, 142 | 169, 107 | 189, 65 | write term and the reset switch's own charge noise, and what it leaves for the amplifier |
@@ -150,12 +153,14 @@ whole on each configuration in `signoff/`:
     make check
 
 `.ci/run` installs the Python packages, checks the tools, calls `make check` and prints the
-wall time and the summed simulation time against its 10,800 s budget. On 8 cores the run of
-ea1c731 took 3688 s, and its bench runs summed to 23,333 s in 49 runs, with the crossing runs
-sharing the machine for part of it; the run of 1603b4c, which also shared the machine with
-exploratory simulations for part of it, summed to 18,119 s in 45 runs.
-The eight matching samples take about 1,100 s each. The budget is not met, and the item stands
-in `signoff/pending`.
+wall time and the summed simulation time against its 10,800 s budget. On 8 cores, with nothing
+else running, the run of 8db6806 took 1629 s, and its bench runs summed to 8,991 s in 49 runs:
+3,238 s for the eight matching samples, 2,164 s for the write bench in both configurations,
+1,023 s for the channel bench and 2,566 s for the rest. The matching, settle, linearity and droop
+decks run at a truncation tolerance of 20 with the KLU solver, which takes 36 to 38% off each,
+and each deck's comment gives its comparison with a run at reltol=1e-4 and 1 ns steps
+(`doc/attempts/simulation-time-1.rst`). The run of ea1c731 summed to 23,333 s while the crossing
+runs shared the machine.
 
 `make crossings` runs the shortest bench of each block at the corners that the specification's
 ranges allow beyond the four locked ones (ff at 1.08 V and 85 C, ff at 1.32 V and −20 C, sf and
@@ -165,7 +170,7 @@ samples at slow_hot and fast_hot, outside CI. `doc/crossings.rst` is written fro
 `make datasheet` writes `doc/datasheet.md`, its plots in `doc/plots/` and the model records in
 `doc/records/model.rst` from the runs that the last sign-off of both configurations left in
 `build/signoff/`, and names them by `COMMIT` (the checked-out commit unless given). The committed
-datasheet and plots were made so from the CI run of ea1c731, copied into `build/signoff/`.
+datasheet and plots were made so from the CI run of 8db6806, copied into `build/signoff/`.
 
 ## Tools
 

@@ -67,7 +67,7 @@ slow_hot (ss, 1.08 V, 85 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs pa
 ## Figures
 
 Every figure below comes from one sign-off run:
-`signoff run signoff/datpipe.toml` in one run of `.ci/run` on a clean clone of commit ea1c731.
+`signoff run signoff/datpipe.toml` in one run of `.ci/run` on a clean clone of commit 8db6806.
 
 A cell holds the worst value at that corner, and the mismatch rows hold the worst of 8
 fixed-seed samples at typical. Noise is an estimate from .noise and sampled kT/C. The noise row
@@ -81,14 +81,14 @@ budget. The power row holds the analog channel alone.
 |---|---|---|---|---|---|---|---|---|
 | function_typical | channel.read_error_mv | ≤ 3 mV | 0.1505 |  |  |  | extracted array, schematic amplifier and reset switch | met |
 | function | channel.read_error_mv | ≤ 3 mV | 0.1505 | 0.2872 | 0.2294 | 0.4752 | extracted array, schematic amplifier and reset switch | met |
-| settling | settle.settle_ns | ≤ 300 ns | 195.9 | 237.7 | 267.5 | 175.2 | extracted array, schematic amplifier and reset switch | met |
-| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3127 |  |  |  | extracted array, schematic amplifier and reset switch | met |
-| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.04686 |  |  |  | extracted array, schematic amplifier and reset switch | met |
-| linearity | linearity.inl_pct | ≤ 0.25 % | 0.02365 | 0.1147 | 0.08361 | 0.07016 | extracted array, schematic amplifier and reset switch | met |
+| settling | settle.settle_ns | ≤ 300 ns | 195.4 | 237.4 | 267.6 | 175.1 | extracted array, schematic amplifier and reset switch | met |
+| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3118 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.05143 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| linearity | linearity.inl_pct | ≤ 0.25 % | 0.01049 | 0.1142 | 0.08146 | 0.07297 | extracted array, schematic amplifier and reset switch | met |
 | noise | noise.input_noise_uv | ≤ 200 uV | 191.3 | 167.5 | 199.3 | 229.4 | extracted array, schematic amplifier and reset switch | missed |
 | write_tau | write.tau_ns | ≤ 4 ns | 0.7498 | 1.696 | 1.477 | 0.5849 | extracted layout | met |
 | power | channel.power_uw | ≤ 300 uW | 286.3 |  |  |  | extracted array, schematic amplifier and reset switch | met |
-| droop | droop.droop_mv | ≤ 0.2 mV | 0.03307 | 0.02855 | 0.02855 | 0.02938 | extracted array, schematic amplifier and reset switch | stretch, met |
+| droop | droop.droop_mv | ≤ 0.2 mV | 0.03307 | 0.02855 | 0.02855 | 0.02939 | extracted array, schematic amplifier and reset switch | stretch, met |
 | skew | write.skew_ns | ≤ 0.5 ns | 0.001725 | 0.002703 | 0.002534 | 0.001914 | extracted layout | stretch, met |
 | stability | stability.phase_margin_deg | ≥ 60 deg | 73.79 | 73.31 | 73.77 | 69.86 | extracted array, schematic amplifier and reset switch | met |
 | model_agreement | model.max_error_mv | ≤ 1 mV | 0.1928 |  |  |  | model against the extracted array and schematic amplifier | met |
