@@ -413,8 +413,8 @@ Bias filter that added its own noise
 
 Start-up bypass left off by the body effect
    The first start-up path shorted the 500 kΩ VBP filter with a PMOS whose well sat on VDD. With
-   its source at VBPD, 0.56 V at slow_hot, the body effect raised |Vth| until the switch barely
-   conducted with its gate at 0 V, and VBP lagged VBPD by 40 mV when it opened. VBP then crept
+   its source at VBPD, 0.56 V at slow_hot, the body effect raised its threshold magnitude until
+   the switch barely conducted with its gate at 0 V, and VBP lagged VBPD by 40 mV when it opened. VBP then crept
    to its value with a 3 us time constant, and the reset level moved by 3 mV over 8 us in the
    start-up bench. With the well on VBPD the switch still dropped 40 mV while the diode charged
    6.5 pF. The filter went to the boost reference instead (below), where an NMOS at 0.23 V has
