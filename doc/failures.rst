@@ -414,13 +414,13 @@ Bias filter that added its own noise
 Start-up bypass left off by the body effect
    The first start-up path shorted the 500 kΩ VBP filter with a PMOS whose well sat on VDD. With
    its source at VBPD, 0.56 V at slow_hot, the body effect raised its threshold magnitude until
-   the switch barely conducted with its gate at 0 V, and VBP lagged VBPD by 40 mV when it opened. VBP then crept
-   to its value with a 3 us time constant, and the reset level moved by 3 mV over 8 us in the
-   start-up bench. With the well on VBPD the switch still dropped 40 mV while the diode charged
-   6.5 pF. The filter went to the boost reference instead (below), where an NMOS at 0.23 V has
-   0.5 V of overdrive at every corner. The sensitivity that decided it: from the gate of MB2,
-   VOUT moves by 0.19 V/V up to 1 MHz, through RN and both boosts; from the tail's gate, by 0.03
-   to 0.1 V/V.
+   the switch barely conducted with its gate at 0 V, and VBP lagged VBPD by 40 mV when it opened.
+   VBP then crept to its value with a 3 us time constant, and the reset level moved by 3 mV over
+   8 us in the start-up bench. With the well on VBPD the switch still dropped 40 mV while the
+   diode charged 6.5 pF. The filter went to the boost reference instead (below), where an NMOS at
+   0.23 V has 0.5 V of overdrive at every corner. The sensitivity that decided it: from the gate
+   of MB2, VOUT moves by 0.19 V/V up to 1 MHz, through RN and both boosts; from the tail's gate,
+   by 0.03 to 0.1 V/V.
 
 Start-up timer shorter than the bias
    With a 1 pF timer capacitor, the switch that shorts the boost-reference filter opened 0.6 us
