@@ -250,7 +250,7 @@ C {lab_pin.sym} 2020 2690 0 0 {name=p155 lab=RN}
 C {lab_pin.sym} 1980 2720 0 1 {name=p156 lab=STB}
 C {lab_pin.sym} 2020 2750 0 0 {name=p157 lab=RNF}
 C {lab_pin.sym} 2020 2720 0 0 {name=p158 lab=VSS}
-T {start-up path: shorts RF while STB is high, so RNF follows RN at power-up instead of charging through 500 kohm (a 2 us time constant). NMOS, because RN sits at 0.23 V, where its gate at VDD gives it 0.5 V of overdrive at every corner. When it opens, RNF steps by at most 1.8 mV (fast_hot), which moves VOUT by less than 0.01 mV (start-up bench)} 2050 2700 0 0 0.2 0.2 {}
+T {start-up path: shorts RF while STB is high, so RNF follows RN at power-up instead of charging through 500 kohm (a time constant of about 4 us, the 40 kHz corner). NMOS, because RN sits at 0.23 V, where its gate at VDD gives it 0.5 V of overdrive at every corner. When it opens, RNF steps by at most 1.8 mV (fast_hot), which moves VOUT by less than 0.01 mV (start-up bench)} 2050 2700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 2720 0 0 {name=MRT l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 2690 0 0 {name=p159 lab=VDD}
 C {lab_pin.sym} 2880 2720 0 1 {name=p160 lab=VSS}
