@@ -6,7 +6,8 @@ from pathlib import Path
 from .results import header, rows
 from .waves import MeasureError
 
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "datpipe.limits.toml"
+SIGNOFF = Path(__file__).resolve().parents[1] / "signoff"
+LIMITS = (SIGNOFF / "datpipe.limits.toml", SIGNOFF / "datpipe.toml")
 CONFIG = "crossings/datpipe.toml"
 RUNS = (
     # folder under build/crossings, benches, corners, sample option

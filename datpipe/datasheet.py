@@ -8,7 +8,8 @@ from .results import CORNERS, rows
 from .waves import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "datpipe.limits.toml"
+# The locked rows and the project's own rows beside them.
+LIMITS = (ROOT / "signoff" / "datpipe.limits.toml", ROOT / "signoff" / "datpipe.toml")
 ARRAY_LIMITS = ROOT / "signoff" / "dp_array.limits.toml"
 
 # Where each row's figure comes from, by the netlist column of the values file or by the row.

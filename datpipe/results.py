@@ -26,13 +26,26 @@ def limit(row):
     return " ".join(words + [row.get("unit", "")]).strip()
 
 
-def rows(values_path, limits_path, corners=CORNERS):
-    """Every row of the limits: name, figure, limit, the worst value at each corner, source and status."""
-    values_path, limits_path = Path(values_path), Path(limits_path)
-    for path in (values_path, limits_path):
+def specs(limits_paths):
+    """The [[spec]] rows of one or more files, in order: the locked limits and the project's own rows."""
+    if isinstance(limits_paths, (str, Path)):
+        limits_paths = [limits_paths]
+    found = []
+    for path in map(Path, limits_paths):
         if not path.is_file():
             raise MeasureError(f"{path} does not exist")
-    specs = tomllib.loads(limits_path.read_text())["spec"]
+        found += tomllib.loads(path.read_text()).get("spec", [])
+    if not found:
+        raise MeasureError(f"{', '.join(map(str, limits_paths))} hold no row")
+    return found
+
+
+def rows(values_path, limits_paths, corners=CORNERS):
+    """Every row of the limits: name, figure, limit, the worst value at each corner, source and status."""
+    values_path = Path(values_path)
+    specs_found = specs(limits_paths)
+    if not values_path.is_file():
+        raise MeasureError(f"{values_path} does not exist")
     found, sources = {}, {}
     with open(values_path, newline="") as stream:
         for record in csv.DictReader(stream):
@@ -46,7 +59,7 @@ def rows(values_path, limits_path, corners=CORNERS):
             found.setdefault((record["row"], record["where"].split()[0]), []).append(number)
             sources.setdefault(record["row"], set()).add(netlist)
     result = []
-    for row in specs:
+    for row in specs_found:
         cells, every = [], []
         for corner in corners:
             numbers = found.get((row["name"], corner), [])
@@ -67,16 +80,17 @@ def header(corners=CORNERS):
     return ["Row", "Bench figure", "Limit", *corners, "Source", "Status"]
 
 
-def table(values_path, limits_path, corners=CORNERS):
+def table(values_path, limits_paths, corners=CORNERS):
     """A Markdown table of every row: the worst value at each corner, the netlist it came from and its status."""
     lines = ["| " + " | ".join(header(corners)) + " |", "|---" * (len(corners) + 5) + "|"]
-    lines += ["| " + " | ".join(cells) + " |" for cells in rows(values_path, limits_path, corners)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows(values_path, limits_paths, corners)]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
     try:
+        # values file, limits files joined by commas, corners joined by commas
         corners = tuple(sys.argv[3].split(",")) if len(sys.argv) > 3 else CORNERS
-        print(table(*sys.argv[1:3], corners), end="")
+        print(table(sys.argv[1], sys.argv[2].split(","), corners), end="")
     except (MeasureError, TypeError) as error:
         sys.exit(f"results: {error}")

@@ -7,7 +7,8 @@ names the bench or test in this project that shows the fault is gone. A second r
 plan found two more cases (R1 and R2), and a reading of the first cut on transistors, with the
 netlists, benches, measurement code and waveforms of a whole run, found R3 to R9. A third
 reading, of the amplifier at budget over the corners with the array drawn, broke the noise bench
-down by generator and found R10 to R13.
+down by generator and found R10 to R13. A fourth reading, of the built channel against its
+power row, its read history and its start-up, found R14 to R19.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +200,67 @@ down by generator and found R10 to R13.
        nothing else on the machine; those of 1603b4c and ea1c731 had summed to 18,119 and
        23,333 s with other simulations sharing it.
      - ``make simulation-time`` in CI.
+
+   * - R14
+     - high
+     - The whole channel drew 451 uW against 300 uW: 286.3 uW on the analog supply, 0.96 uW in
+       the kit buffers and 164 uW in the routed controller, whose 136 flops and 41 buf_8 and
+       buf_16 clock buffers all clocked every crossing. The locked power row judges the analog
+       supply alone, so CI stayed green whatever the controller drew.
+     - Three rows of the project's own, whose limits add up to 300 uW, stand beside the locked
+       row: the analog supply at most 273 uW, the kit buffers at most 2 uW, and the controller
+       at most 25 uW, from report_power with the activity of its routed netlist simulated over
+       the channel's schedule and at least 95% of the pins annotated. The controller clocks
+       only what must move.
+     - rows ``power_analog``, ``power_buffers``, ``power_controller`` and
+       ``power_annotation`` on the channel and flow benches.
+   * - R15
+     - high
+     - Within 203 uA for the amplifier, the cut could not come from the tail or the fold
+       branches, which set noise and settling at slow_hot. The only part of the right size was
+       the pair of boost amplifiers (20 uA).
+     - Both boost loops, the filtered boost reference, its filter and its power-on timer are
+       removed. The cascodes are biased from stiff lines, and the DC gain over the 0.35 to
+       0.65 V swing is printed at every corner against 60 dB.
+     - stability bench ``dc_gain_min_db``; channel bench power; noise and settle benches at
+       every corner.
+   * - R16
+     - medium
+     - The first controller budget of 20 uW was what the clocking alone costs with reads back
+       to back, before clock gates, tree buffers and logic. A gated binary sequencer decoded
+       onto RTOP could pulse RTOP while RSEL moves the bottom plate.
+     - A budget of 25 uW counted from the bottom up, and every line that reaches an analog
+       switch stays the output of a flop.
+     - flow bench ``controller_power_uw``; logic bench, reset test and trigger record.
+   * - R17
+     - high
+     - A read remembered the reads before it at slow_hot. The reset after a 0.65 V read kicked
+       VBNC, RN and SD by 4 to 5.5 mV, and the 4 us filter of RN held the kick into the next
+       read, so a full-scale read after a low read landed 0.47 mV above one after full-scale
+       reads, and the gain spread reached 0.405% in one crossing sample.
+     - The filtered reference is gone with the boosts (R15), and the remaining bias lines are
+       stiff at their source. A memory bench reads one mid-scale cell after 5 us idle in reset,
+       after 8 back-to-back reads at 0.9 V and after 8 at 0.3 V.
+     - memory bench ``memory_mv`` at every corner (row ``memory``) and at the crossing corners;
+       the matching crossing runs at slow_hot and fast_hot.
+   * - R18
+     - medium
+     - No locked row held the start-up bench. With a 10 us supply ramp the power-on timer of
+       the boost reference filter tripped about 2 us before the supply settled at fast_hot,
+       and the bench fed IBIAS from an ideal source present at 0 V.
+     - The locked start-up row takes the worse of a 100 ns and a 10 us ramp, from the supply
+       reaching its level, with IBIAS rising with the supply and each run at least 3.5 us past
+       the end of its ramp. The timer is gone with the filter (R15).
+     - start-up bench, both ramps, every corner.
+   * - R19
+     - medium
+     - Noise also missed with bcs passives at 27 C (204.1 uV at tt_bcs and 230.6 uV at
+       ff_low_hot in the crossing runs). With Cs and Cf 10% small the floor leaves about
+       105 uV for the amplifier.
+     - None in single-sample reads beyond the quieter amplifier of R15. This is the
+       out-of-reach case of R10 at a second corner, and the pending noise row names the
+       crossing figures.
+     - crossing runs' noise at tt_bcs and ff_low_hot.
 
 Changes since the review
 ------------------------

@@ -54,3 +54,14 @@ def test_missing_or_garbled_input_fails(tmp_path):
     values.write_text("row,where,value,unit,netlist\nsettling,typical,120,ns,\n")
     with pytest.raises(MeasureError):
         table(values, limits)
+
+
+def test_rows_of_two_files_in_order(tmp_path):
+    values, limits = write(tmp_path, [("settling", "typical", 180), ("memory", "slow_hot", 0.3)])
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\nname = "memory"\nfigure = "memory.memory_mv"\nmax = 0.1\nunit = "mV"\n')
+    lines = table(values, [limits, own]).splitlines()
+    assert lines[2].startswith("| settling |")
+    assert lines[4] == "| memory | memory.memory_mv | ≤ 0.1 mV |  |  | 0.3 |  | schematic | missed |"
+    with pytest.raises(MeasureError):
+        table(values, [limits, tmp_path / "none.toml"])
