@@ -36,20 +36,13 @@ def background_writes():
     return {crossing: WRITES.get(crossing, cells[crossing]) for crossing in range(CROSSINGS)}
 
 
-def read_lines(first, cell, length):
-    """A read of cell as the controller does it, RSEL from crossing 2 to length - 2, RTOP from 3 to length - 3."""
-    last = first + length - 1
-    return {"arst": [stimulus.crossings(first, first + 1, trail=-3e-9)],
-            f"rsel{cell}": [stimulus.crossings(first + 2, last - 1)],
-            "rtop": [stimulus.crossings(first + 3, last - 2)]}
-
-
 def schedule():
     writes = {}
     for crossing, cell in background_writes().items():
         writes.setdefault(f"wsel{cell}", []).append(stimulus.crossings(crossing, crossing))
     idle = {"arst": [(1e-9, START + LONG_READ * CROSSING + 1e-9)]}
-    reads = [read_lines(LONG_READ, 0, LONG_LENGTH), read_lines(OPPOSITE_READ, 1, READ_LENGTH), read_lines(LAST_READ, 0, READ_LENGTH)]
+    reads = [stimulus.read_lines(LONG_READ, 0, LONG_LENGTH), stimulus.read_lines(OPPOSITE_READ, 1, READ_LENGTH),
+             stimulus.read_lines(LAST_READ, 0, READ_LENGTH)]
     return stimulus.merge(idle, writes, *reads)
 
 

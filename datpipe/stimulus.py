@@ -41,6 +41,14 @@ def read_slot(first, cell, length):
             "rtop": [crossings(first + 3, last, trail=-2e-9)]}
 
 
+def read_lines(first, cell, length=10):
+    """A read of cell as the controller does it, RSEL from crossing 2 to length - 2, RTOP from 3 to length - 3."""
+    last = first + length - 1
+    return {"arst": [crossings(first, first + 1, trail=-3e-9)],
+            f"rsel{cell}": [crossings(first + 2, last - 1)],
+            "rtop": [crossings(first + 3, last - 2)]}
+
+
 def sample_time(first):
     """The falling SCLK edge of crossing 6 of a read, 3.5 crossings after RTOP rises."""
     return START + (first + 6.5) * CROSSING
