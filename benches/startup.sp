@@ -1,14 +1,17 @@
 datpipe startup: power-up of the channel in idle, and the time its reset level takes to settle
 .include $ROOT/spice/dp_channel.spice
 
-* The supply ramps from 0 to VDD in 100 ns and every node starts at 0 V. The controller holds the
-* channel in idle, as after its own reset, so VOUT is the reset level: VREF_AMP plus the
-* amplifier's offset, which settles only when every bias line has. The post script reads the
-* time after which VOUT and the filtered bias VBP stay within their bands of their final values.
+* The channel is powered up twice, with the supply ramped from 0 to VDD in 100 ns and in 10 us,
+* and every node starts at 0 V. The controller holds the channel in idle, as after its own
+* reset, so VOUT is the reset level: VREF_AMP plus the amplifier's offset, which settles only
+* when every bias line has. The post script reads the time from the supply reaching its level
+* until VOUT and VBP stay within their bands of their final values.
 
 * SUPPLIES
-vsupply vdd 0 pwl(0 0 100n {vdd})
-ibias_source vdd ibias 5u
+* IBIAS comes from the chip reference, which rises with the supply, so it follows the same ramp.
+.param supply_ramp=100n
+vsupply vdd 0 pwl(0 0 {supply_ramp} {vdd})
+ibias_source vdd ibias pwl(0 0 {supply_ramp} 5u)
 
 * REFERENCES
 vamp_source vamp_src 0 dc 0.45 ac 1
@@ -40,13 +43,20 @@ xdut vdd 0 vin vref vref_amp vb ibias clk
 + rtop arst arstw vout dp_channel
 cadc vout 0 2p
 
-.tran 5n 8u uic
+* Both runs go 10 us past the end of the slow ramp, so that a line that settles over microseconds
+* after the ramp is still for the last 2 us, which the post script asks before it takes a figure.
+.tran 5n 20u uic
 
 .control
-save v(vout) v(xdut.xamp.vbp) v(xdut.xamp.rn) v(xdut.xamp.rnf) v(xdut.xamp.stt) v(xdut.xamp.sg) v(vdd)
-run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vout) v(xdut.xamp.vbp) v(xdut.xamp.rn) v(xdut.xamp.rnf) v(xdut.xamp.stt) v(xdut.xamp.sg) v(vdd)
+save v(vout) v(vdd) v(ibias) v(xdut.xamp.vbp)
+run
+wrdata startup_fast.txt v(vout) v(vdd) v(ibias) v(xdut.xamp.vbp)
+alterparam supply_ramp=10u
+reset
+save v(vout) v(vdd) v(ibias) v(xdut.xamp.vbp)
+run
+wrdata startup_slow.txt v(vout) v(vdd) v(ibias) v(xdut.xamp.vbp)
 .endc
 .end
