@@ -8,10 +8,10 @@ those of f37e796. The array is its extracted layout (capacitance only), and the 
 the reset switch are schematics. It is a record, not a CI run.
 
 The bench writes every crossing, skipping held cells as the pointer controller does, and reads
-cell 0, freshly written at 0.6 V, three times at the controller's timing: after 5.1 us idle in
-reset, right after eight back-to-back reads of cells written at 0.9 V, and right after eight
-at 0.3 V. Each read is taken at the ADC instant, and memory_mv is the largest difference between
-the three. The limit is 0.1 mV at the output at every corner (datpipe channel architecture,
+cell 0, freshly written at 0.6 V, three times at the controller's timing: after 5.7 us idle in
+reset from power-up (5.1 us from the first crossing), right after eight back-to-back reads of
+cells written at 0.9 V, and right after eight at 0.3 V. Each read is taken at the ADC instant,
+and memory_mv is the largest difference between the three. The limit is 0.1 mV at the output at every corner (datpipe channel architecture,
 Budgets).
 
 The runs were made with::
