@@ -89,7 +89,7 @@ CROSSING_CORNERS := ff_low_hot,ff_high_cold,sf,fs,tt_wcs,tt_bcs
 JOBS ?= $(shell nproc)
 
 crossings: all
-	-signoff sim crossings/datpipe.toml stability noise write settle --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/blocks | tee build/crossings.blocks.log
+	-signoff sim crossings/datpipe.toml stability noise write settle memory --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/blocks | tee build/crossings.blocks.log
 	-signoff sim crossings/datpipe.toml matching --corner slow_hot,fast_hot --samples 8 -j $(JOBS) --out build/crossings/matching | tee build/crossings.matching.log
 	$(PYTHON) -m datpipe.crossings build doc/crossings.rst
 

@@ -11,7 +11,7 @@ LIMITS = (SIGNOFF / "datpipe.limits.toml", SIGNOFF / "datpipe.toml")
 CONFIG = "crossings/datpipe.toml"
 RUNS = (
     # folder under build/crossings, benches, corners, sample option
-    ("blocks", ("stability", "noise", "write", "settle"), ("ff_low_hot", "ff_high_cold", "sf", "fs", "tt_wcs", "tt_bcs"), ""),
+    ("blocks", ("stability", "noise", "write", "settle", "memory"), ("ff_low_hot", "ff_high_cold", "sf", "fs", "tt_wcs", "tt_bcs"), ""),
     ("matching", ("matching",), ("slow_hot", "fast_hot"), " --samples 8"),
 )
 CORNER_TEXT = {
