@@ -105,3 +105,81 @@ def total_power(table, source="report_power"):
     if len(words) < 5:
         raise MeasureError(f"{source}: cannot read total power from {totals[0]!r}")
     return number(words[4], f"total power in {source}") * 1e6
+
+
+def group_power(table, group, source="report_power"):
+    """Total power in uW of one group row (Sequential, Combinational, Clock) of a report_power table."""
+    rows = [line for line in table.split("\n") if line.split()[:1] == [group]]
+    if len(rows) != 1:
+        raise MeasureError(f"{source} holds {len(rows)} rows of group {group}, not one")
+    words = rows[0].split()
+    if len(words) < 5:
+        raise MeasureError(f"{source}: cannot read the power of {group} from {rows[0]!r}")
+    return number(words[4], f"{group} power in {source}") * 1e6
+
+
+# SECTIONS OF THE POWER SESSION
+# The session prints a marker line before each report, "=== NAME".
+def sections(text, names, source="power session"):
+    """The text after each marker, up to the next marker; every name must appear once."""
+    found = {}
+    parts = re.split(r"^=== (.+)$", text, flags=re.M)
+    for name, body in zip(parts[1::2], parts[2::2]):
+        name = name.strip()
+        if name in found:
+            raise MeasureError(f"{source} holds section {name} twice")
+        found[name] = body
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{source} has no section {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+# ACTIVITY
+def annotated_pct(report, source="report_activity_annotation"):
+    """Share in percent of the pins whose activity was annotated from the VCD, from the counts
+    that report_activity_annotation prints, one origin a line."""
+    counts = {}
+    for line in report.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or not re.fullmatch(r"[a-z_]+", words[0]) or not words[1].isdigit():
+            raise MeasureError(f"{source}: cannot read {line.strip()!r}")
+        if words[0] in counts:
+            raise MeasureError(f"{source} counts {words[0]} twice")
+        counts[words[0]] = int(words[1])
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise MeasureError(f"{source} gives no count of pins from the VCD and unannotated pins")
+    total = sum(counts.values())
+    if total == 0:
+        raise MeasureError(f"{source} counts no pin")
+    return 100.0 * counts["vcd"] / total
+
+
+def power_trace(text, source="controller_power_tb"):
+    """The trace lines and the number of reads of one run of the power bench, which must report
+    no failure."""
+    results = re.findall(r"^RESULT (.*)$", text, re.M)
+    if len(results) != 1:
+        raise MeasureError(f"{source} printed {len(results)} result lines, not one")
+    match = re.fullmatch(r"crossings=(\d+) window_ns=([0-9.]+) reads=(\d+) failures=(\d+)", results[0].strip())
+    if not match:
+        raise MeasureError(f"{source}: garbled result line {results[0].strip()!r}")
+    crossings, reads, failures = int(match.group(1)), int(match.group(3)), int(match.group(4))
+    if failures:
+        raise MeasureError(f"{source} counted {failures} failures")
+    traces = re.findall(r"^TRACE .*$", text, re.M)
+    if len(traces) != crossings or reads == 0:
+        raise MeasureError(f"{source} traced {len(traces)} of {crossings} crossings and {reads} reads")
+    return traces, reads
+
+
+def same_trace(rtl, netlist):
+    """The first crossing where the routed netlist's outputs differ from the RTL's, or None."""
+    if len(rtl) != len(netlist):
+        raise MeasureError(f"the RTL traced {len(rtl)} crossings and the netlist {len(netlist)}")
+    for left, right in zip(rtl, netlist):
+        if left != right:
+            return left.split()[1]
+    return None

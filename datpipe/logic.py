@@ -17,6 +17,7 @@ CONTROLLER = ROOT / "rtl" / "dp_controller.sv"
 MODEL = ROOT / "rtl" / "dp_channel_model.sv"
 MODEL_BENCH = ROOT / "benches" / "logic" / "controller_model_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic" / "controller_reset_tb.sv"
+KIT_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 CASES = ("sweep", "held", "age", "early", "saturate", "reset", "random")
 COMPILE_TIMEOUT = 300       # s
 RUN_TIMEOUT = 300           # s
@@ -40,6 +41,23 @@ def tool(name):
     if path is None:
         raise MeasureError(f"{name} is not on PATH")
     return path
+
+
+def kit_models():
+    """The kit's Verilog models of its standard cells, which hold the controller's clock gates."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MeasureError("PDK_ROOT is not set")
+    folder = Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    paths = [folder / name for name in KIT_MODELS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise MeasureError(f"no kit model {', '.join(missing)}")
+    return paths
+
+
+def controller_sources():
+    return [CONTROLLER, *kit_models()]
 
 
 # RUNS
@@ -74,12 +92,14 @@ def compile_icarus(folder, name, sources):
 
 def compile_verilator(folder):
     # The model's write delay is a variable that Verilator cannot prove non-zero, so ZERODLY is
-    # waived and a zero delay would still be scheduled correctly.
+    # waived and a zero delay would still be scheduled correctly. The kit's cell models carry
+    # specify blocks, which Verilator ignores (SPECIFYIGN); their functions, the latch primitive
+    # of the clock gate among them, are simulated.
     build = folder / "obj_dir"
     shutil.rmtree(build, ignore_errors=True)
-    arguments = [tool("verilator"), "--binary", "--timing", "-j", "1", "-Wno-ZERODLY",
+    arguments = [tool("verilator"), "--binary", "--timing", "-j", "1", "-Wno-ZERODLY", "-Wno-SPECIFYIGN",
                  "--Mdir", str(build), "-o", "controller_model_tb", "--top-module", "controller_model_tb",
-                 str(MODEL_BENCH), str(CONTROLLER), str(MODEL)]
+                 str(MODEL_BENCH), str(MODEL), *map(str, controller_sources())]
     returncode, text = execute(arguments, folder / "verilator_compile.log", COMPILE_TIMEOUT, folder)
     binary = build / "controller_model_tb"
     if returncode != 0 or not binary.is_file():
@@ -165,7 +185,7 @@ def model_cases(folder, runner, simulator):
 
 
 def reset_test(folder):
-    runner = compile_icarus(folder, "controller_reset_tb", [RESET_BENCH, CONTROLLER])
+    runner = compile_icarus(folder, "controller_reset_tb", [RESET_BENCH, *controller_sources()])
     returncode, text = run_bench(folder, runner, "reset_test.log")
     unknown = reset_result(text)
     judged(returncode, unknown, "reset_test.log")
@@ -176,7 +196,8 @@ def measure(folder):
     """Figures of both benches, built and run in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    icarus = model_cases(folder, compile_icarus(folder, "controller_model_tb", [MODEL_BENCH, CONTROLLER, MODEL]), "icarus")
+    icarus = model_cases(folder, compile_icarus(folder, "controller_model_tb",
+                                                [MODEL_BENCH, MODEL, *controller_sources()]), "icarus")
     verilator = model_cases(folder, compile_verilator(folder), "verilator")
     unknown = reset_test(folder)
 

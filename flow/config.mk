@@ -31,12 +31,20 @@ export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 
 # CLOCK TREE
-# The kit's fanout limit of 8 binds the clock tree too.
+# The kit's fanout limit of 8 binds the clock tree too. The 96 ns period asks for no strong
+# drive, so the tree is built of the two smallest buffers, which keep the outputs inside their
+# window after the rising edge. CTS would balance the trees behind the clock gates against the
+# ungated flops with delay buffers and dummy loads that clock every edge, so both are left out
+# and hold is repaired on the data paths.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                  -distance_between_buffers $(CTS_BUF_DISTANCE) -buf_list {$(CTS_BUF_LIST)} \
+                  -no_insertion_delay -dont_use_dummy_load
 
 # ROUTE AND FINISH
 # Decap cells break rule M1.b of the kit's DRC deck, so the gaps get fill cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export OR_SEED = 42
-export NUM_CORES := $(shell nproc)
+export NUM_CORES ?= $(shell nproc)

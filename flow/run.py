@@ -9,13 +9,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from datpipe import flow  # noqa: E402
+from datpipe import flow, logic  # noqa: E402
 from datpipe.waves import MeasureError, say  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "dp_controller.sdc"
 DESIGN_PATH = "ihp-sg13g2/dp_controller/base"
 CORNERS = ("slow", "fast")
+POWER_BENCH = ROOT / "benches" / "logic" / "controller_power_tb.sv"
+VCD_SCOPE = "controller_power_tb/dut"
+MIN_ANNOTATED_PCT = 95.0
 
 # Each corner is timed in a session of its own, on the flow's extracted SPEF, so that no clock
 # latency of one corner mixes into the other.
@@ -40,11 +43,22 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 """
 
-# The power figures are the flow's report_power at the slow corner and a report of the routed
-# design at the typical corner. Both use OpenSTA's default activity: 0.1 transitions per SCLK
-# period on TRIGGER and RST_N, propagated through the logic, with SCLK toggling every period.
+# The flow's own power report is taken at the slow corner with OpenSTA's default activity: 0.1
+# transitions per SCLK period on TRIGGER and RST_N, propagated through the logic, with SCLK
+# toggling every period. The routed design is then reported at the typical corner twice, with
+# that default activity and with the activity of its own netlist simulated over the channel's
+# schedule (benches/logic/controller_power_tb.sv), read from a VCD of every pin.
 POWER_CORNER = "slow"
-POWER = "report_power -digits 6\n"
+POWER = """\
+puts "=== default activity"
+report_power -digits 6
+read_vcd -scope {scope} {vcd}
+puts "=== annotation"
+report_activity_annotation
+puts "=== simulated activity"
+report_power -digits 6
+puts "=== end"
+"""
 
 
 def work_folder():
@@ -94,8 +108,45 @@ def time_corner(work, corner):
     return flow.worst_slack(report, "max", log), flow.worst_slack(report, "min", log)
 
 
-def typical_power(work):
-    return flow.total_power(*session(work, "power_typical", "typ", POWER))
+def simulated_activity(work):
+    """The VCD of the routed netlist over the power bench, whose outputs must follow the RTL's
+    crossing by crossing, and the number of reads in its window."""
+    folder = work / "activity"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = work / "results" / DESIGN_PATH / "6_final.v"
+    vcd = folder / "controller.vcd"
+    vcd.unlink(missing_ok=True)
+
+    traces = {}
+    for name, sources, arguments in (
+            ("rtl", [POWER_BENCH, *logic.controller_sources()], []),
+            ("netlist", [POWER_BENCH, netlist, *logic.kit_models()], [f"+vcd={vcd}"])):
+        runner = logic.compile_icarus(folder, f"power_{name}", sources)
+        returncode, text = logic.run_bench(folder, runner, f"power_{name}.log", *arguments)
+        traces[name], reads = flow.power_trace(text, str(folder / f"power_{name}.log"))
+        if returncode:
+            raise MeasureError(f"the power bench on the {name} exited with {returncode}")
+
+    differs = flow.same_trace(traces["rtl"], traces["netlist"])
+    if differs is not None:
+        raise MeasureError(f"the routed netlist leaves the RTL in crossing {differs}, see {folder}")
+    if not vcd.is_file():
+        raise MeasureError(f"the netlist run wrote no {vcd}")
+    return vcd, reads
+
+
+def typical_power(work, vcd):
+    """Total power in uW at typical with default and with simulated activity, the simulated
+    activity's groups, and the annotated share of pins."""
+    report, log = session(work, "power_typical", "typ", POWER.format(scope=VCD_SCOPE, vcd=vcd))
+    parts = flow.sections(report, ("default activity", "annotation", "simulated activity", "end"), log)
+    simulated = parts["simulated activity"]
+    return {
+        "default": flow.total_power(parts["default activity"], f"{log}, default activity"),
+        "simulated": flow.total_power(simulated, f"{log}, simulated activity"),
+        "annotated_pct": flow.annotated_pct(parts["annotation"], f"{log}, annotation"),
+        "groups": {group: flow.group_power(simulated, group, log) for group in ("Sequential", "Clock", "Combinational")},
+    }
 
 
 def main():
@@ -132,9 +183,21 @@ def main():
     say("cell_count", flow.count(final, "finish__design__instance__count__stdcell", str(final_file)))
     say("core_area_um2", flow.metric(final, "finish__design__core__area", str(final_file)))
     say("power_slow_uw", power)
-    say("power_typical_uw", typical_power(work))
+
+    vcd, reads = simulated_activity(work)
+    print(f"flow: {reads} reads back to back simulated on the routed netlist, {vcd}", file=sys.stderr)
+    typical = typical_power(work, vcd)
+    say("power_typical_uw", typical["default"])
+    say("controller_power_uw", typical["simulated"])
+    say("annotated_pct", typical["annotated_pct"])
+    say("controller_power_default_uw", typical["default"])
+    say("controller_flops_uw", typical["groups"]["Sequential"])
+    say("controller_clock_uw", typical["groups"]["Clock"])
+    say("controller_logic_uw", typical["groups"]["Combinational"])
     if antennas:
         raise MeasureError(f"the final route breaks the antenna rule on {antennas} nets or pins")
+    if typical["annotated_pct"] < MIN_ANNOTATED_PCT:
+        raise MeasureError(f"only {typical['annotated_pct']:.1f}% of the pins took their activity from the VCD")
 
 
 if __name__ == "__main__":

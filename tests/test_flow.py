@@ -104,3 +104,66 @@ def test_total_power_of_a_plain_report():
         flow.total_power(table.replace("Total  ", "Sum    "))
     with pytest.raises(MeasureError):
         flow.total_power(table.replace("7.01e-05", "seventy"))
+
+
+# POWER WITH SIMULATED ACTIVITY
+SESSION_SECTIONS = ("default activity", "annotation", "simulated activity", "end")
+
+
+def test_power_session_figures():
+    parts = flow.sections(report("flow_power_session.txt"), SESSION_SECTIONS)
+    assert flow.total_power(parts["default activity"]) == pytest.approx(175.8152)
+    assert flow.total_power(parts["simulated activity"]) == pytest.approx(84.04141)
+    assert flow.annotated_pct(parts["annotation"]) == pytest.approx(100.0)
+    simulated = parts["simulated activity"]
+    assert flow.group_power(simulated, "Sequential") == pytest.approx(14.00673)
+    assert flow.group_power(simulated, "Clock") == pytest.approx(26.04634)
+    assert flow.group_power(simulated, "Combinational") == pytest.approx(43.98833)
+
+
+def test_annotated_share_counts_every_origin():
+    assert flow.annotated_pct("vcd 95\nunannotated 5\n") == pytest.approx(95.0)
+    assert flow.annotated_pct("unannotated 30\nvcd 10\n") == pytest.approx(25.0)
+    assert flow.annotated_pct("vcd 80\nuser 10\nunannotated 10\n") == pytest.approx(80.0)
+
+
+def test_garbled_power_session_fails():
+    parts = flow.sections(report("flow_power_session_garbled.txt"), SESSION_SECTIONS)
+    with pytest.raises(MeasureError):
+        flow.annotated_pct(parts["annotation"])
+    for text in ("vcd 10\n", "unannotated 10\n", "vcd 0\nunannotated 0\n", "vcd 10 pins\nunannotated 0\n",
+                 "vcd 5\nvcd 5\nunannotated 0\n"):
+        with pytest.raises(MeasureError):
+            flow.annotated_pct(text)
+    with pytest.raises(MeasureError):
+        flow.group_power(parts["simulated activity"], "Register")
+    with pytest.raises(MeasureError):
+        flow.group_power(parts["simulated activity"].replace("1.400673e-05", "n/a"), "Sequential")
+
+
+def test_missing_power_section_fails():
+    with pytest.raises(MeasureError):
+        flow.sections(report("flow_power_session_missing.txt"), SESSION_SECTIONS)
+    doubled = report("flow_power_session.txt") + "=== end\n"
+    with pytest.raises(MeasureError):
+        flow.sections(doubled, SESSION_SECTIONS)
+
+
+def test_power_bench_trace():
+    traces, reads = flow.power_trace(report("flow_power_bench.txt"))
+    assert len(traces) == 5 and reads == 1
+    assert flow.same_trace(traces, traces) is None
+    moved = traces[:3] + [traces[3].replace(" 8 1 0", " 9 1 0")] + traces[4:]
+    assert flow.same_trace(traces, moved) == "3"
+    assert flow.same_trace(moved, traces) == "3"
+    with pytest.raises(MeasureError):
+        flow.same_trace(traces, traces[:4])
+
+
+def test_bad_power_bench_fails():
+    text = report("flow_power_bench.txt")
+    for bad in (text.replace("failures=0", "failures=2"), text.replace("RESULT", "DONE"),
+                text.replace("crossings=5", "crossings=6"), text.replace("reads=1", "reads=0"),
+                text.replace("window_ns=480.750", "window_ns=?"), text + text.splitlines()[-1] + "\n"):
+        with pytest.raises(MeasureError):
+            flow.power_trace(bad)

@@ -63,7 +63,8 @@ def test_exit_code_without_failures_is_a_crash():
 
 # BENCHES
 def test_unknown_case_fails(tmp_path):
-    runner = logic.compile_icarus(tmp_path, "controller_model_tb", [logic.MODEL_BENCH, logic.CONTROLLER, logic.MODEL])
+    runner = logic.compile_icarus(tmp_path, "controller_model_tb",
+                                  [logic.MODEL_BENCH, logic.MODEL, *logic.controller_sources()])
     returncode, log = logic.run_bench(tmp_path, runner, "none.log", "+case=none")
     assert returncode != 0
     assert "RESULT case=none runs=0 reads=0 rejects=0 failures=1" in log
