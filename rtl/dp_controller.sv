@@ -21,6 +21,24 @@ module dp_controller (
     localparam int READ_LENGTH = 10;    // crossings per read
     localparam int RING_GROUP = 4;      // history slots behind one first-level gate
 
+    // A cyclic Gray sequence of twelve, so that one bit of the ring index flips a crossing.
+    function automatic logic [3:0] slot_code(input int slot);
+        case (slot)
+            0:       return 4'b0000;
+            1:       return 4'b0001;
+            2:       return 4'b0011;
+            3:       return 4'b0010;
+            4:       return 4'b0110;
+            5:       return 4'b0111;
+            6:       return 4'b1111;
+            7:       return 4'b1110;
+            8:       return 4'b1010;
+            9:       return 4'b1011;
+            10:      return 4'b1001;
+            default: return 4'b1000;
+        endcase
+    endfunction
+
     // Most registers are clocked through a kit clock gate (sg13g2_lgcp_1), opened
     // only in the crossings in which their next value differs from the present
     // one. The gates latch their enable while SCLK is low, so a gated clock
@@ -29,8 +47,8 @@ module dp_controller (
     // few gates see every edge of SCLK.
 
     // STATE
-    logic [LATENCY-1:0][3:0]   ring;         // cell written in each of the last 12 crossings
-    logic [3:0]                ring_index;   // slot of the crossing 12 back, rewritten on this edge
+    logic [LATENCY-1:0][1:0]   ring;         // held cells skipped by each of the last 12 steps
+    logic [3:0]                ring_index;   // slot rewritten on this edge, in a Gray sequence
     logic                      primed;       // 12 crossings recorded since reset
     logic [MAX_HELD-2:0][3:0]  queue;        // held cells waiting for their read
     logic [1:0]                queue_count;
@@ -46,7 +64,7 @@ module dp_controller (
 
     // NEXT-STATE SIGNALS
     logic                      releasing;
-    logic [3:0]                read_slot;
+    logic [3:0]                skipped;      // held cells skipped in the last 12 steps
     logic [3:0]                target;
     logic                      rewritten;
     logic [2:0]                occupancy;
@@ -104,19 +122,23 @@ module dp_controller (
     end
 
     // TRIGGER DECISION
-    // The history is read only while TRIGGER is high, so that the slot
-    // multiplexer and the comparators stay still in the crossings without one.
+    // The pointer moves one cell a crossing plus the held cells it skips, so the
+    // cell written 12 crossings back lies 12 plus the skipped count behind the
+    // present one. That cell is never held in between, because a trigger for it
+    // would have found it rewritten, so it was written again exactly when the
+    // pointer has gone round the 16 cells, when four or more cells were skipped.
+    // With three cells held, holds and releases in one lap can skip four.
     always_comb begin
         releasing = reading && read_phase == 4'(READ_LENGTH - 1);
-        read_slot = TRIGGER ? ring_index : 4'd0;
-        target = ring[read_slot];
 
-        // With three cells held, holds and releases in one lap can skip four
-        // cells, so a sample may be rewritten 12 crossings after its write.
-        rewritten = (write_cell == target);
+        skipped = 4'd0;
         for (int slot = 0; slot < LATENCY; slot++)
-            if (slot != int'(read_slot) && ring[slot] == target)
-                rewritten = 1'b1;
+            skipped = skipped + 4'(ring[slot]);
+
+        // The target is formed only while TRIGGER is high, so that it does not
+        // follow the write pointer in the crossings without a trigger.
+        target = TRIGGER ? write_cell + 4'(CELLS - LATENCY) - skipped : 4'd0;
+        rewritten = skipped >= 4'(CELLS - LATENCY);
 
         // A cell released on this edge already frees its place for the trigger.
         occupancy = 3'(queue_count) + 3'(reading) - 3'(releasing);
@@ -130,6 +152,7 @@ module dp_controller (
     // The pointer moves in one-hot form, so only the logic around the old and
     // the new cell switches.
     logic [CELLS-1:0] wsel_next;
+    logic [1:0]       step_skips;                // held cells skipped by this step
 
     always_comb begin
         held_next = held;
@@ -138,20 +161,24 @@ module dp_controller (
         if (accept)
             held_next[target] = 1'b1;
 
+        step_skips = 2'd0;
         for (int cell_index = 0; cell_index < CELLS; cell_index++) begin
             logic passed;
             wsel_next[cell_index] = 1'b0;
             passed = 1'b1;
             for (int skip = 1; skip <= MAX_HELD + 1; skip++) begin
-                wsel_next[cell_index] = wsel_next[cell_index]
-                    || (WSEL[(cell_index - skip + CELLS) % CELLS] && passed);
+                if (WSEL[(cell_index - skip + CELLS) % CELLS] && passed && !held_next[cell_index]) begin
+                    wsel_next[cell_index] = 1'b1;
+                    step_skips = step_skips | 2'(skip - 1);
+                end
                 passed = passed && held_next[(cell_index - skip + CELLS) % CELLS];
             end
-            wsel_next[cell_index] = wsel_next[cell_index] && !held_next[cell_index];
         end
 
-        if (!started)
+        if (!started) begin
             wsel_next = CELLS'(1);
+            step_skips = 2'd0;
+        end
     end
 
     // READ SEQUENCER
@@ -193,6 +220,7 @@ module dp_controller (
     logic [7:0]                rejects_next;
     logic                      primed_next;
     logic [LATENCY-1:0]        slot_select;
+    logic [3:0]                index_next;
 
     always_comb begin
         rsel_next = (reading_next && phase_next >= 4'd2 && phase_next <= 4'd8)
@@ -215,18 +243,31 @@ module dp_controller (
         rejects_next = REJECTS;
         if (reject && REJECTS != 8'hff)
             rejects_next = REJECTS + 8'd1;
-        primed_next = primed || (started && ring_index == 4'd0);
+        primed_next = primed || (started && ring_index == slot_code(0));
 
-        for (int slot = 0; slot < LATENCY; slot++)
-            slot_select[slot] = (ring_index == 4'(slot));
+        index_next = slot_code(0);
+        for (int slot = 0; slot < LATENCY; slot++) begin
+            slot_select[slot] = (ring_index == slot_code(slot));
+            if (slot_select[slot])
+                index_next = slot_code((slot + 1) % LATENCY);
+        end
     end
 
-    // UNGATED REGISTERS
-    always_ff @(posedge SCLK or negedge RST_N) begin
-        if (!RST_N)
-            ring_index <= 4'd0;
-        else
-            ring_index <= (ring_index == 4'(LATENCY - 1)) ? 4'd0 : ring_index + 4'd1;
+    // RING INDEX
+    for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : index_gate
+        logic clock;
+        logic value;
+
+        sg13g2_lgcp_1 gate (.CLK(SCLK), .GATE(index_next[bit_index] != value), .GCLK(clock));
+
+        always_ff @(posedge clock or negedge RST_N) begin
+            if (!RST_N)
+                value <= 1'b0;
+            else
+                value <= index_next[bit_index];
+        end
+
+        assign ring_index[bit_index] = value;
     end
 
     // WRITE SELECT
@@ -260,28 +301,35 @@ module dp_controller (
     end
 
     // HISTORY RING
+    // Each slot is written in its own crossing, and only when its count changes.
     // A gate for each group of four slots, and one for each slot behind it.
+    logic [LATENCY-1:0] slot_change;
+
+    always_comb
+        for (int slot = 0; slot < LATENCY; slot++)
+            slot_change[slot] = slot_select[slot] && ring[slot] != step_skips;
+
     for (genvar group = 0; group < LATENCY / RING_GROUP; group++) begin : ring_group
         logic group_clock;
 
         sg13g2_lgcp_1 gate (
             .CLK  (SCLK),
-            .GATE (|slot_select[group*RING_GROUP +: RING_GROUP]),
+            .GATE (|slot_change[group*RING_GROUP +: RING_GROUP]),
             .GCLK (group_clock)
         );
 
         for (genvar member = 0; member < RING_GROUP; member++) begin : ring_slot
             localparam int SLOT = group * RING_GROUP + member;
             logic clock;
-            logic [3:0] entry;
+            logic [1:0] entry;
 
-            sg13g2_lgcp_1 gate (.CLK(group_clock), .GATE(slot_select[SLOT]), .GCLK(clock));
+            sg13g2_lgcp_1 gate (.CLK(group_clock), .GATE(slot_change[SLOT]), .GCLK(clock));
 
             always_ff @(posedge clock or negedge RST_N) begin
                 if (!RST_N)
-                    entry <= 4'd0;
+                    entry <= 2'd0;
                 else
-                    entry <= write_cell;
+                    entry <= step_skips;
             end
 
             assign ring[SLOT] = entry;
@@ -314,30 +362,12 @@ module dp_controller (
         assign strobe[bit_index] = value;
     end
 
-    // RARE CHANGES
-    // RSEL, the queue, the read address and the reject count change a few
-    // times a read, behind one first-level gate.
-    logic rsel_change;
-    logic queue_change;
-    logic read_change;
-    logic count_change;
-    logic rare_clock;
-
-    assign rsel_change = rsel_next != RSEL;
-    assign queue_change = {queue_next, count_next} != {queue, queue_count};
-    assign read_change = {cell_next, reading_next} != {READ_ADDR, BUSY};
-    assign count_change = {rejects_next, primed_next} != {REJECTS, primed};
-
-    sg13g2_lgcp_1 rare_gate (
-        .CLK  (SCLK),
-        .GATE (rsel_change || queue_change || read_change || count_change),
-        .GCLK (rare_clock)
-    );
-
     // READ SELECT
+    // RSEL has a gate of its own on SCLK, since a second gate would take it
+    // past its window after the rising edge.
     logic rsel_clock;
 
-    sg13g2_lgcp_1 rsel_gate (.CLK(rare_clock), .GATE(rsel_change), .GCLK(rsel_clock));
+    sg13g2_lgcp_1 rsel_gate (.CLK(SCLK), .GATE(rsel_next != RSEL), .GCLK(rsel_clock));
 
     always_ff @(posedge rsel_clock or negedge RST_N) begin
         if (!RST_N)
@@ -345,6 +375,24 @@ module dp_controller (
         else
             RSEL <= rsel_next;
     end
+
+    // RARE CHANGES
+    // The queue, the read address and the reject count change a few times a
+    // read, behind one first-level gate.
+    logic queue_change;
+    logic read_change;
+    logic count_change;
+    logic rare_clock;
+
+    assign queue_change = {queue_next, count_next} != {queue, queue_count};
+    assign read_change = {cell_next, reading_next} != {READ_ADDR, BUSY};
+    assign count_change = {rejects_next, primed_next} != {REJECTS, primed};
+
+    sg13g2_lgcp_1 rare_gate (
+        .CLK  (SCLK),
+        .GATE (queue_change || read_change || count_change),
+        .GCLK (rare_clock)
+    );
 
     // QUEUE
     logic queue_clock;
