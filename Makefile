@@ -25,13 +25,14 @@ build/xschem/%.spice: xschem/%.sch
 # POINTER CONTROLLER
 controller: build/controller/dp_controller_cosim.vvp
 
-# The clock gates are the kit's sg13g2_lgcp_1, simulated from the kit's own models.
+# The clock gates are the kit's sg13g2_lgcp_1, simulated from the kit's own models. The root is
+# named, since every kit cell that the controller does not use would be a root of its own.
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 KIT_MODELS := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
 
 build/controller/dp_controller_cosim.vvp: rtl/dp_controller.sv rtl/dp_controller_cosim.sv
 	@mkdir -p build/controller
-	iverilog -g2012 -o $@ rtl/dp_controller_cosim.sv rtl/dp_controller.sv $(KIT_MODELS)
+	iverilog -g2012 -s dp_controller_cosim -o $@ rtl/dp_controller_cosim.sv rtl/dp_controller.sv $(KIT_MODELS)
 
 # The controller through the stock ORFS flow, timed at the slow and fast corners.
 flow:
