@@ -47,7 +47,9 @@ report_worst_slack -min -digits 4
 # transitions per SCLK period on TRIGGER and RST_N, propagated through the logic, with SCLK
 # toggling every period. The routed design is then reported at the typical corner twice, with
 # that default activity and with the activity of its own netlist simulated over the channel's
-# schedule (benches/logic/controller_power_tb.sv), read from a VCD of every pin.
+# schedule (benches/logic/controller_power_tb.sv), read from a VCD of every pin. The default
+# figures are far too high for a design with clock gates, because the propagation through a
+# gate gives its clock many more transitions than SCLK has, so only the simulated one is judged.
 POWER_CORNER = "slow"
 POWER = """\
 puts "=== default activity"
