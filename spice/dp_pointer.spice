@@ -9,9 +9,10 @@ ain [SCLK RST_N TRIGGER] [sclk_d rst_n_d trigger_d] pointer_in
 .model pointer_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 
 * CONTROLLER
-* The d_cosim delay stands for the clock-to-output time of the controller's
-* flops (about 0.2 ns for sg13g2_dfrbp_1 at the typical corner). ivlng runs one
-* Icarus engine per process, so a deck can hold only one dp_pointer.
+* The d_cosim delay stands for the routed controller's output delay after SCLK
+* at the typical corner, 0.57 to 0.92 ns through its clock tree, clock gates
+* and flops, and takes the latest. ivlng runs one Icarus engine per process, so
+* a deck can hold only one dp_pointer.
 * BUSY, READ_ADDR and REJECTS stay digital (busy_d, read_addr*_d, rejects*_d).
 acontroller [sclk_d rst_n_d trigger_d]
 + [wsel0_d wsel1_d wsel2_d wsel3_d wsel4_d wsel5_d wsel6_d wsel7_d wsel8_d
@@ -21,7 +22,7 @@ acontroller [sclk_d rst_n_d trigger_d]
 + busy_d read_addr0_d read_addr1_d read_addr2_d read_addr3_d
 + rejects0_d rejects1_d rejects2_d rejects3_d rejects4_d rejects5_d rejects6_d rejects7_d]
 + pointer_rtl
-.model pointer_rtl d_cosim simulation="ivlng" delay=200p
+.model pointer_rtl d_cosim simulation="ivlng" delay=920p
 + sim_args=["$ROOT/build/controller/dp_controller_cosim.vvp"]
 
 * BRIDGES
