@@ -119,8 +119,9 @@ fixed-seed samples at typical. Noise is an estimate from .noise and sampled kT/C
 is out of reach at fast_hot within 300 uW, 300 ns and a single-sample read, and stays printed as
 unmet. The logic and flow rows run once, under typical. The flow's slacks are the worst of the
 slow and fast Liberty corners, each timed alone with a 5% derate, and the routed controller draws
-{controller_power:.0f} uW at typical in the flow's power report, over the 20 uA of the channel's power
-budget. The power row holds the analog channel alone.
+{controller_power:.1f} uW at typical in the flow's power report, with the activity of its routed
+netlist simulated over the channel's schedule, against its budget of 25 uW. The power row holds the
+analog channel alone.
 
 {figures}
 
@@ -220,7 +221,7 @@ def write(runs, commit, target):
         figures=figure_table(runs / "datpipe" / "spec" / "values.csv", LIMITS),
         array_figures=figure_table(runs / "dp_array" / "spec" / "values.csv", ARRAY_LIMITS),
         parameters=parameter_table(model_folder / "parameters.txt"),
-        controller_power=printed(runs / "datpipe" / "spec" / "flow" / "typical" / "command.log", "power_typical_uw"),
+        controller_power=printed(runs / "datpipe" / "spec" / "flow" / "typical" / "command.log", "controller_power_uw"),
     )
     Path(target).write_text(text)
     print(f"wrote {target}")
