@@ -514,3 +514,25 @@ Start-up run too short to judge
    A first start-up run of 16 us gave no figure at fast_hot, because the reset level still moved
    by 39 uV over the last 2 us, more than a fifth of its band, so its final value was not known.
    Both power-ups now run for 20 us.
+
+Clock tree built behind every clock gate
+   The first controller with kit clock gates drew 84 uW. CTS balanced each gated clock against
+   SCLK with delay buffers and dummy loads that clock on every edge (26 uW), and a binary ring
+   index switched about 300 nets a crossing through the history multiplexer. CTS now runs on
+   SCLK alone with no insertion delay or dummy loads, and the history holds skip counts, so no
+   multiplexer reads it.
+
+RSEL late behind a second-level gate
+   With the tree built on SCLK alone, one sg13g2_lgcp_1 behind a first-level gate drove all 16
+   RSEL flops, and RSEL arrived 0.08 ns past its 1.8 ns window at the slow corner. RSEL has a
+   gate of its own on SCLK, and the flow buffers no port, which gave 0.18 ns of slack.
+
+Operand isolation merged away
+   ``TRIGGER ? ring_index : 0`` in the RTL, meant to keep the ring index off the history
+   multiplexer between triggers, was merged away by synthesis, and the index drove the
+   multiplexer through placement buffers on every step. The skip-count history removed the
+   multiplexer.
+
+Flop power deck run twice
+   The idle-flop deck ran its transient twice, once in batch mode and once from a ``run`` in its
+   control block, and printed a second set of failed measures. The ``run`` was removed.
