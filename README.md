@@ -221,6 +221,17 @@ start of crossing 10. Both reset lines stay high while no read runs. In the chan
 controller runs in Icarus through ngspice's d_cosim, and every WSEL, RSEL, RTOP, ARST, ARSTW
 and ADC_SAMPLE line is driven by a kit sg13g2 buffer.
 
+The controller clocks only what moves. Most registers sit behind kit clock gates
+(sg13g2_lgcp_1, instantiated in the RTL), each opened only in a crossing in which its register's
+next value differs, and the groups that change rarely sit behind a second gate, so 17 of the 40
+gates see every SCLK edge. The held mask is decoded from the read cell and the queue, and the
+read phase from the strobes and two step bits. The history is a ring of twelve two-bit entries,
+one written a crossing in a Gray sequence, that holds how many held cells each step of the write
+pointer skipped. The cell written in crossing t − 12 is then the write pointer less 12 and the
+skipped count, and it has been written again exactly when that count reaches four. Every line
+that reaches an analog switch (WSEL, RSEL, RTOP, ARST, ARSTW) is the output of a flop. Icarus and
+Verilator simulate the clock gates from the kit's own Verilog models.
+
 The logic bench (`python3 -m datpipe.logic`) runs the controller against the real-number model
 in Icarus and in Verilator and checks every trigger decision against the three rules, the write
 pointer, every control line of every read, and every read's output against the sample of its
@@ -229,16 +240,20 @@ in 20, 21 and 22, the sequence 20, 24, 25, 31, 41, 51 (the trigger in 51 is refu
 in the first 12 crossings, a reset in the middle of a read, and a random run of 20,000
 crossings. A reset test in Icarus counts every output bit that is unknown after reset. The
 controller also goes through the stock OpenROAD-flow-scripts flow for sg13g2 (`flow/`, `make
-flow`) on a 200 um die, and the routed design is timed at the slow and fast Liberty corners, one
-at a time, with a 5% derate. Every output must arrive within 1.8 ns of the rising SCLK edge,
-because WSEL must settle before SCLK_D closes the sample switches. A run of `make flow` on this
-machine gave 849 cells, no route or antenna violation, 0.67 ns of setup slack (slow) and
-0.12 ns of hold slack (fast), in 150 s on 8 cores.
+flow`) on a 200 um die, with the clock tree built on SCLK alone from buf_1 and buf_2, and the
+routed design is timed at the slow and fast Liberty corners, one at a time, with a 5% derate.
+Every output must arrive within 1.8 ns of the rising SCLK edge, because WSEL must settle before
+SCLK_D closes the sample switches.
 
-The flow's power report gives the controller 220 uW at typical and 175 uW at slow with OpenSTA's
-default activity, far over the 20 uA of the channel's power budget, because its 136 flops clock
-in every crossing. The power row holds the analog channel alone. The miss stands in
-`signoff/pending` until the controller gates its clock.
+The flow bench reports the routed controller's power at the typical Liberty corner with the
+activity of its own routed netlist, simulated in Icarus with the kit's models over the
+channel's schedule (writing every crossing, 40 reads back to back) and read from a VCD of every
+pin. It prints the share of pins so annotated and, beside it, the power with OpenSTA's default
+activity, which is far too high for a gated design because it gives each gated clock many more
+transitions than SCLK has. The controller draws 37.3 uW against its 25 uW row, which stands in
+`signoff/pending` after three recorded attempts (`doc/attempts/controller-power-1.rst` to
+`-3.rst`). OpenSTA counts the clock edge of an idle flop twice, which a transistor run of the
+kit's sg13g2_dfrbpq_1 shows (`doc/records/flop-power.rst`), and the figure stays OpenSTA's.
 
 ## Real-number model
 
