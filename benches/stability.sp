@@ -42,6 +42,7 @@ cadc vout 0 2p
 * With the reset switch open, READ has no DC path and the operating point drifts to a rail. This
 * 100 Mohm holds it near VOUT and is 10^4 above the READ node impedance at the loop crossing.
 rhold vout xdut.read 100meg
+ihold 0 xdut.read dc 0
 
 * TRUE DC OPERATING POINT
 * Every operating point below is a DC solution (Newton, with gmin stepping where ngspice needs it),
@@ -55,7 +56,7 @@ rhold vout xdut.read 100meg
 .nodeset v(xdut.read)=0.45 v(vout)=0.45
 
 .control
-save v(vout) v(vref_amp) v(xdut.read) v(vb) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xdut.xamp.foldp) v(xdut.xamp.fbn) v(xdut.xamp.fbp)
+save v(vout) v(vref_amp) v(xdut.read) v(vb) v(xdut.xamp.tail) v(xdut.xamp.foldn) v(xdut.xamp.foldp) v(xdut.xamp.fbn) v(xdut.xamp.sd)
 + @n.xdut.xamp.xm5.nsg13_lv_nmos[ids] @n.xdut.xamp.xm6.nsg13_lv_nmos[ids]
 
 * FOLD BRANCHES
@@ -127,45 +128,76 @@ set pm_read = $&pm_read_deg
 set ugf_read_hz = $&ugf_read
 
 * DC GAIN
-* Driven from VB with VREF_AMP still, so the input common mode stays put.
+* Driven from VB with VREF_AMP still, so the input common mode stays put, and read at 10 Hz, a
+* decade under the amplifier's own pole. First at the reset level, then with VOUT held at the ends
+* and the middle of the read swing by a DC current into READ, which leaves through rhold.
 alter vamp_source acmag=0
 alter vb_source acmag=1
-ac dec 10 100 1k
+ac dec 10 10 100
 let gain_db = db(v(vout) / (v(vref_amp) - v(xdut.read)))
-meas ac dc_gain_db find gain_db at=100
+meas ac dc_gain_db find gain_db at=10
+op
+let hold_current = (v(vout) - 0.35) / 1e8
+alter ihold dc = $&hold_current
+op
+let vout_035 = v(vout)
+print vout_035
+ac dec 10 10 100
+let gain_db = db(v(vout) / (v(vref_amp) - v(xdut.read)))
+meas ac dc_gain_035_db find gain_db at=10
+set gain_035 = $&dc_gain_035_db
+alter ihold dc = 0
 
-* BOOST LOOPS
-* Each boost amplifier senses its fold node through a 0 V source in dp_amp (VPN for FOLDN, VPP for
-* FOLDP). Its AC value injects in series at the sensing gate, where the fold node (about 1/gm of
-* the cascode) drives a gate of tens of fF, so T = -V(fold node) / V(sensing gate) is the loop gain.
-* A boost loop must cross well above the read loop, or it leaves a slow doublet.
+op
+let hold_current = (v(vout) - 0.45) / 1e8
+alter ihold dc = $&hold_current
+op
+let vout_045 = v(vout)
+print vout_045
+ac dec 10 10 100
+let gain_db = db(v(vout) / (v(vref_amp) - v(xdut.read)))
+meas ac dc_gain_045_db find gain_db at=10
+set gain_045 = $&dc_gain_045_db
+alter ihold dc = 0
+
+op
+let hold_current = (v(vout) - 0.65) / 1e8
+alter ihold dc = $&hold_current
+op
+let vout_065 = v(vout)
+print vout_065
+ac dec 10 10 100
+let gain_db = db(v(vout) / (v(vref_amp) - v(xdut.read)))
+meas ac dc_gain_065_db find gain_db at=10
+set gain_065 = $&dc_gain_065_db
+alter ihold dc = 0
+let dc_gain_min_db = $gain_035
+if $gain_045 < dc_gain_min_db
+  let dc_gain_min_db = $gain_045
+end
+if $gain_065 < dc_gain_min_db
+  let dc_gain_min_db = $gain_065
+end
+print dc_gain_min_db
+
+* BOOST LOOP
+* The output cascode's boost senses FOLDN through a 0 V source in dp_amp (VPN). Its AC value injects
+* in series at the sensing gate, where FOLDN (about 1/gm of the cascode) drives a gate of a few fF,
+* so T = -V(FOLDN) / V(FBN) is the loop gain. It must cross well above the read loop, or it leaves
+* a slow doublet.
 alter vb_source acmag=0
 alter @v.xdut.xamp.vpn[acmag]=1
 ac dec 20 1k 10g
 let boost = -v(xdut.xamp.foldn) / v(xdut.xamp.fbn)
 let boost_db = db(boost)
 let boost_phase = 180 / pi * cph(boost)
-meas ac ugf_boost_n when boost_db=0 cross=last
-meas ac phase_boost_n find boost_phase at=ugf_boost_n
-let pm_boost_n_deg = 180 + phase_boost_n
-print pm_boost_n_deg
-set ugf_boost_n_hz = $&ugf_boost_n
+meas ac ugf_boost when boost_db=0 cross=last
+meas ac phase_boost find boost_phase at=ugf_boost
+let pm_boost_deg = 180 + phase_boost
+print pm_boost_deg
+set pm_boost = $&pm_boost_deg
 alter @v.xdut.xamp.vpn[acmag]=0
-alter @v.xdut.xamp.vpp[acmag]=1
-ac dec 20 1k 10g
-let boost = -v(xdut.xamp.foldp) / v(xdut.xamp.fbp)
-let boost_db = db(boost)
-let boost_phase = 180 / pi * cph(boost)
-meas ac ugf_boost_p when boost_db=0 cross=last
-meas ac phase_boost_p find boost_phase at=ugf_boost_p
-let pm_boost_p_deg = 180 + phase_boost_p
-print pm_boost_p_deg
-set ugf_boost_p_hz = $&ugf_boost_p
-alter @v.xdut.xamp.vpp[acmag]=0
-let boost_over_read = $ugf_boost_n_hz / $ugf_read_hz
-if $ugf_boost_p_hz < $ugf_boost_n_hz
-  let boost_over_read = $ugf_boost_p_hz / $ugf_read_hz
-end
+let boost_over_read = ugf_boost / $ugf_read_hz
 print boost_over_read
 
 * TRANSIENT CHECK OF THE OPERATING POINT
@@ -184,6 +216,9 @@ print tran_vout tran_read tran_tail tran_foldn
 let phase_margin_deg = $pm_read
 if $pm_reset < $pm_read
   let phase_margin_deg = $pm_reset
+end
+if $pm_boost < phase_margin_deg
+  let phase_margin_deg = $pm_boost
 end
 print phase_margin_deg
 let fold_current_ua = $fold_read

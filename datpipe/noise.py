@@ -40,8 +40,9 @@ DEVICE_GROUPS = (
     # fold sinks M3, M4 and the fold cascodes M5, M6 above them
     ("sinks", r"xdut\.xamp\.xm[3-6]\."),
     ("mirror", r"xdut\.xamp\.xm([7-9]|10)\."),
+    # boost amplifier MA0 to MA4 of the output cascode
     ("boost", r"xdut\.xamp\.xma"),
-    # tail, replicas, fold current, bias chain, reference resistors and the amplifier's capacitors
+    # tail, replicas, fold current, bias chain, cascode bias lines and the amplifier's capacitors
     ("bias", r"xdut\.xamp\."),
     ("array switches", r"xdut\.xarray\."),
     ("reset switch", r"xdut\.xreset\."),

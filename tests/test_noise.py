@@ -115,7 +115,7 @@ def test_group_of_each_kind_of_name():
     assert noise.group_of("n.xdut.xamp.xm2.nsg13_lv_pmos", "igig") == "pair gate"
     assert noise.group_of("n.xdut.xamp.xm10.nsg13_lv_pmos", "idid") == "mirror"
     assert noise.group_of("n.xdut.xamp.xm6.nsg13_lv_nmos", "idid") == "sinks"
-    assert noise.group_of("n.xdut.xamp.xma2p.nsg13_lv_pmos", "idid") == "boost"
+    assert noise.group_of("n.xdut.xamp.xma2.nsg13_lv_pmos", "idid") == "boost"
     assert noise.group_of("n.xdut.xamp.xmt.nsg13_lv_pmos", "idid") == "bias"
     assert noise.group_of("n.xdut.xreset.xrs.nr1", "body thermal noise") == "reset switch"
     assert noise.group_of("rref", "thermal") == "reference feed"
