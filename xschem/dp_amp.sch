@@ -8,7 +8,7 @@ T {PMOS-input folded cascode, single ended} -400 -560 0 0 0.4 0.4 {}
 T {Biases come from IBIAS alone, with no filtered line and no timer. The cascode gates sit on diode-connected lines: VBNC from MCN, VBPC from MCP and RP, and the boost reference SD is the drain of the sink replica (MSC, MSR).} -400 -520 0 0 0.25 0.25 {}
 T {Sinks track the tail: their reference is a replica of the tail at the tail's own V_SD (MTR, MPR) plus a fixed fold current (MF).} -400 -490 0 0 0.25 0.25 {}
 T {Only the output cascode is boosted (MA0 to MA4 on M5, 2.4 to 2.8 uA), which holds FOLDN at V(SD); M6 drives the low-impedance node X and needs none. The stability bench measures the boost loop through VPN.} -400 -460 0 0 0.25 0.25 {}
-T {DC gain 67.6 to 78.8 dB over OUT 0.35 to 0.65 V at the four corners, least at slow_hot with OUT at 0.65 V (stability bench).} -400 -430 0 0 0.25 0.25 {}
+T {Channel power 262.1 uW at typical (channel bench); DC gain 67.6 to 78.8 dB over OUT 0.35 to 0.65 V at the four corners, least at slow_hot with OUT at 0.65 V (stability bench).} -400 -430 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -320 0 0 {name=p1 lab=INN}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=INP}
 C {opin.sym} -400 -240 0 0 {name=p3 lab=OUT}
@@ -50,19 +50,19 @@ C {lab_pin.sym} 1120 350 0 0 {name=p27 lab=OUT}
 C {lab_pin.sym} 1080 380 0 1 {name=p28 lab=VG5}
 C {lab_pin.sym} 1120 410 0 0 {name=p29 lab=FOLDN}
 C {lab_pin.sym} 1120 380 0 0 {name=p30 lab=VSS}
-T {output cascode, W/L 64 in weak inversion so OUT reaches 0.35 V with the fold node near 0.2 V; gate from the boost MA0 to MA4} 1150 360 0 0 0.2 0.2 {}
+T {output cascode, W/L 32 in weak inversion so OUT reaches 0.35 V with the fold node near 0.2 V; gate from the boost MA0 to MA4. At 64 um, with more gate on VG5, the boost came back too slowly from the slewing of a reset at slow_hot and the next read landed 1.2 mV off} 1150 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 380 0 0 {name=M6 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 350 0 0 {name=p31 lab=X}
 C {lab_pin.sym} 1980 380 0 1 {name=p32 lab=VBNC}
 C {lab_pin.sym} 2020 410 0 0 {name=p33 lab=FOLDP}
 C {lab_pin.sym} 2020 380 0 0 {name=p34 lab=VSS}
-T {matches M5; gate on VBNC. It drives X, a low-impedance node, so it needs no boost} 2050 360 0 0 0.2 0.2 {}
+T {matches M5; gate on VBNC. It drives X, a low-impedance node, so it needs no boost; without one the read loop crosses about 8% lower} 2050 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 380 0 0 {name=M7 l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 410 0 0 {name=p35 lab=MIRP}
 C {lab_pin.sym} 2880 380 0 1 {name=p36 lab=X}
 C {lab_pin.sym} 2920 350 0 0 {name=p37 lab=VDD}
 C {lab_pin.sym} 2920 380 0 0 {name=p38 lab=VDD}
-T {mirror, W/L 6 at L 2 um: gm 0.12 mS, so the sinks and mirror stay near 0.7 of the pair gm; four times the gate of 6 x 1 um for half its flicker. A lower W/L slows the rising slew, because X must drop further to pass three times the fold current} 2950 360 0 0 0.2 0.2 {}
+T {mirror, W/L 6 at L 2 um: gm 0.11 to 0.12 mS, about 0.08 of the pair gm; four times the gate of 6 x 1 um for half its flicker. A lower W/L slows the rising slew, because X must drop further to pass three times the fold current} 2950 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 640 0 0 {name=M8 l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 670 0 0 {name=p39 lab=MIRN}
 C {lab_pin.sym} 180 640 0 1 {name=p40 lab=X}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 2920 930 0 0 {name=p63 lab=SG}
 C {lab_pin.sym} 2880 900 0 1 {name=p64 lab=VBP}
 C {lab_pin.sym} 2920 870 0 0 {name=p65 lab=VDD}
 C {lab_pin.sym} 2920 900 0 0 {name=p66 lab=VDD}
-T {fixed fold current, 0.27 units of MBP (1.4 to 1.6 uA); with the sink mirror matched finger for finger, 13 times it is each fold branch's current} 2950 880 0 0 0.2 0.2 {}
+T {fixed fold current, 0.27 units of MBP (1.4 to 1.6 uA); with the sink mirror matched finger for finger, each fold branch carries 16.4 to 22.1 uA (stability bench)} 2950 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1160 0 0 {name=MSC l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1130 0 0 {name=p67 lab=SG}
 C {lab_pin.sym} 180 1160 0 1 {name=p68 lab=VBNC}
@@ -124,13 +124,13 @@ C {lab_pin.sym} 2020 1190 0 0 {name=p75 lab=AS}
 C {lab_pin.sym} 1980 1160 0 1 {name=p76 lab=VBP}
 C {lab_pin.sym} 2020 1130 0 0 {name=p77 lab=VDD}
 C {lab_pin.sym} 2020 1160 0 0 {name=p78 lab=VDD}
-T {boost tail, 1.5 units of MBP (7 to 8 uA)} 2050 1140 0 0 0.2 0.2 {}
+T {boost tail, 1.5 units of MBP (7 to 8 uA): the loop crosses at 42 to 54 MHz, 6.9 to 8.5 times the read loop, with 62 to 70 deg (stability bench). At half a unit the boost group was 61 uV at the input at slow_hot (noise bench) and MA2 sat in triode at the hot corners} 2050 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1160 0 0 {name=MA1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 1190 0 0 {name=p79 lab=AM}
 C {lab_pin.sym} 2880 1160 0 1 {name=p80 lab=SD}
 C {lab_pin.sym} 2920 1130 0 0 {name=p81 lab=AS}
 C {lab_pin.sym} 2920 1160 0 0 {name=p82 lab=AS}
-T {boost pair, holds FOLDN at V(SD)} 2950 1140 0 0 0.2 0.2 {}
+T {boost pair, holds FOLDN at V(SD), the replica of the fold node. W/L 4 at 1 um, so its V_SG keeps MA2 out of triode with VG5 high at the hot corners, where 8 x 0.5 um did not} 2950 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1420 0 0 {name=MA2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1450 0 0 {name=p83 lab=VG5}
 C {lab_pin.sym} 180 1420 0 1 {name=p84 lab=FBN}
@@ -176,13 +176,13 @@ C {lab_pin.sym} 2920 1710 0 0 {name=p109 lab=VBNC}
 C {lab_pin.sym} 2880 1680 0 1 {name=p110 lab=VBP}
 C {lab_pin.sym} 2920 1650 0 0 {name=p111 lab=VDD}
 C {lab_pin.sym} 2920 1680 0 0 {name=p112 lab=VDD}
-T {2.5 uA into the cascode bias diode MCN, half a unit} 2950 1660 0 0 0.2 0.2 {}
+T {2.5 uA into the cascode bias diode MCN, half a unit; the 5 uA it gave up pay for the boost} 2950 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1940 0 0 {name=MCN l=4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1910 0 0 {name=p113 lab=VBNC}
 C {lab_pin.sym} 180 1940 0 1 {name=p114 lab=VBNC}
 C {lab_pin.sym} 220 1970 0 0 {name=p115 lab=VSS}
 C {lab_pin.sym} 220 1940 0 0 {name=p116 lab=VSS}
-T {cascode bias diode at W/L 0.3} 250 1920 0 0 0.2 0.2 {}
+T {cascode bias diode at W/L 0.3, so VBNC sits about 0.2 V above a cascode's V_GS and the fold nodes near 0.2 V. Its 1/gm with the gates on VBNC makes a time constant of a few ns, so a kick from X has gone long before the next read} 250 1920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1940 0 0 {name=MB3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1910 0 0 {name=p117 lab=VBPC}
 C {lab_pin.sym} 1080 1940 0 1 {name=p118 lab=IBIAS}
