@@ -89,6 +89,43 @@ unit and 19.7 pF, the lines stood at:
    * - VBNC, VBPC, VBP
      - +0.05, +0.18, −0.04
 
+A variant with the boost's reference moved from SD to FOLDP (MA1's gate), so that FOLDN follows
+the mirror-side fold node and the sinks see equal V_DS, ran on the same commit with the
+schematic changed in a copy:
+
+.. list-table:: Boost reference FOLDP against SD
+   :header-rows: 1
+
+   * - Figure
+     - SD (8a0cb2d)
+     - FOLDP
+   * - memory_mv, slow_hot
+     - 0.350
+     - 0.234
+   * - settle_ns, slow_hot
+     - 266.8
+     - 231.8
+   * - input_noise_uv, slow_hot
+     - 206.3
+     - 210.2
+   * - matching at fast_hot, sample 2, 0.9 V read from 0.65 V
+     - 4.66 mV
+     - 3.22 mV
+   * - sink currents apart at fast_hot (dp_amp alone)
+     - 1.4 uA
+     - 0.3 uA
+   * - DC gain, least over the swing
+     - 67.6 dB
+     - 68.3 dB
+   * - boost loop margin
+     - 62.5 to 69.6 deg
+     - 61.9 to 67.6 deg
+
+It halves the memory and the systematic offset at fast_hot and adds 8% to the read loop's
+crossing, because FOLDN now copies the mirror side's signal, but it raises the noise and still
+leaves one fast_hot sample outside the matching bench's 3 mV check. It was not taken, since
+the other benches had not run on it.
+
 Why it missed
 -------------
 
