@@ -536,3 +536,47 @@ Operand isolation merged away
 Flop power deck run twice
    The idle-flop deck ran its transient twice, once in batch mode and once from a ``run`` in its
    control block, and printed a second set of failed measures. The ``run`` was removed.
+
+DC gain short again without the boosts
+   With both boost loops removed and the cascode gates on a diode line, the DC gain at VOUT =
+   0.35 V came to 55 to 61 dB at slow_cold against 60 dB, even with M5 up to 4 x 128 um and W/L
+   36 sinks. The kit's NMOS gds hardly falls with length (about 33 uS at L = 4 um and 28 uS at
+   8 um at 82 uA), as the first folded cascode had shown. The output cascode keeps one boost,
+   fed from the sink replica's drain SD with no filter.
+
+Slow boost after a reset
+   A boost at half a unit of MBP driving a 64 um cascode gate let VG5 collapse to 0 V while the
+   reset slewed, and it took about 100 ns to recover, which left the slow_hot read after the
+   opposite extreme 1.19 mV off. M5 went back to 32 um and the boost tail to 1.5 units.
+
+Sink mirror fingers unequal
+   MSR's finger (5.51 um) was wider than the fingers of the sinks (3.77 um), and the sink mirror
+   lost 13% of its ratio at slow_cold. MSR now has three fingers of the sinks' width, and MF was
+   resized for the fold current.
+
+Read error printed as if not in mV
+   The channel bench's read error fell to 0.09 mV, and the sign-off took a figure that far under
+   its limit as one that lacks its unit's prefix, which would have left both function rows
+   unmeasured. The bench lists read_error_mv in as_printed.
+
+Fold-current fault no longer caught by the channel reads
+   With one boost and W/L 37 sinks the slew current is the half tail plus the fold current, so a
+   tenth of the fold current leaves the typical reads within 0.15 mV and the stability bench at
+   66.9 degrees with 3.1 uA in the fold branches. It lowers the read loop's crossing from 6.6 to
+   5.2 MHz, so the slow_hot read does not settle, and the fault now expects the settling row.
+
+Reset level after a full-scale read, without the filtered reference
+   The amplifier without the filtered boost reference still reads a mid-scale cell 0.35 mV low
+   at slow_hot and 0.14 mV low at slow_cold after a train of 0.9 V reads. Every bias line is back
+   within a fraction of a millivolt when RTOP rises. The residue is charge left on Cf: the reset
+   after a 0.65 V read slews through most of crossing 0, the mirror side cuts off (FOLDP rises
+   toward TAIL and X by 0.3 V), and the narrow switch cannot clear what is left before it opens.
+   Fold-node clamps halved it, and stronger clamps gained nothing (doc/attempts/memory-1.rst).
+   It stands in signoff/pending.
+
+Offset of 3.3 mV at fast_hot
+   With one boost FOLDN follows SD while FOLDP follows VBNC less the cascode's gate-source
+   voltage, and at fast_hot the sinks sit 11 to 26 mV out of triode, so the two fold currents
+   differ by about 1.4 uA. The channel's offset is 3.3 mV there, the memory bench refuses its
+   idle read, and one of two matching samples reads 0.9 V 4.66 mV from 0.65 V, outside the
+   bench's check. It stands in signoff/pending.
