@@ -305,3 +305,17 @@ Changes since the review
   read at 0.65 V disturbs the bias lines through the reset that follows it, so that the next
   reset level sits 0.87 mV low and the gain spread there reaches 0.405% in one of eight samples
   (signoff/pending).
+- The controller was rebuilt with kit clock gates, a history of skip counts and a clock tree
+  on SCLK alone (R14, R16). It draws 37.3 uW at typical with the activity of its routed
+  netlist against 25 uW, after three recorded attempts, and stands in signoff/pending.
+  OpenSTA counts the clock edge of an idle flop twice against a transistor run of the kit's
+  flop, and the figure stays OpenSTA's.
+- The filtered boost reference, its filter and its timer and the mirror-side boost were
+  removed (R15, R17, R18). The DC gain without any boost was 55 to 61 dB at slow_cold, so the
+  output cascode keeps one boost from the unfiltered sink replica drain. The analog supply
+  draws 262.1 uW at typical, the start-up row is met with both ramps, and the read memory falls
+  from 0.72 and 0.74 mV to 0.14 and 0.35 mV at slow_cold and slow_hot, still over 0.1 mV.
+  Without the filter the bias and boost noise reach the output at full bandwidth, so noise at
+  slow_hot rose from 199.3 to 206.3 uV, and the mirror side's unboosted fold node gives a
+  3.3 mV offset at fast_hot, which puts one hot matching sample outside its check. All three
+  stand in signoff/pending (seventh noise attempt, first memory attempt).

@@ -34,21 +34,20 @@ which maps the input range 0.3 to 0.9 V onto 0.35 to 0.65 V.
 ```
 
 The charge amplifier is a PMOS-input folded cascode with a 138 uA tail (typical, 129 uA at
-slow_hot) and a 19.7 pF output capacitor, so the load is 20 to 24 pF with the ADC and the read
-loop crosses at 5.2 MHz at slow_hot. The pair is 240 x 0.22 um, sized against C_READ (C_READ/Cf
-0.24 to 0.29). Its fold sinks carry half the tail plus a fixed fold current, taken from a
-replica of the tail at the tail's own V_SD, so each fold branch keeps 18 to 26 uA at every
-corner. The sinks and the PMOS mirror add 0.60 to 0.62 of the pair's gm. Both cascodes are
-boosted, so the two fold nodes follow one reference at every corner. That reference (RN) is
-filtered at about 40 kHz before it reaches the boosts, because the bias noise reached the output
-mostly through it, and a timer shorts the filter for the first 1.3 to 2.6 us after power-up so
-that the bias comes up at once; the start-up bench shows the reset level within 0.1 mV 0.42 to
-0.58 us after the supply starts to rise. The boost loop on the output cascode crosses at 85 to 121 MHz and
-the one on the mirror side at 61 to 95 MHz, at least 9.5 times above the read loop (stability
-bench, which drives each loop through a 0 V source at its sensing gate). The reset is made in
-two steps. A wide gate on ARSTW clears the previous read in crossing 0, and a 32 to 44 kΩ
-switch on ARST opens last, at the end of crossing 1, slowly enough that the amplifier follows
-most of its noise.
+slow_hot) and an 18.2 pF output capacitor, so the load is 18 to 22 pF with the ADC and the read
+loop crosses at 5.0 MHz at slow_hot. The pair is 240 x 0.22 um, sized against C_READ. Its fold
+sinks (W/L 37, matched finger for finger with their replica) carry half the tail plus a fixed
+fold current, taken from a replica of the tail at the tail's own V_SD, so each fold branch keeps
+16 to 22 uA at every corner. The sinks and the PMOS mirror add 0.76 to 0.79 of the pair's gm.
+The cascodes are biased from stiff lines with no filter: the mirror-side cascode from the diode
+line VBNC, and the output cascode from one small boost amplifier (1.5 units of the bias mirror)
+whose reference is the sink replica's drain SD. Without that boost the DC gain at VOUT = 0.35 V
+falls to 55 to 61 dB at slow_cold; with it the DC gain is at least 67.6 dB over the 0.35 to
+0.65 V swing at every corner. The boost loop crosses at 42 to 54 MHz, 8.5 times above the read
+loop or more, with at least 62.5 degrees of margin. Two NMOS diodes clamp the fold nodes while a
+reset slews. The reset is made in two steps. A wide gate on ARSTW clears the previous read in
+crossing 0, and a 32 to 44 kΩ switch on ARST opens last, at the end of crossing 1, slowly enough
+that the amplifier follows most of its noise.
 
 ## Results
 
@@ -286,15 +285,16 @@ crossings of random triggers through the controller and the model. Their results
 
 | Bench | Holds | Figures |
 |---|---|---|
-| channel | dp_channel with the controller, a staircase of 37.5 mV a crossing, triggers in 20, 21, 22, 23 and 31 | read_error_mv, power_uw |
+| channel | dp_channel with the controller, a staircase of 37.5 mV a crossing, triggers in 20, 21, 22, 23 and 31 | read_error_mv, power_uw, buffer_power_uw |
 | settle | dp_channel with writes running: cell 0 read after a long reset with a 2 us transfer, then read again right after a read of the opposite extreme, both against the first read's value 2 us into its transfer | settle_ns (the worse), adc_error_mv |
 | matching | dp_channel, every cell written and read at 0.3 V and 0.9 V at the controller's timing, 8 mismatch samples | gain_spread_pct, pedestal_rms_mv |
 | linearity | dp_channel, cell 0 at nine levels at the controller's timing | inl_pct |
 | noise | dp_channel in the reset (narrow switch alone) and read configurations, .noise, an estimate. The reset term is the charge through the reset switch (a 0 V source in series, its current integrated on 1 F) over Cs, the write term kT/Cs with Cs measured in the bench, and each configuration is split into ten groups of generators from ngspice's integrated summary, which must add up to the integrated spectrum within 2% | input_noise_uv and its three terms; Cs, Cf, C_READ/Cf; the groups; floor_uv (write term and the reset switch's own charge noise) and room_uv under 200 uV |
-| startup | dp_channel powered up in idle (supply ramped in 100 ns, every node from 0 V) for 8 us | startup_ns (reset level within 0.1 mV of its final value), vbp_settle_ns; no locked row yet |
+| startup | dp_channel powered up in idle twice, with the supply ramped in 100 ns and in 10 us and IBIAS rising with it, every node from 0 V, 20 us each | startup_ns (the worse ramp, from the supply reaching within 1 mV of its level until the reset level stays within 0.1 mV of its final value), each ramp's figure, vbp_settle_ns |
+| memory | dp_channel at the controller's timing with writes running and held cells skipped: cell 0, written at 0.6 V, read after 5 us idle in reset, right after eight back-to-back reads of cells at 0.9 V and right after eight at 0.3 V | memory_mv (largest difference of the three reads at the ADC instant), the reads and their differences |
 | write | dp_array alone, 1 ns steps swept against the switch opening, a ramp through the falling edge for every cell, WSEL up to 2 ns late; it probes only ports and the TOP and BOT nets | tau_ns, skew_ns, dr1_disturb_mv |
 | droop | dp_channel, a 0.9 V sample held 3.5 us | droop_mv |
-| stability | dp_channel around the amplifier, read loop and reset loop with each reset state, from a DC operating point | phase_margin_deg, fold_current_ua |
+| stability | dp_channel around the amplifier, read loop, reset loop with each reset state and the boost loop, from a DC operating point; DC gain with VOUT held at 0.35, 0.45 and 0.65 V by a small current into READ | phase_margin_deg (the worst loop), fold_current_ua, dc_gain_min_db |
 | model | command: dp_channel for 4.1 us with writes running and five reads, the noise bench's deck, then the model in Icarus on the same schedule | max_error_mv and the model's parameters |
 | logic | command: the controller and the model in Icarus and Verilator, and the reset test in Icarus | failures, unknown_outputs |
 | flow | command: the controller through the stock sg13g2 flow, timed at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
