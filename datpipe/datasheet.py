@@ -119,12 +119,14 @@ A cell holds the worst value at that corner, and the mismatch rows hold the wors
 fixed-seed samples at typical. Noise is an estimate from .noise and sampled kT/C. The noise row
 is out of reach at fast_hot within 300 uW, 300 ns and a single-sample read, and stays printed as
 unmet. The logic and flow rows run once, under typical. The flow's slacks are the worst of the
-slow and fast Liberty corners, each timed alone with a 5% derate, and the routed controller draws
-{controller_power:.1f} uW at typical in the flow's power report, with the activity of its routed
-netlist simulated over the channel's schedule, against its budget of 25 uW. The power row holds the
-analog channel alone.
+slow and fast Liberty corners, each timed alone with a 5% derate.
 
 {figures}
+
+The locked power row holds the analog supply alone. The whole channel at typical, writing every
+crossing and reading back to back, from the same run:
+
+{power}
 
 The drawn array alone, from {array_run}:
 
@@ -211,6 +213,21 @@ def printed(log, name):
     raise MeasureError(f"{log} prints no {name}")
 
 
+def power_table(runs):
+    """The whole channel's power at typical, each part from the bench that measured it."""
+    channel = runs / "datpipe" / "spec" / "channel" / "typical" / "post.log"
+    flow = runs / "datpipe" / "spec" / "flow" / "typical" / "command.log"
+    parts = (
+        ("Analog supply", printed(channel, "power_uw"), 273, "channel bench, extracted array, schematic amplifier and reset switch"),
+        ("Kit buffers on the controller's outputs", printed(channel, "buffer_power_uw"), 2, "channel bench, kit buffer schematics"),
+        ("Pointer controller", printed(flow, "controller_power_uw"), 25, "flow bench, routed netlist, OpenSTA with simulated activity"),
+    )
+    lines = ["| Part | Power (uW) | Row limit (uW) | Source |", "|---|---|---|---|"]
+    lines += [f"| {name} | {value:.1f} | {limit} | {source} |" for name, value, limit, source in parts]
+    lines.append(f"| Whole channel | {sum(part[1] for part in parts):.1f} | 300 | sum of the above |")
+    return "\n".join(lines)
+
+
 def write(runs, commit, target):
     runs = Path(runs)
     run = f"`signoff run signoff/datpipe.toml` in one run of `.ci/run` on a clean clone of commit {commit}"
@@ -222,7 +239,7 @@ def write(runs, commit, target):
         figures=figure_table(runs / "datpipe" / "spec" / "values.csv", LIMITS),
         array_figures=figure_table(runs / "dp_array" / "spec" / "values.csv", ARRAY_LIMITS),
         parameters=parameter_table(model_folder / "parameters.txt"),
-        controller_power=printed(runs / "datpipe" / "spec" / "flow" / "typical" / "command.log", "controller_power_uw"),
+        power=power_table(runs),
     )
     Path(target).write_text(text)
     print(f"wrote {target}")

@@ -1,4 +1,4 @@
-"""Start-up of the channel: when its reset level and its filtered bias settle after power-up.
+"""Start-up of the channel: when its reset level and its bias settle after power-up.
 
 The bench powers the channel up in idle twice, with a fast and a slow supply ramp. Times count
 from the instant the supply reaches its level, the first instant at which v(vdd) comes within

@@ -66,3 +66,29 @@ def test_printed_figure_of_a_command_bench(tmp_path):
     log.write_text("power_typical_uw = lots\n")
     with pytest.raises(MeasureError):
         datasheet.printed(log, "power_typical_uw")
+
+
+def power_runs(folder, controller="37.3"):
+    channel = folder / "datpipe" / "spec" / "channel" / "typical"
+    flow = folder / "datpipe" / "spec" / "flow" / "typical"
+    channel.mkdir(parents=True)
+    flow.mkdir(parents=True)
+    (channel / "post.log").write_text("read_error_mv = 0.09\npower_uw = 262.0\nbuffer_power_uw = 1.0\n")
+    (flow / "command.log").write_text(f"controller_power_uw = {controller}\n")
+    return folder
+
+
+def test_power_table_adds_the_parts(tmp_path):
+    lines = datasheet.power_table(power_runs(tmp_path)).splitlines()
+    assert lines[2].startswith("| Analog supply | 262.0 | 273 |")
+    assert lines[3].startswith("| Kit buffers on the controller's outputs | 1.0 | 2 |")
+    assert lines[4].startswith("| Pointer controller | 37.3 | 25 |")
+    assert lines[5] == "| Whole channel | 300.3 | 300 | sum of the above |"
+
+
+def test_power_table_fails_without_a_part(tmp_path):
+    with pytest.raises(MeasureError):
+        datasheet.power_table(power_runs(tmp_path, controller="lots"))
+    (tmp_path / "datpipe" / "spec" / "flow" / "typical" / "command.log").unlink()
+    with pytest.raises(MeasureError):
+        datasheet.power_table(tmp_path)
