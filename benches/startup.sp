@@ -43,20 +43,18 @@ xdut vdd 0 vin vref vref_amp vb ibias clk
 + rtop arst arstw vout dp_channel
 cadc vout 0 2p
 
-* Both runs go 10 us past the end of the slow ramp, so that a line that settles over microseconds
-* after the ramp is still for the last 2 us, which the post script asks before it takes a figure.
-.tran 5n 20u uic
-
 .control
 set wr_singlescale
 set wr_vecnames
+* Each run goes 4 us past the end of its ramp, long enough that the reset level is still for the
+* last 2 us, which the post script asks before it takes a figure.
 save v(vout) v(vdd) v(ibias) v(xdut.xamp.vbp)
-run
+tran 5n 4.1u uic
 wrdata startup_fast.txt v(vout) v(vdd) v(ibias) v(xdut.xamp.vbp)
 alterparam supply_ramp=10u
 reset
 save v(vout) v(vdd) v(ibias) v(xdut.xamp.vbp)
-run
+tran 5n 14u uic
 wrdata startup_slow.txt v(vout) v(vdd) v(ibias) v(xdut.xamp.vbp)
 .endc
 .end
