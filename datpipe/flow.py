@@ -97,14 +97,8 @@ def corner_power(report, corner, source="6_finish.rpt"):
 
 
 def total_power(table, source="report_power"):
-    """Total power in uW from the first Total line of a report_power table."""
-    totals = [line for line in table.split("\n") if line.startswith("Total ")]
-    if not totals:
-        raise MeasureError(f"{source} has no total power")
-    words = totals[0].split()
-    if len(words) < 5:
-        raise MeasureError(f"{source}: cannot read total power from {totals[0]!r}")
-    return number(words[4], f"total power in {source}") * 1e6
+    """Total power in uW from the Total line of a report_power table."""
+    return group_power(table, "Total", source)
 
 
 def group_power(table, group, source="report_power"):

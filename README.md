@@ -43,94 +43,107 @@ The cascodes are biased from stiff lines with no filter: the mirror-side cascode
 line VBNC, and the output cascode from one small boost amplifier (1.5 units of the bias mirror)
 whose reference is the sink replica's drain SD. Without that boost the DC gain at VOUT = 0.35 V
 falls to 55 to 61 dB at slow_cold; with it the DC gain is at least 67.6 dB over the 0.35 to
-0.65 V swing at every corner. The boost loop crosses at 42 to 54 MHz, 8.5 times above the read
-loop or more, with at least 62.5 degrees of margin. Two NMOS diodes clamp the fold nodes while a
+0.65 V swing at every corner. The boost loop crosses at 42 to 54 MHz, 6.9 to 8.5 times above the
+read loop, with at least 62.5 degrees of margin. Two NMOS diodes clamp the fold nodes while a
 reset slews. The reset is made in two steps. A wide gate on ARSTW clears the previous read in
 crossing 0, and a 32 to 44 kΩ switch on ARST opens last, at the end of crossing 1, slowly enough
 that the amplifier follows most of its noise.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8db6806
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 4644c86
 (`signoff run signoff/datpipe.toml`, each bench at each corner, the matching rows over 8
 fixed-seed mismatch samples at typical, the droop row at 85 C). The array is its extracted
 layout (capacitance only) in every bench, and the amplifier, the reset switch and the kit
 buffers are schematics. The signoff values name a row's source "schematic" where any schematic
 block took part and "configured" where the extracted array, the RTL or the routed controller
 stood alone. The table was generated from that run's `spec/values.csv` by
-`python3 -m datpipe.results`. A cell holds the worst value at that corner. The model, logic and
-flow rows run once, under typical. Noise is an estimate from .noise and kT/Cs. The datasheet,
-`doc/datasheet.md`, gives the same figures with their sources, and the model's parameters.
+`python3 -m datpipe.results VALUES signoff/datpipe.limits.toml,signoff/datpipe.toml`, so it holds
+the locked rows and, below flow_hold, the project's own rows. A cell holds the worst value at
+that corner. The model, logic and flow rows run once, under typical. Noise is an estimate from
+.noise and kT/Cs. The datasheet, `doc/datasheet.md`, gives the same figures with their sources,
+and the model's parameters.
 
 | Row | Bench figure | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | channel.read_error_mv | ≤ 3 mV | 0.1505 |  |  |  | schematic | met |
-| function | channel.read_error_mv | ≤ 3 mV | 0.1505 | 0.2872 | 0.2294 | 0.4752 | schematic | met |
-| settling | settle.settle_ns | ≤ 300 ns | 195.4 | 237.4 | 267.6 | 175.1 | schematic | met |
-| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3118 |  |  |  | schematic | met |
-| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.05143 |  |  |  | schematic | met |
-| linearity | linearity.inl_pct | ≤ 0.25 % | 0.01049 | 0.1142 | 0.08146 | 0.07297 | schematic | met |
-| noise | noise.input_noise_uv | ≤ 200 uV | 191.3 | 167.5 | 199.3 | 229.4 | schematic | missed |
+| function_typical | channel.read_error_mv | ≤ 3 mV | 0.0857 |  |  |  | schematic | met |
+| function | channel.read_error_mv | ≤ 3 mV | 0.0857 | 0.0896 | 0.1785 | 0.4851 | schematic | met |
+| settling | settle.settle_ns | ≤ 300 ns | 190.3 | 223.7 | 266.8 | 177.4 | schematic | met |
+| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3126 |  |  |  | schematic | met |
+| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.05037 |  |  |  | schematic | met |
+| linearity | linearity.inl_pct | ≤ 0.25 % | 0.005373 | 0.02442 | 0.03844 | 0.08674 | schematic | met |
+| noise | noise.input_noise_uv | ≤ 200 uV | 199.2 | 173.2 | 206.3 | 238.7 | schematic | missed |
 | write_tau | write.tau_ns | ≤ 4 ns | 0.7498 | 1.696 | 1.477 | 0.5849 | configured | met |
-| power | channel.power_uw | ≤ 300 uW | 286.3 |  |  |  | schematic | met |
+| power | channel.power_uw | ≤ 300 uW | 262 |  |  |  | schematic | met |
 | droop | droop.droop_mv | ≤ 0.2 mV | 0.03307 | 0.02855 | 0.02855 | 0.02939 | schematic | stretch, met |
 | skew | write.skew_ns | ≤ 0.5 ns | 0.001725 | 0.002703 | 0.002534 | 0.001914 | configured | stretch, met |
-| stability | stability.phase_margin_deg | ≥ 60 deg | 73.79 | 73.31 | 73.77 | 69.86 | schematic | met |
-| model_agreement | model.max_error_mv | ≤ 1 mV | 0.1928 |  |  |  | schematic | met |
+| stability | stability.phase_margin_deg | ≥ 60 deg | 64.1 | 62.47 | 64.2 | 69.56 | schematic | met |
+| startup | startup.startup_ns | ≤ 1000 ns | 406.2 | 275.7 | 501.8 | 526.8 | schematic | met |
+| model_agreement | model.max_error_mv | ≤ 1 mV | 0.1361 |  |  |  | schematic | met |
 | logic_bench | logic.failures | ≤ 0 | 0 |  |  |  | configured | met |
 | logic_reset | logic.unknown_outputs | ≤ 0 | 0 |  |  |  | configured | met |
 | flow_route | flow.route_violations | ≤ 0 | 0 |  |  |  | configured | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.6715 |  |  |  | configured | met |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.1195 |  |  |  | configured | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.179 |  |  |  | configured | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.0835 |  |  |  | configured | met |
+| power_analog | channel.power_uw | ≤ 273 uW | 262 |  |  |  | schematic | met |
+| power_buffers | channel.buffer_power_uw | ≤ 2 uW | 0.9684 |  |  |  | schematic | met |
+| power_controller | flow.controller_power_uw | ≤ 25 uW | 37.3 |  |  |  | configured | missed |
+| power_annotation | flow.annotated_pct | ≥ 95 % | 100 |  |  |  | configured | met |
+| memory | memory.memory_mv | ≤ 0.1 mV |  |  |  |  |  | not measured |
 
-The run ends SIGNOFF OPEN, because two items stand in `signoff/pending`:
+The memory row has no value in the table because its fast_hot run gave no figure (below). Its
+runs printed 0.015 mV at typical, 0.137 mV at slow_cold and 0.350 mV at slow_hot.
 
-- Noise is met at typical, slow_cold and slow_hot and missed at fast_hot, where the lock marks
-  it out of reach after recorded attempts (`doc/attempts/`, the sixth in
-  `doc/attempts/noise-6.rst`). It stays printed as unmet with its best figure.
-- The routed controller draws 220 uW at typical, far over its 20 uA budget (see Pointer
+The whole channel draws 262.0 uW on the analog supply, 0.97 uW in the kit buffers and 37.3 uW in
+the routed controller at typical, 300.3 uW in all against the 300 uW of the specification.
+
+The run ends SIGNOFF OPEN for the spec rows, which stand in `signoff/pending`:
+
+- Noise is met at typical and slow_cold and missed at slow_hot (206.3 uV) and at fast_hot, where
+  the lock marks it out of reach. Without the filtered boost reference, the bias and boost noise
+  reach the output at full bandwidth, and slow_hot rose from the 199.3 uV of 8db6806 (seventh
+  noise attempt, `doc/attempts/noise-7.rst`).
+- The controller draws 37.3 uW against its 25 uW row after three recorded attempts (see Pointer
   controller).
+- The read memory is 0.137 and 0.350 mV at slow_cold and slow_hot against 0.1 mV. The bias lines
+  recover, and the residue is the charge that the reset after a 0.65 V read leaves on Cf (first
+  memory attempt). At fast_hot the bench gives no figure, because the idle read lands 3.3 mV
+  from its ideal value. FOLDN follows the boost reference while FOLDP follows VBNC, so the fold
+  currents differ there, and one of two hot matching samples read 0.9 V outside the matching
+  bench's 3 mV check (`matching_hot_corners` in the pending list).
 
-The start-up bench stands in `signoff/pending` as well: no locked row holds it, so the sign-off
-does not run it (`signoff sim signoff/datpipe.toml startup`). So does a finding of the crossing
-runs: at slow_hot a read at 0.65 V disturbs the bias lines through the reset that follows it,
-and the next reset level sits 0.87 mV low. The first 0.9 V read after the 0.3 V pass is the only
-one spared, so it lands 0.74 to 0.87 mV above the others and the gain spread there reaches
-0.405% in one of eight samples (`doc/crossings.rst`, and the design failures).
-
-All four planted faults were caught in the same run: the output capacitor typed at a tenth of
-its sides (stability), the fold-current source typed at a tenth of its width (function at
-typical), the hold registered one crossing late (logic bench) and the RTOP track drawn into the
-dummy columns (LVS of dp_array). `signoff run signoff/dp_array.toml` ended SIGNOFF PASS: DRC
-clean, LVS matched, 39,915 um². `.ci/run` exited 0 after 1629 s on 8 cores, and printed a
-summed simulation time of 8,991 s in 49 runs, within the 10,800 s budget.
+The planted faults were run in the same sign-off: the output capacitor typed at a tenth of its
+sides (stability), the tail typed at a tenth of its width (function at typical), the hold
+registered one crossing late (logic bench) and the RTOP track drawn into the dummy columns (LVS
+of dp_array) are caught. The fold-current source typed at a tenth of its width is no longer
+caught: the settle bench misses at fast_hot but gives no figure at the slow corners, so the row
+errs, and the fault stands in `signoff/pending`. `signoff run signoff/dp_array.toml` ended
+SIGNOFF PASS.
 
 Figures from the same runs that no row holds:
 
 | Figure | typical | slow_cold | slow_hot | fast_hot | Note |
 |---|---|---|---|---|---|
-| adc_error_mv (settle) | 0.019 | 0.023 | 0.055 | 0.089 | output at the ADC instant against the reference, swept 0 to 3 ns after the edge, with a 0.3 to 0.9 V write in the ADC crossing |
-| following_error_mv (settle) | 0.067 | 0.026 | 0.001 | 0.137 | the read after the opposite extreme, at its end, against the reference |
+| memory_mv (memory) | 0.015 | 0.137 | 0.350 | no figure | largest difference of three reads of cell 0 at 0.6 V: after 5 us idle, after eight 0.9 V reads, after eight 0.3 V reads |
+| read_idle_v (memory) | 0.50130 | 0.50045 | 0.50063 | 0.50332 | the idle read, against 0.5 V ideal |
+| dc_gain_min_db (stability) | 76.1 | 77.3 | 67.6 | 69.2 | least DC gain with VOUT held at 0.35, 0.45 and 0.65 V |
+| dc_gain_db (stability) | 76.7 | 78.8 | 74.2 | 71.2 | at the reset level |
+| pm_read_deg, pm_reset_deg, pm_boost_deg (stability) | 87.3, 73.9, 64.1 | 91.4, 74.5, 62.5 | 89.2, 74.8, 64.2 | 86.5, 70.1, 69.6 | phase_margin_deg is the least of the three |
+| ugf_read, ugf_boost (stability, MHz) | 6.60, 51.2 | 6.78, 54.4 | 5.02, 42.5 | 6.17, 42.5 | the boost loop crosses 6.9 to 8.5 times above the read loop |
+| fold_current_ua (stability) | 18.9 | 16.4 | 17.5 | 22.1 | least fold-branch current at the operating point |
+| epsilon (stability) | 0.79 | 0.77 | 0.76 | 0.79 | gm of the fold sink and mirror over the pair's, worse side |
+| c_load_pf (stability) | 20.2 | 22.0 | 22.0 | 18.4 | output capacitor and ADC load |
+| write, reset and read-loop noise terms (uV) | 91, 142, 107 | 80, 121, 95 | 95, 145, 112 | 105, 170, 131 | input-referred; the reset term is the charge through the reset switch over Cs |
+| floor and room under 200 uV (noise, uV) | 162, 117 | 141, 142 | 169, 108 | 189, 65 | write term and the reset switch's own charge noise, and what it leaves for the amplifier |
+| adc_error_mv (settle) | 0.008 | 0.053 | 0.049 | 0.094 | output at the ADC instant against the reference, swept 0 to 3 ns after the edge |
+| following_error_mv (settle) | 0.039 | 0.010 | 0.017 | 0.142 | the read after the opposite extreme, at its end, against the reference |
 | dr1_disturb_mv (write) | 0.017 | 0.016 | 0.022 | 0.109 | previously written cell with WSEL up to 2 ns late |
-| write, reset and read-loop noise terms (uV) | 91, 139, 95 | 80, 119, 87 | 95, 143, 102 | 105, 166, 118 | input-referred; the reset term is the charge through the reset switch over Cs |
-| floor and room under 200 uV (noise, uV) | 162, 117 | 141, 142 | 169, 107 | 189, 65 | write term and the reset switch's own charge noise, and what it leaves for the amplifier |
-| C_READ/Cf (noise) | 0.26 | 0.24 | 0.24 | 0.29 | inside the 0.35 pF of the budget |
-| fold_current_ua (stability) | 19.2 | 15.0 | 18.5 | 23.7 | least fold-branch current at the operating point |
-| epsilon (stability) | 0.62 | 0.60 | 0.61 | 0.62 | gm of the fold sink and mirror over the pair's, worse side |
-| c_load_pf (stability) | 21.7 | 23.6 | 23.7 | 19.7 | output capacitor and ADC load |
-| ugf_read (stability, MHz) | 6.61 | 6.79 | 5.10 | 6.34 | read loop crossing, 31 ns at slow_hot |
-| ugf_boost_n, ugf_boost_p (stability, MHz) | 110, 86 | 116, 92 | 88, 64 | 88, 65 | boost loops of the output and mirror-side cascodes |
-| pm_boost_n_deg, pm_boost_p_deg (stability) | 61, 64 | 61, 62 | 63, 70 | 66, 73 | their phase margins |
-| boost_over_read (stability) | 13.1 | 13.6 | 12.6 | 10.3 | slower boost loop crossing over the read loop's |
-| dc_gain_db (stability) | 78.1 | 80.8 | 74.5 | 71.1 | read loop, at the reset level |
-| power_uw (channel) | 286 | 226 | 243 | 351 | the row holds typical only |
-| buffer_power_uw (channel) | 1.0 | 0.8 | 0.8 | 1.5 | the kit buffers on the controller outputs, not in power_uw |
-| model against transistors (model, mV) | +0.186, +0.137, +0.193 |  |  |  | the three compared reads, of cells 2, 3 and 4 at 0.6, 0.75 and 0.45 V |
-| read_tau (model, ns), slew (V/us) | 22.9, 2.4 |  |  |  | characterised read settling |
-| write_tau, write_delay (model, ns) | 0.65, 6.4 |  |  |  | from the voltage across Cs at every track start |
-| reads_checked, rejects_checked (logic) | 4088, 2882 |  |  |  | Icarus and Verilator agree on every case |
-| cell_count, core_area_um2 (flow) | 849, 24,772 |  |  |  | routed controller, fill cells not counted |
-| power_typical_uw, power_slow_uw (flow) | 220, 175 |  |  |  | routed controller, OpenSTA's default activity |
+| power_uw, buffer_power_uw (channel) | 262.0, 0.97 | 209.5, 0.76 | 220.4, 0.77 | 318.1, 1.50 | the rows hold typical only |
+| startup_fast_ramp_ns, startup_slow_ramp_ns (startup) | 406, −2109 | 276, −74 | 502, 17 | 527, 159 | from the supply reaching its level; negative where the reset level has settled before |
+| read_tau (model, ns), slew (V/us) | 23.2, 2.7 |  |  |  | characterised read settling |
+| controller_flops_uw, controller_clock_uw, controller_logic_uw (flow) | 11.5, 12.9, 12.9 |  |  |  | routed controller, simulated activity |
+| controller_power_default_uw, power_slow_uw (flow) | 7126, 5590 |  |  |  | OpenSTA's default activity, far too high for a gated design |
+| cell_count (flow) | 1001 |  |  |  | 90 flops, 40 clock gates, five buf_2 in the clock tree |
 
 ## Use
 
