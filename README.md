@@ -310,7 +310,7 @@ crossings of random triggers through the controller and the model. Their results
 | stability | dp_channel around the amplifier, read loop, reset loop with each reset state and the boost loop, from a DC operating point; DC gain with VOUT held at 0.35, 0.45 and 0.65 V by a small current into READ | phase_margin_deg (the worst loop), fold_current_ua, dc_gain_min_db |
 | model | command: dp_channel for 4.1 us with writes running and five reads, the noise bench's deck, then the model in Icarus on the same schedule | max_error_mv and the model's parameters |
 | logic | command: the controller and the model in Icarus and Verilator, and the reset test in Icarus | failures, unknown_outputs |
-| flow | command: the controller through the stock sg13g2 flow, timed at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
+| flow | command: the controller through the stock sg13g2 flow, timed at the slow and fast corners with a 5% derate; the routed netlist simulated in Icarus over 40 back-to-back reads and its VCD read into report_power at typical | route_violations, setup_slack_ns, hold_slack_ns, controller_power_uw, annotated_pct |
 
 A read in the settle, matching and linearity benches follows the controller: two crossings of
 reset, RSEL a crossing before RTOP, and the sample on the falling edge 3.5 crossings after RTOP
