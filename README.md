@@ -95,7 +95,7 @@ The memory row has no value in the table because its fast_hot run gave no figure
 runs printed 0.015 mV at typical, 0.137 mV at slow_cold and 0.350 mV at slow_hot.
 
 The whole channel draws 262.0 uW on the analog supply, 0.97 uW in the kit buffers and 37.3 uW in
-the routed controller at typical, 300.3 uW in all against the 300 uW of the specification.
+the routed controller at typical, 300.2 uW in all against the 300 uW of the specification.
 
 The run ends SIGNOFF OPEN for the spec rows, which stand in `signoff/pending`:
 
@@ -109,8 +109,10 @@ The run ends SIGNOFF OPEN for the spec rows, which stand in `signoff/pending`:
   recover, and the residue is the charge that the reset after a 0.65 V read leaves on Cf (first
   memory attempt). At fast_hot the bench gives no figure, because the idle read lands 3.3 mV
   from its ideal value. FOLDN follows the boost reference while FOLDP follows VBNC, so the fold
-  currents differ there, and one of two hot matching samples read 0.9 V outside the matching
-  bench's 3 mV check (`matching_hot_corners` in the pending list).
+  currents differ there, and in the crossing runs of 39b849d four of eight fast_hot matching samples read
+  0.9 V 3.19 to 4.66 mV from 0.65 V, outside the matching bench's 3 mV check
+  (`matching_hot_corners` in the pending list). The eight slow_hot samples give a gain spread of
+  0.187 to 0.315%, where the amplifier of 8db6806 reached 0.405%.
 
 The planted faults were run in the same sign-off: the output capacitor typed at a tenth of its
 sides (stability), the tail typed at a tenth of its width (function at typical), the hold
@@ -166,23 +168,28 @@ whole on each configuration in `signoff/`:
 
 `.ci/run` installs the Python packages, checks the tools, calls `make check` and prints the
 wall time and the summed simulation time against its 10,800 s budget. On 8 cores, with nothing
-else running, the run of 8db6806 took 1629 s, and its bench runs summed to 8,991 s in 49 runs:
-3,238 s for the eight matching samples, 2,164 s for the write bench in both configurations,
-1,023 s for the channel bench and 2,566 s for the rest. The matching, settle, linearity and droop
-decks run at a truncation tolerance of 20 with the KLU solver, which takes 36 to 38% off each,
-and each deck's comment gives its comparison with a run at reltol=1e-4 and 1 ns steps
-(`doc/attempts/simulation-time-1.rst`). The run of ea1c731 summed to 23,333 s while the crossing
-runs shared the machine.
+else running and an empty HOME, the run of 3e370c1 took 1958 s and its bench runs summed to
+11,820 s in 56 runs, over the budget: 3,352 s for the eight matching samples, 2,100 s for the
+memory bench, 2,302 s for the write bench in both configurations, 1,090 s for the channel bench
+and 2,976 s for the rest (`doc/attempts/simulation-time-2.rst`, and `signoff/pending`). That
+run's faults check failed on the fold-current fault, which now stands in the pending list. The
+run of 4644c86, whose figures the tables above give (its values file equals that of 3e370c1),
+exited 0 after 3323 s and summed 20,911 s, because the crossing runs shared the machine. The
+matching, settle, linearity, droop and memory decks run at a truncation tolerance of 20 with
+the KLU solver (`doc/attempts/simulation-time-1.rst`).
 
 `make crossings` runs the shortest bench of each block at the corners that the specification's
 ranges allow beyond the four locked ones (ff at 1.08 V and 85 C, ff at 1.32 V and −20 C, sf and
 fs at 1.2 V and 27 C, typical transistors with wcs and with bcs passives) and the matching
-samples at slow_hot and fast_hot, outside CI. `doc/crossings.rst` is written from its runs.
+samples at slow_hot and fast_hot, outside CI. `doc/crossings.rst` is written from its runs. The
+runs of 39b849d meet settling, write_tau, skew, stability and memory (0.007 to 0.068 mV) at all
+six corners. Noise is 187.9 to 239.1 uV and misses at three of them, and four of the eight
+fast_hot matching samples fall outside the bench's check.
 
 `make datasheet` writes `doc/datasheet.md`, its plots in `doc/plots/` and the model records in
 `doc/records/model.rst` from the runs that the last sign-off of both configurations left in
 `build/signoff/`, and names them by `COMMIT` (the checked-out commit unless given). The committed
-datasheet and plots were made so from the CI run of 8db6806, copied into `build/signoff/`.
+datasheet and plots were made so from the CI run of 4644c86, copied into `build/signoff/`.
 
 ## Tools
 

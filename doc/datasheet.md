@@ -67,36 +67,50 @@ slow_hot (ss, 1.08 V, 85 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs pa
 ## Figures
 
 Every figure below comes from one sign-off run:
-`signoff run signoff/datpipe.toml` in one run of `.ci/run` on a clean clone of commit 8db6806.
+`signoff run signoff/datpipe.toml` in one run of `.ci/run` on a clean clone of commit 4644c86.
 
 A cell holds the worst value at that corner, and the mismatch rows hold the worst of 8
 fixed-seed samples at typical. Noise is an estimate from .noise and sampled kT/C. The noise row
 is out of reach at fast_hot within 300 uW, 300 ns and a single-sample read, and stays printed as
 unmet. The logic and flow rows run once, under typical. The flow's slacks are the worst of the
-slow and fast Liberty corners, each timed alone with a 5% derate, and the routed controller draws
-220 uW at typical in the flow's power report, over the 20 uA of the channel's power
-budget. The power row holds the analog channel alone.
+slow and fast Liberty corners, each timed alone with a 5% derate.
 
 | Row | Figure | Limit | typical | slow_cold | slow_hot | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | channel.read_error_mv | ≤ 3 mV | 0.1505 |  |  |  | extracted array, schematic amplifier and reset switch | met |
-| function | channel.read_error_mv | ≤ 3 mV | 0.1505 | 0.2872 | 0.2294 | 0.4752 | extracted array, schematic amplifier and reset switch | met |
-| settling | settle.settle_ns | ≤ 300 ns | 195.4 | 237.4 | 267.6 | 175.1 | extracted array, schematic amplifier and reset switch | met |
-| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3118 |  |  |  | extracted array, schematic amplifier and reset switch | met |
-| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.05143 |  |  |  | extracted array, schematic amplifier and reset switch | met |
-| linearity | linearity.inl_pct | ≤ 0.25 % | 0.01049 | 0.1142 | 0.08146 | 0.07297 | extracted array, schematic amplifier and reset switch | met |
-| noise | noise.input_noise_uv | ≤ 200 uV | 191.3 | 167.5 | 199.3 | 229.4 | extracted array, schematic amplifier and reset switch | missed |
+| function_typical | channel.read_error_mv | ≤ 3 mV | 0.0857 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| function | channel.read_error_mv | ≤ 3 mV | 0.0857 | 0.0896 | 0.1785 | 0.4851 | extracted array, schematic amplifier and reset switch | met |
+| settling | settle.settle_ns | ≤ 300 ns | 190.3 | 223.7 | 266.8 | 177.4 | extracted array, schematic amplifier and reset switch | met |
+| gain_spread | matching.gain_spread_pct | ≤ 0.4 % | 0.3126 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| pedestal_spread | matching.pedestal_rms_mv | ≤ 1 mV | 0.05037 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| linearity | linearity.inl_pct | ≤ 0.25 % | 0.005373 | 0.02442 | 0.03844 | 0.08674 | extracted array, schematic amplifier and reset switch | met |
+| noise | noise.input_noise_uv | ≤ 200 uV | 199.2 | 173.2 | 206.3 | 238.7 | extracted array, schematic amplifier and reset switch | missed |
 | write_tau | write.tau_ns | ≤ 4 ns | 0.7498 | 1.696 | 1.477 | 0.5849 | extracted layout | met |
-| power | channel.power_uw | ≤ 300 uW | 286.3 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| power | channel.power_uw | ≤ 300 uW | 262 |  |  |  | extracted array, schematic amplifier and reset switch | met |
 | droop | droop.droop_mv | ≤ 0.2 mV | 0.03307 | 0.02855 | 0.02855 | 0.02939 | extracted array, schematic amplifier and reset switch | stretch, met |
 | skew | write.skew_ns | ≤ 0.5 ns | 0.001725 | 0.002703 | 0.002534 | 0.001914 | extracted layout | stretch, met |
-| stability | stability.phase_margin_deg | ≥ 60 deg | 73.79 | 73.31 | 73.77 | 69.86 | extracted array, schematic amplifier and reset switch | met |
-| model_agreement | model.max_error_mv | ≤ 1 mV | 0.1928 |  |  |  | model against the extracted array and schematic amplifier | met |
+| stability | stability.phase_margin_deg | ≥ 60 deg | 64.1 | 62.47 | 64.2 | 69.56 | extracted array, schematic amplifier and reset switch | met |
+| startup | startup.startup_ns | ≤ 1000 ns | 406.2 | 275.7 | 501.8 | 526.8 | extracted array, schematic amplifier and reset switch | met |
+| model_agreement | model.max_error_mv | ≤ 1 mV | 0.1361 |  |  |  | model against the extracted array and schematic amplifier | met |
 | logic_bench | logic.failures | ≤ 0 | 0 |  |  |  | controller RTL and model | met |
 | logic_reset | logic.unknown_outputs | ≤ 0 | 0 |  |  |  | controller RTL | met |
 | flow_route | flow.route_violations | ≤ 0 | 0 |  |  |  | routed controller, sg13g2 flow | met |
-| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.6715 |  |  |  | routed controller, sg13g2 flow | met |
-| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.1195 |  |  |  | routed controller, sg13g2 flow | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 ns | 0.179 |  |  |  | routed controller, sg13g2 flow | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 ns | 0.0835 |  |  |  | routed controller, sg13g2 flow | met |
+| power_analog | channel.power_uw | ≤ 273 uW | 262 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| power_buffers | channel.buffer_power_uw | ≤ 2 uW | 0.9684 |  |  |  | extracted array, schematic amplifier and reset switch | met |
+| power_controller | flow.controller_power_uw | ≤ 25 uW | 37.3 |  |  |  | extracted layout | missed |
+| power_annotation | flow.annotated_pct | ≥ 95 % | 100 |  |  |  | extracted layout | met |
+| memory | memory.memory_mv | ≤ 0.1 mV |  |  |  |  |  | not measured |
+
+The locked power row holds the analog supply alone. The whole channel at typical, writing every
+crossing and reading back to back, from the same run:
+
+| Part | Power (uW) | Row limit (uW) | Source |
+|---|---|---|---|
+| Analog supply | 262.0 | 273 | channel bench, extracted array, schematic amplifier and reset switch |
+| Kit buffers on the controller's outputs | 1.0 | 2 | channel bench, kit buffer schematics |
+| Pointer controller | 37.3 | 25 | flow bench, routed netlist, OpenSTA with simulated activity |
+| Whole channel | 300.2 | 300 | sum of the above |
 
 The drawn array alone, from `signoff run signoff/dp_array.toml` in the same run:
 
@@ -115,21 +129,21 @@ The parameters at typical, from the model bench of the same run:
 
 | Parameter | Value | Unit | Meaning |
 |---|---|---|---|
-| offset | 451.1 | mV | output for a sample at VB, common to all cells |
-| gain0 | 0.4995 |  | Cs/Cf of cell 0 with the loop's static error |
-| reset_level | 450.2 | mV | VOUT while ARST is high |
-| release_step | 0.496 | mV | VOUT step when ARST opens |
-| slew | 2.361 | V/us | slew rate of a read |
-| read_tau | 22.91 | ns | settling time constant of a read |
-| reset_tau | 20.18 | ns | settling time constant of the reset |
-| write_tau | 0.6547 | ns | time constant of the voltage across Cs while tracking |
-| write_delay | 6.412 | ns | SCLK to the start of tracking |
-| droop | -14.79 | uV/us | change of a held sample, at the cell |
+| offset | 451.2 | mV | output for a sample at VB, common to all cells |
+| gain0 | 0.4996 |  | Cs/Cf of cell 0 with the loop's static error |
+| reset_level | 450.4 | mV | VOUT while ARST is high |
+| release_step | 0.4975 | mV | VOUT step when ARST opens |
+| slew | 2.655 | V/us | slew rate of a read |
+| read_tau | 23.17 | ns | settling time constant of a read |
+| reset_tau | 15.74 | ns | settling time constant of the reset |
+| write_tau | 0.6548 | ns | time constant of the voltage across Cs while tracking |
+| write_delay | 6.407 | ns | SCLK to the start of tracking |
+| droop | -14.95 | uV/us | change of a held sample, at the cell |
 | write_noise | 90.87 | uV | kT/Cs, at the cell |
-| reset_noise | 69.49 | uV | reset term, at the output |
-| loop_noise | 47.58 | uV | read-loop term, at the output |
-| gain0 to gain15 | 0.49953 to 0.49953 | | per cell |
-| pedestal0 to pedestal15 | -0.137 to 0.094 | mV | per cell, at the output |
+| reset_noise | 70.81 | uV | reset term, at the output |
+| loop_noise | 53.36 | uV | read-loop term, at the output |
+| gain0 to gain15 | 0.49956 to 0.49956 | | per cell |
+| pedestal0 to pedestal15 | -0.140 to 0.077 | mV | per cell, at the output |
 
 Each cell's gain follows its drawn Cs, and each cell's pedestal follows the charge it holds after
 a write at 0.6 V. `make records` runs the full-range linearity on 256 levels and the noise spread
