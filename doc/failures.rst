@@ -500,15 +500,17 @@ Read memory at both slow corners
    after idle and after 0.3 V reads (0.06 and 0.05 mV at typical and fast_hot). One full-scale
    read is enough: after it the reset level sits about 0.76 mV low and grows by under 20 uV over
    the rest of the train. So the memory is not a slow-hot effect alone, and the kick held by the
-   filtered boost reference is the path (design review, fourth round, R17). The boost loops and
-   their reference were removed for it (record in doc/records/memory-f37e796.rst).
+   filtered boost reference is the path (design review, fourth round, R17). The filtered
+   reference and the mirror-side boost were removed for it, and the output cascode's boost now
+   takes an unfiltered reference (record in doc/records/memory-f37e796.rst).
 
 Slow-ramp start-up at fast_hot
    With a 10 us supply ramp and IBIAS rising with it, the reset level of the amplifier of
    f37e796 entered its 0.1 mV band 3.06 us after the supply reached its level at fast_hot,
    against 1 us. The power-on timer that shorts the boost reference filter expires before the
    supply settles, so the filtered reference lags and VOUT follows it with a time constant of
-   about 2 us. The filter and its timer were removed with the boost loops.
+   about 2 us. The filter and its timer were removed, and the start-up row is now met with both
+   ramps.
 
 Start-up run too short to judge
    A first start-up run of 16 us gave no figure at fast_hot, because the reset level still moved
