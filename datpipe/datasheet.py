@@ -38,7 +38,8 @@ PARAMETERS = (
     ("reset_tau", "ns", 1, "settling time constant of the reset"),
     ("write_tau", "ns", 1, "time constant of the voltage across Cs while tracking"),
     ("write_delay", "ns", 1, "SCLK to the start of tracking"),
-    ("droop", "uV/us", 1e6, "change of a held sample, at the cell"),
+    ("droop", "uV/us", 1e6, "change of a held sample at the cell, one rate for every level, measured on a "
+     "sample held at 0.6 V; lower samples hold their top plate higher and droop more"),
     ("write_noise", "uV", 1e6, "kT/Cs, at the cell"),
     ("reset_noise", "uV", 1e6, "reset term, at the output"),
     ("loop_noise", "uV", 1e6, "read-loop term, at the output"),
@@ -76,7 +77,7 @@ which maps the input range 0.3 to 0.9 V onto 0.35 to 0.65 V.
 | RTOP | digital in | closes S_r of the selected cell |
 | ARST | digital in | closes the narrow reset switch while high |
 | ARSTW | digital in | closes the wide reset gate while high |
-| VOUT | analog out | to the ADC, 2 pF |
+| VOUT | analog out | to the ADC: at most 2 pF, connected to VOUT throughout the read (a static or buffered ADC input). A sampling capacitor that is switched onto VOUT only while ADC_SAMPLE is high fails the 0.1% settling at the sampling edge |
 
 ## Timing
 
@@ -104,7 +105,7 @@ it would hold a fourth, comes in the first 12 crossings after reset, or finds it
 | Temperature | -20 to 85 C |
 | Write rate | 10.4 MHz, every crossing |
 | Read rate | up to 1.04 MHz |
-| Load | ADC, 2 pF |
+| Load | ADC, at most 2 pF, connected to VOUT throughout the read (a static or buffered ADC input); a sampling capacitor that is switched onto VOUT only while ADC_SAMPLE is high fails the 0.1% settling at the sampling edge |
 | Bias | 5 uA into IBIAS |
 
 The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives),
@@ -123,8 +124,10 @@ slow and fast Liberty corners, each timed alone with a 5% derate.
 
 {figures}
 
-The locked power row holds the analog supply alone. The whole channel at typical, writing every
-crossing and reading back to back, from the same run:
+The droop row is for a sample held at 0.9 V. Lower samples hold their top plate higher and droop
+more. The locked power row holds the analog supply alone, so its status above is the analog
+supply's. {power_status} The whole channel at typical, writing every crossing and reading back
+to back, from the same run:
 
 {power}
 
@@ -213,19 +216,46 @@ def printed(log, name):
     raise MeasureError(f"{log} prints no {name}")
 
 
-def power_table(runs):
-    """The whole channel's power at typical, each part from the bench that measured it."""
+CHANNEL_POWER_LIMIT = 300  # uW, the specification's power row for the whole channel
+
+
+def power_parts(runs):
+    """The whole channel's power at typical as (part, subject and verb, uW, row limit, source)."""
+    runs = Path(runs)
     channel = runs / "datpipe" / "spec" / "channel" / "typical" / "post.log"
     flow = runs / "datpipe" / "spec" / "flow" / "typical" / "command.log"
-    parts = (
-        ("Analog supply", printed(channel, "power_uw"), 273, "channel bench, extracted array, schematic amplifier and reset switch"),
-        ("Kit buffers on the controller's outputs", printed(channel, "buffer_power_uw"), 2, "channel bench, kit buffer schematics"),
-        ("Pointer controller", printed(flow, "controller_power_uw"), 25, "flow bench, routed netlist, OpenSTA with simulated activity"),
+    return (
+        ("Analog supply", "the analog supply draws", printed(channel, "power_uw"), 273,
+         "channel bench, extracted array, schematic amplifier and reset switch"),
+        ("Kit buffers on the controller's outputs", "the kit buffers draw", printed(channel, "buffer_power_uw"), 2,
+         "channel bench, kit buffer schematics"),
+        ("Pointer controller", "the controller draws", printed(flow, "controller_power_uw"), 25,
+         "flow bench, routed netlist, OpenSTA with simulated activity"),
     )
+
+
+def power_table(runs):
+    """The whole channel's power at typical, each part from the bench that measured it."""
+    parts = power_parts(runs)
     lines = ["| Part | Power (uW) | Row limit (uW) | Source |", "|---|---|---|---|"]
-    lines += [f"| {name} | {value:.1f} | {limit} | {source} |" for name, value, limit, source in parts]
-    lines.append(f"| Whole channel | {sum(part[1] for part in parts):.1f} | 300 | sum of the above |")
+    lines += [f"| {name} | {value:.1f} | {limit} | {source} |" for name, _, value, limit, source in parts]
+    lines.append(f"| Whole channel | {sum(part[2] for part in parts):.1f} | {CHANNEL_POWER_LIMIT} | sum of the above |")
     return "\n".join(lines)
+
+
+def power_status(runs):
+    """The power row's status for the whole channel, and the analog supply's against its own row."""
+    parts = power_parts(runs)
+    total = sum(part[2] for part in parts)
+    if total <= CHANNEL_POWER_LIMIT:
+        text = f"The power row is met for the whole channel, {total:.1f} uW with reads back to back."
+    else:
+        over = [f"{subject} {value:.1f} uW against its {limit} uW row" for _, subject, value, limit, _ in parts if value > limit]
+        text = f"The power row is missed for the whole channel, {total:.1f} uW with reads back to back"
+        text += (", because " + " and ".join(over) if over else "") + "."
+    _, _, analog, analog_limit, _ = parts[0]
+    verb = "meets" if analog <= analog_limit else "misses"
+    return text + f" The analog supply alone, {analog:.1f} uW, {verb} its own {analog_limit} uW row."
 
 
 def write(runs, commit, target):
@@ -240,6 +270,7 @@ def write(runs, commit, target):
         array_figures=figure_table(runs / "dp_array" / "spec" / "values.csv", ARRAY_LIMITS),
         parameters=parameter_table(model_folder / "parameters.txt"),
         power=power_table(runs),
+        power_status=power_status(runs),
     )
     Path(target).write_text(text)
     print(f"wrote {target}")

@@ -68,12 +68,12 @@ def test_printed_figure_of_a_command_bench(tmp_path):
         datasheet.printed(log, "power_typical_uw")
 
 
-def power_runs(folder, controller="37.3"):
+def power_runs(folder, controller="37.3", analog="262.0"):
     channel = folder / "datpipe" / "spec" / "channel" / "typical"
     flow = folder / "datpipe" / "spec" / "flow" / "typical"
-    channel.mkdir(parents=True)
-    flow.mkdir(parents=True)
-    (channel / "post.log").write_text("read_error_mv = 0.09\npower_uw = 262.0\nbuffer_power_uw = 1.0\n")
+    channel.mkdir(parents=True, exist_ok=True)
+    flow.mkdir(parents=True, exist_ok=True)
+    (channel / "post.log").write_text(f"read_error_mv = 0.09\npower_uw = {analog}\nbuffer_power_uw = 1.0\n")
     (flow / "command.log").write_text(f"controller_power_uw = {controller}\n")
     return folder
 
@@ -86,9 +86,30 @@ def test_power_table_adds_the_parts(tmp_path):
     assert lines[5] == "| Whole channel | 300.3 | 300 | sum of the above |"
 
 
-def test_power_table_fails_without_a_part(tmp_path):
+@pytest.mark.parametrize("writer", [datasheet.power_table, datasheet.power_status])
+@pytest.mark.parametrize("log", ["flow/typical/command.log", "channel/typical/post.log"])
+def test_power_fails_without_a_part(tmp_path, writer, log):
     with pytest.raises(MeasureError):
-        datasheet.power_table(power_runs(tmp_path, controller="lots"))
-    (tmp_path / "datpipe" / "spec" / "flow" / "typical" / "command.log").unlink()
+        writer(power_runs(tmp_path, controller="lots"))
+    writer(power_runs(tmp_path))
+    (tmp_path / "datpipe" / "spec" / log).unlink()
     with pytest.raises(MeasureError):
-        datasheet.power_table(tmp_path)
+        writer(tmp_path)
+
+
+def test_power_status_names_the_part_over_its_row(tmp_path):
+    text = datasheet.power_status(power_runs(tmp_path))
+    assert text == ("The power row is missed for the whole channel, 300.3 uW with reads back to back, because the "
+                    "controller draws 37.3 uW against its 25 uW row. The analog supply alone, 262.0 uW, meets its "
+                    "own 273 uW row.")
+
+
+def test_power_status_met_only_when_the_whole_channel_is_within_300_uw(tmp_path):
+    assert datasheet.power_status(power_runs(tmp_path, controller="18.5")).startswith(
+        "The power row is met for the whole channel, 281.5 uW with reads back to back. The analog supply alone, 262.0 uW, meets")
+    text = datasheet.power_status(power_runs(tmp_path, controller="12.0", analog="280.0"))
+    assert text == ("The power row is met for the whole channel, 293.0 uW with reads back to back. The analog supply "
+                    "alone, 280.0 uW, misses its own 273 uW row.")
+    text = datasheet.power_status(power_runs(tmp_path, controller="12.0", analog="290.0"))
+    assert text.startswith("The power row is missed for the whole channel, 303.0 uW with reads back to back, because the "
+                           "analog supply draws 290.0 uW against its 273 uW row.")

@@ -94,8 +94,14 @@ and the model's parameters.
 The memory row has no value in the table because its fast_hot run gave no figure (below). Its
 runs printed 0.015 mV at typical, 0.137 mV at slow_cold and 0.350 mV at slow_hot.
 
-The whole channel draws 262.0 uW on the analog supply, 0.97 uW in the kit buffers and 37.3 uW in
-the routed controller at typical, 300.2 uW in all against the 300 uW of the specification.
+The droop row is for a sample held at 0.9 V. Lower samples hold their top plate higher and droop
+more.
+
+The locked power row holds the analog supply alone, so its status in the table is the analog
+supply's. The power row is missed for the whole channel, 300.2 uW at typical with reads back to
+back (262.0 uW on the analog supply, 0.97 uW in the kit buffers and 37.3 uW in the routed
+controller), because the controller draws 37.3 uW against its 25 uW row (pending). The analog
+supply alone, 262 uW, meets its own 273 uW row.
 
 The run ends SIGNOFF OPEN for the spec rows, which stand in `signoff/pending`:
 
@@ -216,7 +222,7 @@ ends SIGNOFF OPEN.
 | RTOP | digital in | closes S_r of the selected cell |
 | ARST | digital in | closes the narrow reset switch while high, opens last |
 | ARSTW | digital in | closes the wide reset gate while high |
-| VOUT | analog out | to the ADC, 2 pF |
+| VOUT | analog out | to the ADC: at most 2 pF, connected to VOUT throughout the read (a static or buffered ADC input). A sampling capacitor that is switched onto VOUT only while ADC_SAMPLE is high fails the 0.1% settling at the sampling edge |
 
 A cell closes S_w only while WSEL, SCLK and SCLK_D are high, and its sample switch only while
 WSEL and SCLK_D are high. SCLK_D is SCLK delayed by an rppd and MIM RC, 3.5 ns at fast_hot and
@@ -283,9 +289,11 @@ keeps the value it has when SCLK falls. A read moves VOUT toward
 
     offset + gain_k (sample − VB) + pedestal_k
 
-by slewing and then with the read loop's time constant, and a held sample droops at a fixed
-rate. The write, reset and loop noise terms are a seeded Gaussian, off unless `+noise=1`. The
-parameters come from a file (`+model=FILE`), with nominal values otherwise.
+by slewing and then with the read loop's time constant, and a held sample droops at one fixed
+rate for every level, the rate that the model bench measures on a sample held at 0.6 V. Lower
+samples hold their top plate higher and droop more. The write, reset and loop noise terms are a
+seeded Gaussian, off unless `+noise=1`. The parameters come from a file (`+model=FILE`), with
+nominal values otherwise.
 
 The model bench (`python3 -m datpipe.model`) characterises that file from a 4.1 us transistor
 run of the channel through the sign-off's own models and netlists. Each cell's gain follows its
@@ -313,7 +321,7 @@ crossings of random triggers through the controller and the model. Their results
 | startup | dp_channel powered up in idle twice, with the supply ramped in 100 ns and in 10 us and IBIAS rising with it, every node from 0 V, 20 us each | startup_ns (the worse ramp, from the supply reaching within 1 mV of its level until the reset level stays within 0.1 mV of its final value), each ramp's figure, vbp_settle_ns |
 | memory | dp_channel at the controller's timing with writes running and held cells skipped: cell 0, written at 0.6 V, read after 5 us idle in reset, right after eight back-to-back reads of cells at 0.9 V and right after eight at 0.3 V | memory_mv (largest difference of the three reads at the ADC instant), the reads and their differences |
 | write | dp_array alone, 1 ns steps swept against the switch opening, a ramp through the falling edge for every cell, WSEL up to 2 ns late; it probes only ports and the TOP and BOT nets | tau_ns, skew_ns, dr1_disturb_mv |
-| droop | dp_channel, a 0.9 V sample held 3.5 us | droop_mv |
+| droop | dp_channel, a 0.9 V sample held 3.5 us | droop_mv, for a sample held at 0.9 V; lower samples hold their top plate higher and droop more |
 | stability | dp_channel around the amplifier, read loop, reset loop with each reset state and the boost loop, from a DC operating point; DC gain with VOUT held at 0.35, 0.45 and 0.65 V by a small current into READ | phase_margin_deg (the worst loop), fold_current_ua, dc_gain_min_db |
 | model | command: dp_channel for 4.1 us with writes running and five reads, the noise bench's deck, then the model in Icarus on the same schedule | max_error_mv and the model's parameters |
 | logic | command: the controller and the model in Icarus and Verilator, and the reset test in Icarus | failures, unknown_outputs |

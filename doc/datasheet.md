@@ -30,7 +30,7 @@ which maps the input range 0.3 to 0.9 V onto 0.35 to 0.65 V.
 | RTOP | digital in | closes S_r of the selected cell |
 | ARST | digital in | closes the narrow reset switch while high |
 | ARSTW | digital in | closes the wide reset gate while high |
-| VOUT | analog out | to the ADC, 2 pF |
+| VOUT | analog out | to the ADC: at most 2 pF, connected to VOUT throughout the read (a static or buffered ADC input). A sampling capacitor that is switched onto VOUT only while ADC_SAMPLE is high fails the 0.1% settling at the sampling edge |
 
 ## Timing
 
@@ -58,7 +58,7 @@ it would hold a fourth, comes in the first 12 crossings after reset, or finds it
 | Temperature | -20 to 85 C |
 | Write rate | 10.4 MHz, every crossing |
 | Read rate | up to 1.04 MHz |
-| Load | ADC, 2 pF |
+| Load | ADC, at most 2 pF, connected to VOUT throughout the read (a static or buffered ADC input); a sampling capacitor that is switched onto VOUT only while ADC_SAMPLE is high fails the 0.1% settling at the sampling edge |
 | Bias | 5 uA into IBIAS |
 
 The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs passives),
@@ -102,8 +102,10 @@ slow and fast Liberty corners, each timed alone with a 5% derate.
 | power_annotation | flow.annotated_pct | ≥ 95 % | 100 |  |  |  | extracted layout | met |
 | memory | memory.memory_mv | ≤ 0.1 mV |  |  |  |  |  | not measured |
 
-The locked power row holds the analog supply alone. The whole channel at typical, writing every
-crossing and reading back to back, from the same run:
+The droop row is for a sample held at 0.9 V. Lower samples hold their top plate higher and droop
+more. The locked power row holds the analog supply alone, so its status above is the analog
+supply's. The power row is missed for the whole channel, 300.2 uW with reads back to back, because the controller draws 37.3 uW against its 25 uW row. The analog supply alone, 262.0 uW, meets its own 273 uW row. The whole channel at typical, writing every crossing and reading back
+to back, from the same run:
 
 | Part | Power (uW) | Row limit (uW) | Source |
 |---|---|---|---|
@@ -138,7 +140,7 @@ The parameters at typical, from the model bench of the same run:
 | reset_tau | 15.74 | ns | settling time constant of the reset |
 | write_tau | 0.6548 | ns | time constant of the voltage across Cs while tracking |
 | write_delay | 6.407 | ns | SCLK to the start of tracking |
-| droop | -14.95 | uV/us | change of a held sample, at the cell |
+| droop | -14.95 | uV/us | change of a held sample at the cell, one rate for every level, measured on a sample held at 0.6 V; lower samples hold their top plate higher and droop more |
 | write_noise | 90.87 | uV | kT/Cs, at the cell |
 | reset_noise | 70.81 | uV | reset term, at the output |
 | loop_noise | 53.36 | uV | read-loop term, at the output |
