@@ -2,6 +2,7 @@
 
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from .records import parameter_file
 from .results import CORNERS, rows
@@ -219,43 +220,49 @@ def printed(log, name):
 CHANNEL_POWER_LIMIT = 300  # uW, the specification's power row for the whole channel
 
 
+class PowerPart(NamedTuple):
+    name: str      # the part, as the power table names it
+    subject: str   # the part with its verb, as the status sentence names it
+    uw: float      # its power at typical
+    limit: int     # uW, its own row
+    source: str    # the bench and netlists that measured it
+
+
 def power_parts(runs):
-    """The whole channel's power at typical as (part, subject and verb, uW, row limit, source)."""
+    """The whole channel's power at typical, each part from the bench that measured it; the analog supply first."""
     runs = Path(runs)
     channel = runs / "datpipe" / "spec" / "channel" / "typical" / "post.log"
     flow = runs / "datpipe" / "spec" / "flow" / "typical" / "command.log"
     return (
-        ("Analog supply", "the analog supply draws", printed(channel, "power_uw"), 273,
-         "channel bench, extracted array, schematic amplifier and reset switch"),
-        ("Kit buffers on the controller's outputs", "the kit buffers draw", printed(channel, "buffer_power_uw"), 2,
-         "channel bench, kit buffer schematics"),
-        ("Pointer controller", "the controller draws", printed(flow, "controller_power_uw"), 25,
-         "flow bench, routed netlist, OpenSTA with simulated activity"),
+        PowerPart("Analog supply", "the analog supply draws", printed(channel, "power_uw"), 273,
+                  "channel bench, extracted array, schematic amplifier and reset switch"),
+        PowerPart("Kit buffers on the controller's outputs", "the kit buffers draw", printed(channel, "buffer_power_uw"), 2,
+                  "channel bench, kit buffer schematics"),
+        PowerPart("Pointer controller", "the controller draws", printed(flow, "controller_power_uw"), 25,
+                  "flow bench, routed netlist, OpenSTA with simulated activity"),
     )
 
 
-def power_table(runs):
-    """The whole channel's power at typical, each part from the bench that measured it."""
-    parts = power_parts(runs)
+def power_table(parts):
+    """The power parts as a table, with the whole channel's sum under them."""
     lines = ["| Part | Power (uW) | Row limit (uW) | Source |", "|---|---|---|---|"]
-    lines += [f"| {name} | {value:.1f} | {limit} | {source} |" for name, _, value, limit, source in parts]
-    lines.append(f"| Whole channel | {sum(part[2] for part in parts):.1f} | {CHANNEL_POWER_LIMIT} | sum of the above |")
+    lines += [f"| {part.name} | {part.uw:.1f} | {part.limit} | {part.source} |" for part in parts]
+    lines.append(f"| Whole channel | {sum(part.uw for part in parts):.1f} | {CHANNEL_POWER_LIMIT} | sum of the above |")
     return "\n".join(lines)
 
 
-def power_status(runs):
+def power_status(parts):
     """The power row's status for the whole channel, and the analog supply's against its own row."""
-    parts = power_parts(runs)
-    total = sum(part[2] for part in parts)
+    total = sum(part.uw for part in parts)
     if total <= CHANNEL_POWER_LIMIT:
         text = f"The power row is met for the whole channel, {total:.1f} uW with reads back to back."
     else:
-        over = [f"{subject} {value:.1f} uW against its {limit} uW row" for _, subject, value, limit, _ in parts if value > limit]
+        over = [f"{part.subject} {part.uw:.1f} uW against its {part.limit} uW row" for part in parts if part.uw > part.limit]
         text = f"The power row is missed for the whole channel, {total:.1f} uW with reads back to back"
         text += (", because " + " and ".join(over) if over else "") + "."
-    _, _, analog, analog_limit, _ = parts[0]
-    verb = "meets" if analog <= analog_limit else "misses"
-    return text + f" The analog supply alone, {analog:.1f} uW, {verb} its own {analog_limit} uW row."
+    analog = parts[0]
+    verb = "meets" if analog.uw <= analog.limit else "misses"
+    return text + f" The analog supply alone, {analog.uw:.1f} uW, {verb} its own {analog.limit} uW row."
 
 
 def write(runs, commit, target):
@@ -263,14 +270,15 @@ def write(runs, commit, target):
     run = f"`signoff run signoff/datpipe.toml` in one run of `.ci/run` on a clean clone of commit {commit}"
     array_run = "`signoff run signoff/dp_array.toml` in the same run"
     model_folder = runs / "datpipe" / "spec" / "model" / "typical"
+    parts = power_parts(runs)
     text = TEXT.format(
         run=run,
         array_run=array_run,
         figures=figure_table(runs / "datpipe" / "spec" / "values.csv", LIMITS),
         array_figures=figure_table(runs / "dp_array" / "spec" / "values.csv", ARRAY_LIMITS),
         parameters=parameter_table(model_folder / "parameters.txt"),
-        power=power_table(runs),
-        power_status=power_status(runs),
+        power=power_table(parts),
+        power_status=power_status(parts),
     )
     Path(target).write_text(text)
     print(f"wrote {target}")

@@ -79,37 +79,36 @@ def power_runs(folder, controller="37.3", analog="262.0"):
 
 
 def test_power_table_adds_the_parts(tmp_path):
-    lines = datasheet.power_table(power_runs(tmp_path)).splitlines()
+    lines = datasheet.power_table(datasheet.power_parts(power_runs(tmp_path))).splitlines()
     assert lines[2].startswith("| Analog supply | 262.0 | 273 |")
     assert lines[3].startswith("| Kit buffers on the controller's outputs | 1.0 | 2 |")
     assert lines[4].startswith("| Pointer controller | 37.3 | 25 |")
     assert lines[5] == "| Whole channel | 300.3 | 300 | sum of the above |"
 
 
-@pytest.mark.parametrize("writer", [datasheet.power_table, datasheet.power_status])
 @pytest.mark.parametrize("log", ["flow/typical/command.log", "channel/typical/post.log"])
-def test_power_fails_without_a_part(tmp_path, writer, log):
+def test_power_fails_without_a_part(tmp_path, log):
     with pytest.raises(MeasureError):
-        writer(power_runs(tmp_path, controller="lots"))
-    writer(power_runs(tmp_path))
+        datasheet.power_parts(power_runs(tmp_path, controller="lots"))
+    datasheet.power_parts(power_runs(tmp_path))
     (tmp_path / "datpipe" / "spec" / log).unlink()
     with pytest.raises(MeasureError):
-        writer(tmp_path)
+        datasheet.power_parts(tmp_path)
 
 
 def test_power_status_names_the_part_over_its_row(tmp_path):
-    text = datasheet.power_status(power_runs(tmp_path))
+    text = datasheet.power_status(datasheet.power_parts(power_runs(tmp_path)))
     assert text == ("The power row is missed for the whole channel, 300.3 uW with reads back to back, because the "
                     "controller draws 37.3 uW against its 25 uW row. The analog supply alone, 262.0 uW, meets its "
                     "own 273 uW row.")
 
 
 def test_power_status_met_only_when_the_whole_channel_is_within_300_uw(tmp_path):
-    assert datasheet.power_status(power_runs(tmp_path, controller="18.5")).startswith(
+    assert datasheet.power_status(datasheet.power_parts(power_runs(tmp_path, controller="18.5"))).startswith(
         "The power row is met for the whole channel, 281.5 uW with reads back to back. The analog supply alone, 262.0 uW, meets")
-    text = datasheet.power_status(power_runs(tmp_path, controller="12.0", analog="280.0"))
+    text = datasheet.power_status(datasheet.power_parts(power_runs(tmp_path, controller="12.0", analog="280.0")))
     assert text == ("The power row is met for the whole channel, 293.0 uW with reads back to back. The analog supply "
                     "alone, 280.0 uW, misses its own 273 uW row.")
-    text = datasheet.power_status(power_runs(tmp_path, controller="12.0", analog="290.0"))
+    text = datasheet.power_status(datasheet.power_parts(power_runs(tmp_path, controller="12.0", analog="290.0")))
     assert text.startswith("The power row is missed for the whole channel, 303.0 uW with reads back to back, because the "
                            "analog supply draws 290.0 uW against its 273 uW row.")
